@@ -1,0 +1,16 @@
+Ourif test-mode codes near full scale of both signs
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/rtl_controller.spice
+
+* STIMULUS
+* Test mode from reset: +60 LSB for frames 0 to 3, then -60 LSB for frames
+* 4 to 7, so each CDAC converts each sign twice.
+.param level = {60 * vref / 128}
+VINP inp_src 0 pwl(0 {vcm + level} 0.82u {vcm + level} 0.84u {vcm - level})
+VINN inn_src 0 pwl(0 {vcm - level} 0.82u {vcm - level} 0.84u {vcm + level})
+VTEST test 0 {vdd}
+
+.options reltol=2e-3
+.tran 2n 1.76u
+.include $ROOT/benches/record.spice
+.end

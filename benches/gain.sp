@@ -1,0 +1,21 @@
+Ourif filter-mode gain against test-mode gain on slow ramps
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/rtl_controller.spice
+
+* STIMULUS
+* Test mode from reset, so frames 0 to 6 give test-mode codes, then filter
+* mode from frame 7, whose codes are valid from frame 13. Each ramp spans
+* -43.75 to +43.75 LSB in 5 frames. Its 17.5 LSB a frame puts the
+* quantisation error of neighbouring codes in opposite directions, so it
+* nearly cancels in the slope instead of tilting it.
+.param span = {43.75 * vref / 128}
+VINP inp_src 0 pwl(0 {vcm - span} 0.205u {vcm - span} 1.205u {vcm + span} 1.25u {vcm + span}
++ 1.3u {vcm - span} 2.21u {vcm - span} 3.21u {vcm + span} 4u {vcm + span})
+VINN inn_src 0 pwl(0 {vcm + span} 0.205u {vcm + span} 1.205u {vcm - span} 1.25u {vcm - span}
++ 1.3u {vcm + span} 2.21u {vcm + span} 3.21u {vcm - span} 4u {vcm - span})
+VTEST test 0 pwl(0 {vdd} 1.3u {vdd} 1.3001u 0)
+
+.options reltol=2e-3
+.tran 2n 3.76u
+.include $ROOT/benches/record.spice
+.end

@@ -1,0 +1,17 @@
+Ourif power with the synthesised controller at transistor level
+.include $ROOT/benches/fixture.spice
+.include $ROOT/build/synth/ctrl_gates.spice
+
+* STIMULUS
+.param amplitude = {0.45 * vref}
+VINP inp_src 0 sin({vcm} {amplitude} 1.25meg 0 0 30)
+VINN inn_src 0 sin({vcm} {-amplitude} 1.25meg 0 0 30)
+VTEST test 0 0
+
+* Average over the last two frames, after reset has acted.
+.options reltol=2e-3
+.tran 2n 0.81u
+.meas tran supply_current avg i(VSUPPLY) from=0.41u to=0.81u
+.meas tran reference_current avg i(VREFERENCE) from=0.41u to=0.81u
+.meas tran power_uw param = '-1e6 * (vdd * supply_current + vref * reference_current)'
+.end

@@ -1,0 +1,17 @@
+Ourif rejection of a full-scale 5 MHz tone
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/rtl_controller.spice
+
+* STIMULUS
+* DC reference first, then the tone from the start of frame 7 at the given
+* phase. Frames 5 and 6 give the reference codes, frames 9 and 10 the tone codes.
+.param start = 1.41u
+.param amplitude = {0.5 * vref}
+BINP inp_src 0 V = {vcm} + (time > {start} ? {amplitude} * sin(2 * pi * 5e6 * (time - {start}) + {phase} * pi / 180) : 0)
+BINN inn_src 0 V = {vcm} - (time > {start} ? {amplitude} * sin(2 * pi * 5e6 * (time - {start}) + {phase} * pi / 180) : 0)
+VTEST test 0 0
+
+.options reltol=2e-3
+.tran 2n 2.36u
+.include $ROOT/benches/record.spice
+.end

@@ -1,0 +1,14 @@
+Ourif filter-mode tone at 1.25 MHz
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/rtl_controller.spice
+
+* STIMULUS
+.param amplitude = {0.45 * vref}
+VINP inp_src 0 sin({vcm} {amplitude} 1.25meg 0 0 30)
+VINN inn_src 0 sin({vcm} {-amplitude} 1.25meg 0 0 30)
+VTEST test 0 0
+
+.options reltol=2e-3
+.tran 2n 2.8u
+.include $ROOT/benches/record.spice
+.end

@@ -1,0 +1,259 @@
+Ourif architecture
+==================
+
+Ourif is one channel of a 7-bit, 5 MS/s SAR ADC on IHP SG13G2 whose capacitor
+DAC is also a discrete-time filter. Sixteen input samples taken at 80 MHz land
+on the units of one CDAC, each bank of four samples shares charge with a
+history capacitor CH, and the held charge is then the output of
+
+  H(z) = (1/48) (z^-1 + ... + z^-16) / (1 - (2/3) z^-4)
+
+with z one period of the 80 MHz clock. This is the filter of Eq. (8) of Lin et
+al., "A Flexible 500 MHz to 3.6 GHz Wireless Receiver with Configurable DT FIR
+and IIR Filter Embedded in a 7b 21 MS/s SAR ADC" (Section III-I). Its FIR zeros
+fall on every multiple of 5 MHz, and its DC gain is exactly 1. Two interleaved
+CDACs let one sample while the other converts.
+
+Signal path
+-----------
+
+- The input is sampled on the bottom plates through CMOS transmission gates
+  while the top plate of the sampling CDAC is held at VREF. Four units that
+  sample together form a slot with one bottom node.
+- A bank is four slots (16 units). After its last slot has sampled, its bottom
+  nodes are joined to the CH bus for 2.5 clocks through one small share gate
+  per node. CH (32 units) keeps its second plate at VREF and is never reset.
+  One CH in each half serves both CDACs.
+- The top plate of a CDAC opens after its last bank has shared. Its charge is
+  then the sum over all 64 units, so the banks are joined by the conversion
+  itself (Lin et al., Section III-K, footnote 7).
+- For conversion every bottom node is driven to VREF or VSS. The top plate
+  reads VREF + a (VDAC - VF), with VF the filtered input and a the top-plate
+  attenuation, and the StrongARM resolves the sign of the difference between
+  the halves.
+- In test mode (TEST high) all 20 bottom nodes of the sampling CDAC track the
+  input together and open on the edge that closes slot 15 in filter mode. No
+  bank shares. The top plates open on the same clock as in filter mode, so
+  both modes carry the same sampling-switch charge.
+
+Blocks
+------
+
+Leaf blocks are xschem schematics, one block a file. SPICE subcircuits above
+them build one half and the core. The controller is SystemVerilog.
+
+============== ========= ==========================================================
+Block          Kind      Contents
+============== ========= ==========================================================
+cdac_array     leaf      One half: CDAC A and B (64 units each), CH (32 units),
+                         trim capacitor on the CH bus, dummy ring. Unit cap_cmim
+                         of about 25 fF. MIM top plate on the comparator side.
+slot_cell_4u   leaf      Per bottom node: sampling TG, share TG, split driver
+slot_cell_2u             (PMOS to VREF and NMOS to VSS, each with its own gate).
+slot_cell_1u             The 2u and 1u cells are the 4u cell scaled with their
+                         capacitance.
+top_switch     leaf      PMOS from a CDAC top plate to VREF.
+iso_switch     leaf      TG from a CDAC top plate to the comparator input.
+strongarm      leaf      NMOS-input StrongARM latch, evaluating while PH2 is high.
+sr_latch       leaf      NAND SR latch that holds the decision.
+nonoverlap     leaf      PH1D (CLK delayed on both edges) and PH2 (CLK low and
+                         PH1D low).
+phase_gate     leaf      G = EN and (PH or HOLD), with its complement. The top and
+                         iso gates have PH and HOLD tied to VDD, so G = EN.
+cdac_half      SPICE     cdac_array, 40 slot cells, two top and two iso switches.
+phase_gen      SPICE     nonoverlap and 44 phase gates (32 sample, 8 share, 2 top,
+                         2 iso).
+ourif_core     SPICE     Two cdac_half, phase_gen, strongarm, sr_latch.
+ourif_ctrl     RTL       Frame counter, selects, SAR register, output, test mode.
+============== ========= ==========================================================
+
+Each half-CDAC has 16 slots. The SAR splits each half into sides H and L of
+groups {16, 8, 4, 2, 1, 1} units. Groups 16, 8 and 4 are whole slots, and the
+last slot of each side is split into nodes of 2, 1 and 1 units, so each CDAC
+has 20 bottom nodes. Each group takes its slots from different banks:
+
+===== ============================= ===== =============================
+Group H side (slots)                Group L side (slots)
+===== ============================= ===== =============================
+H0    0, 4, 8, 12                   L0    2, 6, 10, 14
+H1    1, 5                          L1    3, 7
+H2    9                             L2    11
+H3-5  13 split into 2, 1, 1 units   L3-5  15 split into 2, 1, 1 units
+===== ============================= ===== =============================
+
+Ports
+-----
+
+======== ========= ============================================================
+Port     Direction Function
+======== ========= ============================================================
+INP, INN input     Differential input, 0.1 V to 1.1 V each about VCM = 0.6 V.
+                   Full scale 2.0 Vpp differential, 1 LSB = 15.6 mV.
+VREF     input     1.0 V reference: DAC high level, top-plate reset, CH plate.
+CLK      input     80 MHz clock, 50% duty.
+RST_N    input     Asynchronous reset, active low.
+TEST     input     Test mode: all 64 units sample at once, no history share.
+DOUT     output    Code, 7 bits, offset binary, mid scale 64.
+DVALID   output    High for one clock with each new valid code.
+VDD, VSS supply    1.2 V (1.14 V to 1.26 V).
+======== ========= ============================================================
+
+Inside the core the controller drives 32 sample EN and 32 sample HOLD lines,
+8 share EN and 8 share HOLD lines, 2 top and 2 iso enables and 96 driver gate
+lines, and reads the SR latch.
+
+Clock phases and select timing
+------------------------------
+
+Every sampling edge is the falling edge of one delayed clock, PH1D, which is
+CLK delayed by D on both edges (about 1.5 ns at tt). Every sampling and share
+gate is driven by a phase gate
+
+  G = EN and (PH1D or HOLD)
+
+where EN lines change just after the rising edge of CLK and HOLD lines just
+after the falling edge. An EN line therefore changes while PH1D is low and a
+HOLD line while PH1D is high, so G never glitches. G turns on at the PH1D rise
+of the clock in which EN rose, HOLD bridges the following low phase of PH1D,
+and G turns off exactly at the PH1D fall of the clock in which HOLD fell. A
+slot thus tracks for 1.5 clocks and a share lasts 2.5 clocks without a break.
+
+The margin of each select against PH1D is D minus the controller's
+clock-to-output delay TQ. It must be at least 0.5 ns at every corner. The
+transistor benches run the RTL through bridges whose outputs cross mid-rail
+TQ = 0.4 ns after the clock edge (a 0.35 ns delay and a 0.1 ns edge). The
+synthesised controller's largest output delay must be constrained to D - 0.5 ns
+at each corner once it goes through the flow. No minimum delay is needed,
+because half a clock plus TQ always exceeds D.
+
+The top enables are HOLD-type lines (they change after the falling edge) and
+the iso enables are EN-type lines. The HOLD-type lines are decoded from a copy
+of the counter retimed on the falling edge, so a reset released near either
+edge cannot shift them against the EN lines.
+
+PH2, the comparator clock, is high only while CLK is low and PH1D is low, and
+its rising edge is slowed by about 0.45 ns. The comparator therefore fires
+after the sampling and share gates have opened, never across their edge.
+
+Frame timing
+------------
+
+A frame is 16 clocks (200 ns). In even frames CDAC A samples and B converts,
+in odd frames the reverse. Clock c of the frame, for the sampling CDAC X and
+the converting CDAC Y:
+
+====== ======================= ========================================== ==============
+Clock  Sampling CDAC X         Converting CDAC Y                          CH shares with
+====== ======================= ========================================== ==============
+0, 1   slots 0, 1 sample       bank 3 shares                              Y bank 3
+2      slot 2                  iso closes on the rising edge; top opens   Y bank 3
+                               on the falling edge, share gates at the
+                               PH1D fall
+3      slot 3                  drivers to the initial state, compare 1
+4 to 6 slots 4 to 6            compares 2 to 4                            X bank 0
+7      slot 7                  compare 5
+8, 9   slots 8, 9              compares 6, 7                              X bank 1
+10     slot 10                 decision 7 registered, code out, DVALID    X bank 1
+11     slot 11                 drivers off, iso opens; top closes on the
+                               falling edge
+12-14  slots 12 to 14          top held at VREF                           X bank 2
+15     slot 15                 idle
+====== ======================= ========================================== ==============
+
+- Slot k tracks from the PH1D rise in clock k-1 and samples at the PH1D fall
+  in clock k, so the samples are exactly one clock apart.
+- Bank b of X shares from the PH1D rise in clock 4b+4 to the PH1D fall in
+  clock 4b+6 (bank 3 in clocks 0 to 2 of the next frame).
+- A bottom node is never connected to two of input, CH bus and driver at once,
+  and each hand-over leaves about half a clock (5.1 ns from the bank 3 share
+  to the drivers at tt).
+- Y's iso switch closes while Y's top is still held, so the comparator input
+  starts every conversion from VREF. The top opens TQ after the falling edge in
+  clock 2, before the share gates open at the PH1D fall D after that edge.
+- In test mode the 20 nodes of X track from the PH1D rise in clock 14 and
+  sample at the PH1D fall in clock 15, the window of slot 15. Y is converting
+  then, so no other CDAC is on the input.
+- TEST is latched for each CDAC at the rising edge that starts clock 15 of the
+  frame before its sampling frame, which is where its slot 0 starts tracking,
+  and both latches follow TEST during reset. The latched mode governs that CDAC
+  until its code is out.
+- DVALID stays low for five frames after reset and after any change into
+  filter mode, while CH settles: the fifth code after a stale CH carries
+  0.06% of the CH error (0.08 LSB for a 2 V error). Test-mode codes do not
+  use CH and are valid from the first conversion.
+
+Conversion
+----------
+
+The halves start each conversion with H at VREF and L at VSS, so the DAC
+differential is zero and its common mode is VREF/2. Compare k happens in PH2 of
+clock k+2 and is registered at the rising edge that starts clock k+3. After
+decision k (k = 1 to 5) group k-1 moves on each half in opposite directions (a
+one moves the P half's L group up and the N half's H group down), so the
+differential moves by 32, 16, 8, 4 or 2 LSB and the common mode stays put.
+Decision 6 moves the last 1-unit group of one half's L side up (P for a one, N
+for a zero), 1 LSB. Seven compares give seven bits.
+
+- The comparator takes the N half on its positive input, because a larger
+  input pulls the P top plate down.
+- The comparator common mode is VREF + VREF/2 - VCM = 0.9 V.
+- At compare 1 with a full-scale input a top plate reaches about 1.36 V, above
+  an off PMOS gate at VDD = 1.14 V. The top and iso switches use the shortest
+  PMOS, which has the highest threshold in this PDK, to keep that leakage small.
+
+Budgets
+-------
+
+================== ============================================= ==============================================
+Quantity           Budget                                        Basis
+================== ============================================= ==============================================
+Power at tt        300 uW from VDD and VREF: controller 120,     A sg13g2_dfrbp_1 takes about 32 fJ per idle
+                   phases and clock 60, comparator and latch 20, clock, 2.6 uW each at 80 MHz, so few flip-flops
+                   drivers and switch gates 40, margin 60        run on the free clock.
+Untrimmed offset   comparator sigma 2.5 mV, injection mismatch   3 sigma = 0.56 LSB against 1 LSB
+                   sigma 1.5 mV, mean 0.2 LSB
+Sampling           0.1 LSB within the 1.5-clock window at        about 8 tau in 18 ns
+                   ss_cold, 0.1 V to 1.1 V, source 1 kohm
+Share              0.1% within 2.5 clocks at ss_cold             pole stays at 2/3
+Top-plate hold     about 2 kohm for the top switch at ss_cold    a tracking slot's kick decays before the
+                                                                 previous slot's edge
+IIR ratio          C_H,total / C_bank,total = 2.00 +/- 3%        22.3 dB at 4 MHz at 2/3, 21.5 dB at 0.64
+Filter vs test     under 1.5% at every corner                    share charge on CH is tripled at DC
+Comparator         decision under 2 ns for 1 mV at ss_cold;      SNDR of 40 dB leaves 4.9 mV rms
+                   noise 1 mV rms (estimate from .noise)
+Select margin      D - TQ of at least 0.5 ns at every corner     glitch-free phase gates
+================== ============================================= ==============================================
+
+Benches and rows
+----------------
+
+Every transistor bench is a plain deck over the whole core, with the RTL
+controller run by d_cosim (Icarus) through bridges with 0.35 ns delays and
+0.1 ns edges, except the power bench, which runs the synthesised controller as
+kit standard cells at transistor level. Inputs come through 1 kohm per side,
+CLK through 50 ohm with 100 ps edges, VREF through 10 ohm and VDD through
+1 ohm.
+
+============================= ============ ========================================================
+Row                           Bench        Stimulus
+============================= ============ ========================================================
+rejection_5mhz                reject5m     DC reference, then a full-scale 5 MHz tone from a frame
+                                           edge at phase 0, 45, 90 or 135 degrees
+gain_match, function_corners  gain         test mode, then filter mode, each a ramp from -54 to
+                                           +54 LSB at 13.5 LSB a frame (a half-integer step, so
+                                           quantisation errors alternate and cancel in the slope)
+offset, offset_stretch        offset       test mode, a tester sets A's level in even frames and
+                                           B's in odd frames, five bisection steps each over
+                                           +/-2 LSB, again over +/-8 LSB where a bound was hit
+function_typical              tone         1.25 MHz at 0.9 of full scale in filter mode
+power                         power        the tone, synthesised controller, four frames
+history_ratio_low, _high      ratio        AC capacitance of the CH bus and of each bank
+share_residual                share        one bank into CH at three CH levels
+select_margin_en, _hold,      phase_margin phase_gen with bench selects TQ after each edge
+top_before_share, phase_glitch
+comparator_decision           comparator   1 mV at 0.9 V common mode
+============================= ============ ========================================================
+
+The codes are compared with the ideal H(z) applied to the input at the actual
+sampling edges (the falling edges of PH1D in the same run), so every
+whole-core figure is independent of the bench's frame alignment.

@@ -1,0 +1,62 @@
+Design notes
+============
+
+Each entry is a failure met while building the design, with its cause and
+its fix. Figures name the run that gave them.
+
+Sampling gates tracked for one pulse only
+-----------------------------------------
+
+The first phase gate was a NAND of the select and PH1D, so a slot tracked
+only while PH1D was high, 6.25 ns instead of 1.5 clocks, and share gates got
+three half-clocks. The phase gate now has a HOLD input (G = EN and (PH1D or
+HOLD)), with EN lines launched on the rising edge and HOLD lines on the
+falling edge. The selects were moved off the edges of PH1D at the same time:
+PH1D is CLK delayed by about 1.8 ns on both edges, so every select changes
+while PH1D cannot pass it.
+
+Long subcircuit netlists lost their ports
+-----------------------------------------
+
+xschem wraps a long .subckt line and writes the continuation as a comment
+(``*+``). The netlist rule uncommented only the first line, so cdac_array lost
+half of its ports. The rule now uncomments continuation lines too.
+
+Supply net read as a parameter
+------------------------------
+
+In the first whole-core run PH1D never rose above 6 mV and every code was 0.
+The expanded netlist showed every device of the core on a node called
+``{vdd}``: a node named vdd at the end of the 187-node call of ourif_core had
+been taken for the parameter vdd. The bench supply nets are now called supply
+and reference.
+
+Comparator decisions flipped by the latch load
+----------------------------------------------
+
+With the SR latch on the StrongARM outputs directly, every 1 mV decision came
+out wrong at tt, because the latch loads the two outputs unequally depending
+on its state. Two inverters per side now buffer the outputs. With small latch
+devices the latch also dominated the offset (about 8 mV); the latch devices
+were enlarged to 6/0.6 um (NMOS) and 4/0.6 um (PMOS).
+
+Top-switch leakage above VDD
+----------------------------
+
+With the top plate at 1.36 V and the off gate at 1.14 V (ff, 85 C), the
+top switch (PMOS 1.5/0.13 um) leaks 695 nA, almost all of it channel current.
+That plate sits above VDD for about one clock, until decision 1, so it loses
+up to 5.4 mV, about 0.4 LSB at the top plate, for inputs near full scale only.
+Longer gates do not help enough (452 nA at 0.2 um, 291 nA at 0.5 um) and cost
+resistance. At ff_hot's own 1.26 V supply the leakage is 36 nA. Hand runs in
+the CDAC block work.
+
+Whole-core run time
+-------------------
+
+The first whole-core deck took about 140 s of CPU a frame with gear
+integration and reltol = 1e-4. Device evaluation is 85% of it (about 12 us
+for each of the 890 PSP instances for each Newton iteration), and the time
+step is set by the clock edges, not by the .tran step. Trapezoidal
+integration with reltol = 2e-3 and a 2 ns quiet step brought it to about
+44 s a frame.

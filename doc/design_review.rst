@@ -1,0 +1,221 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it and
+who had only the specification and the plan. Each finding below came with a
+worked failing case. A second reading of the plan added findings 10 to 13, and
+the select timing that fixes findings 10 and 13 was reviewed again as a change
+of architecture (findings 14 on). No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss, 1.14 V, -40 C a minimum-length TG is near or below threshold at
+       mid-rail. A 0.15/0.13 um share gate is then 15 to 150 kohm, a share is
+       left up to 37% short, and the pole moves from 2/3 to 0.79 (17.8 dB at
+       4 MHz). Neither the 5 MHz notch nor the DC gain shows it.
+     - blocker
+     - Switch lengths of 0.2 to 0.3 um, slots tracking for 1.5 clocks, shares
+       of 2.5 unbroken clocks, so share gates stay small.
+     - share_residual at every corner; later model_agreement, whose staircase
+       shows the pole
+   * - 2
+     - In filter mode a slot's channel charge stays on the slot while the top
+       is held, but test mode opened its top first and dropped it. With 2 fF
+       gates on 50 fF units filter gain came out 4% above test gain.
+     - major
+     - Test mode opens its sampling gates on the filter-mode edge and its tops
+       on the filter-mode clock. Unit raised to about 25 fF. Share charge on
+       CH, tripled at DC, budgeted under 1.5%.
+     - gain_match at every corner
+   * - 3
+     - The pole is C_H,total / (C_H,total + C_bank,total), and the CH bus
+       parasitic is unrelated to the bank's. At 30% on bank nodes and 5% on
+       the bus the pole is 0.618 and 4 to 6 MHz reaches only 20.9 dB.
+     - major
+     - The ratio C_H,total / C_bank,total = 2.00 +/- 3% is budgeted, with a
+       trim capacitor on the CH bus.
+     - history_ratio_low and history_ratio_high at every corner
+   * - 4
+     - Selects that change after the rising edge race a PH1D that rises a few
+       gate delays after it. Bank 3's share gates stayed on for 0.1 ns while
+       its nodes were driven, pulling CH by 7.6% a frame.
+     - major
+     - Selects change only where PH1D cannot see them (finding 14), with
+       0.5 ns of margin at both extreme corners.
+     - select_margin_en, select_margin_hold, phase_glitch at every corner;
+       gain_match and rejection_5mhz at ss_cold and ff_hot
+   * - 5
+     - Two DC levels per mode give one code each, so a true 0.03% gain
+       mismatch read 2.0% and a true 4.9% could read 2.9%.
+     - major
+     - Slopes by least squares over ramps (finding 11).
+     - gain_match; the slope fit has known-answer tests
+   * - 6
+     - Five bisection steps on both CDACs need 11 frames, not 6, and the
+       gate-level power run was not counted. The CI run came to 91 to 114
+       minutes against a 120-minute cut.
+     - blocker
+     - One transient per offset sample, with the tester setting A's level in
+       even frames and B's in odd frames. Power run limited to four frames.
+       CPU time of every bench measured and recorded.
+     - the CI time table in the README
+   * - 7
+     - Keeping the larger offset of two as a magnitude folds the
+       distribution, so 3 sigma reads low. Starting the bisection at +/-2 LSB
+       clips a larger sample.
+     - major
+     - The bench prints the signed offset of the CDAC with the larger
+       magnitude and bisects again over +/-8 LSB when a bound is hit.
+     - offset; the bisection has known-answer tests, one beyond 2 LSB
+   * - 8
+     - A TEST change at a frame boundary shares a test-mode CDAC's bank 3 with
+       a frozen CH, putting the next code 10.7 LSB off while DVALID is high.
+     - minor
+     - TEST is latched for each CDAC where its sampling starts, and DVALID
+       stays low for four frames after reset and after a mode change.
+     - the controller's self-checking testbench, with TEST toggled mid-frame
+   * - 9
+     - A share time constant under 0.2 ns needs under 7 kohm, which a
+       minimum share gate cannot give.
+     - minor
+     - The share budget is 0.1% within the share window at ss_cold at every
+       CH level.
+     - share_residual
+   * - 10
+     - Selects change on the falling edge, but PH1D falls a loop delay after
+       it, so at ff a select can move while PH1D is still high and a share
+       gate pulses while a slot is leaving the input. The bridges of the
+       transistor benches set that edge, and nothing measured the margin.
+     - major
+     - PH1D is CLK delayed on both edges, EN selects move on the rising edge
+       and HOLD selects on the falling edge (finding 14), and the margins are
+       rows at every corner. The synthesised controller's output delay must
+       be bounded against PH1D in the flow.
+     - select_margin_en, select_margin_hold, top_before_share at every
+       corner; the flow's bound on output delay is pending with the flow
+   * - 11
+     - The gain ramp of 0.5 LSB a frame spans only a few codes, so 6% less
+       gain gives the same nine codes and function_corners passes a stuck
+       code.
+     - major
+     - Each mode ramps from -52.4 to +52.4 LSB at 13.1 LSB a frame after the
+       filter has settled, and the codes are compared with the ideal response
+       of the same run.
+     - gain_match, function_corners; a known-answer test reads a 5% gain error
+   * - 12
+     - With one input at 0.1 V the top plate reaches about 1.36 V at
+       compare 1, above an off PMOS gate at 1.14 V, and a long-channel PMOS
+       near threshold can leak microamps from 1.6 pF.
+     - major
+     - Top and iso PMOS use the shortest length, which has the highest
+       threshold in this PDK. The top switch still leaks 695 nA from 1.36 V
+       at ff, 85 C, 1.14 V, about 0.4 LSB for inputs near full scale. Longer
+       gates leak 291 to 452 nA and cost resistance.
+     - fullscale_leakage (test-mode codes at +/-60 LSB, ff_hot at 1.14 V)
+   * - 13
+     - A gate that is on only while select and PH1D are both high tracks for
+       one 6.25 ns pulse, 2.7 tau at the budget's 2.3 ns, leaving 7% of the
+       node's old DAC state. Share gates likewise got three half-clocks.
+     - major
+     - The phase gate has a HOLD input that keeps the gate on through the low
+       phase of PH1D, so slots track for 1.5 clocks and shares last 2.5
+       clocks without a break.
+     - function_typical, share_residual; the sampling settling at ss_cold in
+       the design notes
+   * - 14
+     - Test mode was said to latch where slot 0 starts tracking. If all 64
+       units of one CDAC joined the input then, they would share charge with
+       the other CDAC half a clock before its test-mode edge, 0.071 of the
+       difference between the two levels, up to 0.57 LSB in the offset
+       bisection.
+     - major
+     - Test-mode tracking runs in clocks 14 and 15 of the sampling frame,
+       while the other CDAC converts, so no other CDAC is on the input. The
+       plan now says so.
+     - offset; the controller testbench checks the test-mode windows
+   * - 15
+     - Slot k+1 joins the input half a clock before slot k samples, with its
+       node at a code-dependent rail. With a 2.3 ns switch time constant the
+       kick leaves 0.54 LSB on slot k.
+     - major
+     - The sampling gate was sized for 11.8 kohm worst case (1.4 ns with the
+       source). The residue is still above 0.1 LSB at ss_cold by the
+       reviewer's bound. Parking the nodes at one level before sampling is
+       the fallback. Still open.
+     - function_typical, gain; the ss_cold figure waits on gain at ss_cold
+   * - 16
+     - A ramp of 13.1 LSB a frame moves the quantisation error by 0.1 LSB a
+       code, so the slope fit has a trend of up to 1.27% a mode.
+     - major
+     - Half-integer steps (17.5 LSB a frame), so neighbouring errors
+       alternate.
+     - gain_match; the slope test reads a known 5% error
+   * - 17
+     - The plan had no CPU budget, and the offset row is three quarters of
+       the run.
+     - major
+     - Measured per bench and recorded in the README. Test-mode codes are
+       valid from the first conversion, which shortens the offset run.
+     - the CI time table in the README
+   * - 18
+     - One flip-flop for each of 180 lines would cost 461 uW.
+     - major
+     - Selects and drivers are decoded from a 4-bit counter and its
+       falling-edge copy (12 flip-flops on the free clock), and the SAR and
+       output registers are clock-gated.
+     - power; the gate-level controller alone drew 84.9 uW at tt
+   * - 19
+     - Floating bank nodes of one CDAC couple to the moving twin bottom
+       plates of the other. Within 0.1 LSB needs under 0.3% (78 aF).
+     - major
+     - Shield between twins, to be checked on the extracted pair.
+     - pending with the array layout
+   * - 20
+     - A bank joining CH while a slot starts tracking kicks the held top
+       plate by up to 0.57 of the bank-to-CH difference, and a full-scale
+       step drives floating bottom nodes below VSS.
+     - minor
+     - Measured by the whole-core rows. The 5 MHz row sees the largest
+       bank-to-CH differences.
+     - rejection_5mhz, function_typical
+   * - 21
+     - With a = 0.9, 3 sigma from 20 runs can reach 1.04 LSB while the design
+       meets its budget.
+     - minor
+     - Comparator input-pair sigma measured at 2.3 mV (60 draws at tt);
+       aiming lower is open.
+     - offset
+   * - 22
+     - Four frames of DVALID suppression leave 0.40 LSB of a stale CH.
+     - minor
+     - Five filter-mode codes are suppressed after reset and after a change
+       into filter mode.
+     - the controller testbench
+   * - 23
+     - PH2 rose on the PH1D edge that opens every sampling gate, so the
+       comparator fired across the sampling edge.
+     - minor
+     - PH2 rises 0.40 to 0.53 ns after PH1D falls.
+     - phase_margin (ph2_gap_ns) at every corner
+   * - 24
+     - The top and iso gates had no HOLD line, so with HOLD low a sampling
+       CDAC's top would open at every PH1D fall.
+     - minor
+     - Their HOLD and PH inputs are tied to VDD (G = EN); the top enables
+       are HOLD-type lines.
+     - top_before_share at every corner
+   * - 25
+     - A reset released near a falling edge could shift the HOLD lines a
+       clock against the EN lines.
+     - minor
+     - HOLD lines are decoded from a falling-edge copy of the rising-edge
+       counter.
+     - the controller testbench (reset mid-frame)

@@ -1,0 +1,272 @@
+// Frame sequencer, SAR register and output latch of the Ourif ADC.
+`timescale 1ns/1ps
+
+module ourif_ctrl (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        test,
+  input  logic        dec,
+
+  output logic [15:0] as_en,
+  output logic [15:0] as_hold,
+  output logic [15:0] bs_en,
+  output logic [15:0] bs_hold,
+  output logic [3:0]  ah_en,
+  output logic [3:0]  ah_hold,
+  output logic [3:0]  bh_en,
+  output logic [3:0]  bh_hold,
+  output logic        top_a,
+  output logic        top_b,
+  output logic        iso_a,
+  output logic        iso_b,
+
+  output logic [5:0]  ap_dph,
+  output logic [5:0]  ap_dnh,
+  output logic [5:0]  ap_dpl,
+  output logic [5:0]  ap_dnl,
+  output logic [5:0]  an_dph,
+  output logic [5:0]  an_dnh,
+  output logic [5:0]  an_dpl,
+  output logic [5:0]  an_dnl,
+  output logic [5:0]  bp_dph,
+  output logic [5:0]  bp_dnh,
+  output logic [5:0]  bp_dpl,
+  output logic [5:0]  bp_dnl,
+  output logic [5:0]  bn_dph,
+  output logic [5:0]  bn_dnh,
+  output logic [5:0]  bn_dpl,
+  output logic [5:0]  bn_dnl,
+
+  output logic [6:0]  dout,
+  output logic        dvalid
+);
+
+  // RISING-EDGE COUNTER
+
+  logic [3:0] count;                    // clock within the frame
+  logic       frame;                    // 0: A samples, B converts
+  logic       run;                      // set by the first edge after reset
+
+  // The count holds at zero until run is set, so the first rising edge after
+  // reset starts clock 0 of frame 0 and no select is driven before it.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      count <= 4'd0;
+      frame <= 1'b0;
+      run   <= 1'b0;
+    end else begin
+      run <= 1'b1;
+      if (run)
+        {frame, count} <= {frame, count} + 5'd1;
+    end
+  end
+
+  // FALLING-EDGE COPY
+
+  logic [3:0] hold_count;
+  logic       hold_frame;
+  logic       hold_run;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      hold_count <= 4'd0;
+      hold_frame <= 1'b0;
+      hold_run   <= 1'b0;
+    end else begin
+      hold_count <= count;
+      hold_frame <= frame;
+      hold_run   <= run;
+    end
+  end
+
+  // CLOCK GATES
+  // Only the counters run on the free clock, to save power. Each enable is
+  // latched while clk is low, so a gated clock cannot glitch.
+
+  logic frame_gate, sar_gate, out_gate;
+  logic frame_clk, sar_clk, out_clk;
+
+  always_latch begin
+    if (!clk) begin
+      frame_gate <= count == 4'd14 || !run;
+      sar_gate   <= count >= 4'd3 && count <= 4'd8;
+      out_gate   <= count == 4'd9 || count == 4'd10;
+    end
+  end
+
+  assign frame_clk = clk & frame_gate;
+  assign sar_clk   = clk & sar_gate;
+  assign out_clk   = clk & out_gate;
+
+  // MODE LATCHES AND SETTLING
+  // The first edge after reset latches A's mode, so a tester holding TEST high
+  // gets test-mode samples from frame 0. Test-mode codes do not use CH and are
+  // valid at once; filter-mode codes wait for five codes after reset or after
+  // a change into filter mode, while CH settles.
+
+  logic       mode_a, mode_b;
+  logic       hold_mode_a, hold_mode_b;
+  logic [2:0] settle;                   // frames left without filter-mode dvalid
+  logic       last_mode;
+  logic       converting_mode;
+
+  assign last_mode = frame ? mode_b : mode_a;
+  assign converting_mode = frame ? mode_a : mode_b;
+
+  always_ff @(posedge frame_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      mode_a <= 1'b0;
+      mode_b <= 1'b0;
+      settle <= 3'd6;
+    end else if (!run) begin
+      mode_a <= test;
+    end else begin
+      if (frame)
+        mode_a <= test;
+      else
+        mode_b <= test;
+
+      if (!test && last_mode)
+        settle <= 3'd6;
+      else if (settle != 3'd0)
+        settle <= settle - 3'd1;
+    end
+  end
+
+  // The HOLD decode takes the modes from this copy because mode_a and mode_b
+  // move on a rising edge.
+  always_ff @(negedge frame_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      hold_mode_a <= 1'b0;
+      hold_mode_b <= 1'b0;
+    end else begin
+      hold_mode_a <= mode_a;
+      hold_mode_b <= mode_b;
+    end
+  end
+
+  // SAR BITS
+
+  logic [5:0] bits;                     // bits[k-1] holds d_k
+
+  always_ff @(posedge sar_clk or negedge rst_n) begin
+    if (!rst_n)
+      bits <= 6'd0;
+    else
+      for (int k = 0; k < 6; k++)
+        if (count == 4'(k + 3))
+          bits[k] <= dec;
+  end
+
+  // OUTPUT REGISTER
+
+  always_ff @(posedge out_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      dout   <= 7'd0;
+      dvalid <= 1'b0;
+    end else begin
+      if (count == 4'd9)
+        dout <= {bits[0], bits[1], bits[2], bits[3], bits[4], bits[5], dec};
+      dvalid <= count == 4'd9 && (converting_mode || settle == 3'd0);
+    end
+  end
+
+  // EN DECODE
+
+  logic [15:0] slot;
+  logic        sample_a, sample_b, convert_a, convert_b;
+  logic [15:0] sample_filter, sample_test;
+  logic [2:0]  share_slots;
+  logic [3:0]  share_a, share_b;
+
+  assign slot      = run ? 16'd1 << count : 16'd0;
+  assign sample_a  = ~frame;
+  assign sample_b  = frame;
+  assign share_slots = {|slot[14:12], |slot[10:8], |slot[6:4]};
+  assign convert_a = frame;
+  assign convert_b = ~frame;
+
+  assign sample_test   = {16{slot[14] | slot[15]}};
+  assign sample_filter = slot | {slot[14:0], 1'b0};
+
+  assign as_en = mode_a ? (sample_a ? sample_test : 16'd0)
+                        : (sample_a ? sample_filter : {15'd0, slot[15]});
+  assign bs_en = mode_b ? (sample_b ? sample_test : 16'd0)
+                        : (sample_b ? sample_filter : {15'd0, slot[15]});
+
+  assign share_a = {convert_a & (|slot[2:0]), {3{sample_a}} & share_slots};
+  assign share_b = {convert_b & (|slot[2:0]), {3{sample_b}} & share_slots};
+
+  assign ah_en = mode_a ? 4'd0 : share_a;
+  assign bh_en = mode_b ? 4'd0 : share_b;
+
+  assign iso_a = convert_a & (|slot[10:2]);
+  assign iso_b = convert_b & (|slot[10:2]);
+
+  // DRIVER DECODE
+
+  logic       drive_a, drive_b;
+  logic [5:0] decided, raise, lower;
+  logic [5:0] low_h_p, low_h_n;         // H sides pulled to VSS
+
+  assign drive_a = convert_a & (|slot[10:3]);
+  assign drive_b = convert_b & (|slot[10:3]);
+
+  assign decided = {|slot[10:9], |slot[10:8], |slot[10:7], |slot[10:6],
+                    |slot[10:5], |slot[10:4]};
+  assign raise = decided & bits;
+  assign lower = decided & ~bits;
+
+  // Group 5 only moves the L sides, so its H sides stay at VREF.
+  assign low_h_p = {1'b0, lower[4:0]};
+  assign low_h_n = {1'b0, raise[4:0]};
+
+  assign ap_dph = ~({6{drive_a}} & ~low_h_p);
+  assign ap_dnh =   {6{drive_a}} &  low_h_p;
+  assign ap_dpl = ~({6{drive_a}} &  raise);
+  assign ap_dnl =   {6{drive_a}} & ~raise;
+  assign an_dph = ~({6{drive_a}} & ~low_h_n);
+  assign an_dnh =   {6{drive_a}} &  low_h_n;
+  assign an_dpl = ~({6{drive_a}} &  lower);
+  assign an_dnl =   {6{drive_a}} & ~lower;
+
+  assign bp_dph = ~({6{drive_b}} & ~low_h_p);
+  assign bp_dnh =   {6{drive_b}} &  low_h_p;
+  assign bp_dpl = ~({6{drive_b}} &  raise);
+  assign bp_dnl =   {6{drive_b}} & ~raise;
+  assign bn_dph = ~({6{drive_b}} & ~low_h_n);
+  assign bn_dnh =   {6{drive_b}} &  low_h_n;
+  assign bn_dpl = ~({6{drive_b}} &  lower);
+  assign bn_dnl =   {6{drive_b}} & ~lower;
+
+  // HOLD DECODE
+
+  logic [15:0] hold_slot;
+  logic        hold_sample_a, hold_sample_b;
+  logic [15:0] hold_filter, hold_test;
+  logic [2:0]  hold_share_slots;
+  logic [3:0]  hold_share_a, hold_share_b;
+
+  assign hold_slot     = hold_run ? 16'd1 << hold_count : 16'd0;
+  assign hold_sample_a = ~hold_frame;
+  assign hold_sample_b = hold_frame;
+
+  assign hold_test = {16{hold_slot[14]}};
+  assign hold_filter = {hold_slot[14:0], 1'b0};
+
+  assign as_hold = hold_mode_a ? (hold_sample_a ? hold_test : 16'd0)
+                               : (hold_sample_a ? hold_filter : {15'd0, hold_slot[15]});
+  assign bs_hold = hold_mode_b ? (hold_sample_b ? hold_test : 16'd0)
+                               : (hold_sample_b ? hold_filter : {15'd0, hold_slot[15]});
+
+  assign hold_share_slots = {|hold_slot[13:12], |hold_slot[9:8], |hold_slot[5:4]};
+  assign hold_share_a = {hold_sample_b & (|hold_slot[1:0]), {3{hold_sample_a}} & hold_share_slots};
+  assign hold_share_b = {hold_sample_a & (|hold_slot[1:0]), {3{hold_sample_b}} & hold_share_slots};
+
+  assign ah_hold = hold_mode_a ? 4'd0 : hold_share_a;
+  assign bh_hold = hold_mode_b ? 4'd0 : hold_share_b;
+
+  assign top_a = ~(hold_sample_b & (|hold_slot[10:2]));
+  assign top_b = ~(hold_sample_a & (|hold_slot[10:2]));
+
+endmodule

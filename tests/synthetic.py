@@ -1,0 +1,57 @@
+import numpy as np
+
+from ourif import ideal
+from ourif.codes import CLOCK, FRAME
+from ourif.record import COLUMNS
+
+VDD = 1.2
+VREF = 1.0
+LSB = 2 * VREF / 128
+DELAY = 1.5e-9
+LATENCY = 0.4e-9
+START = 10e-9
+
+
+def write(path, stimulus, frames, test=lambda t: 0.0, gain=(1.0, 1.0), offset=0.0,
+          valid_from=4, columns=COLUMNS):
+    """A record as the converter would leave it, with chosen gains per mode and an offset."""
+    time = np.arange(0.0, START + frames * FRAME, 0.1e-9)
+    clock = ((time - START - DELAY) % CLOCK) < CLOCK / 2
+    clock &= time >= START + DELAY
+    ph1d = np.where(clock, VDD, 0.0)
+    instants = START + np.arange(frames * 16) * CLOCK + CLOCK / 2 + DELAY
+    samples = np.array([stimulus(t) for t in instants])
+    test_level = np.array([test(t) for t in time])
+    sample_test = np.array([test(t) for t in instants]) > VDD / 2
+    modes = np.zeros(len(samples), dtype=bool)
+    for index in range(len(samples)):
+        last = index + (15 - index % 16)
+        modes[index] = sample_test[max(last - 16, 0)]
+    dvalid = np.zeros_like(time)
+    bits = np.zeros((7, len(time)))
+    for frame in range(valid_from - 1, frames - 1):
+        last = frame * 16 + 15
+        if modes[last]:
+            value = ideal.test_codes(samples, [last], LSB)[0]
+            scale = gain[1]
+        else:
+            value = ideal.filter_codes(samples, [last], ~modes, LSB)[0]
+            scale = gain[0]
+        code = int(np.clip(np.floor((value - 63.5) * scale + offset + 64.0), 0, 127))
+        begin = START + (frame + 1) * FRAME + 10 * CLOCK + LATENCY
+        window = (time >= begin) & (time < begin + CLOCK)
+        dvalid[window] = VDD
+        after = time >= begin
+        for bit in range(7):
+            bits[bit, after] = VDD * ((code >> bit) & 1)
+    vinp = 0.6 + 0.5 * np.array([stimulus(t) for t in time])
+    vinn = 0.6 - 0.5 * np.array([stimulus(t) for t in time])
+    data = {"time": time, "v(dvalid)": dvalid, "v(xcore.xphase.ph1d)": ph1d,
+            "v(inp_src)": vinp, "v(inn_src)": vinn, "v(test)": test_level}
+    for bit in range(7):
+        data[f"v(dout{bit})"] = bits[bit]
+    names = [name for name in columns]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(data[name] for name in names)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")

@@ -1,0 +1,219 @@
+import math
+
+import numpy as np
+import pytest
+
+import synthetic
+from ourif import ideal, measure
+from ourif.bisect import Bisection, signed_worst
+from ourif.codes import FRAME
+from ourif.record import Record
+from ourif.waves import WaveError
+
+LSB = synthetic.LSB
+
+
+def tone(frequency, amplitude_lsb, phase=0.0):
+    return lambda t: amplitude_lsb * LSB * math.sin(2 * math.pi * frequency * t + phase)
+
+
+def ramp_record(tmp_path, gain):
+    """Test mode for frames 0 to 11, then filter mode, a ramp in each."""
+    switch = 12 * FRAME + synthetic.START
+
+    def stimulus(t):
+        local = t - (switch + 4 * FRAME if t > switch else synthetic.START + 3 * FRAME)
+        return (-43.75 + 17.5 * np.clip(local / FRAME, 0, 5)) * LSB
+
+    path = tmp_path / "codes.txt"
+    synthetic.write(path, stimulus, 28, test=lambda t: 1.2 if t < switch else 0.0, gain=gain)
+    return Record(path, synthetic.VDD, synthetic.VREF)
+
+
+# FILTER REFERENCE
+def test_dc_gain_is_one():
+    samples = np.full(160, 20 * LSB)
+    value = ideal.filter_codes(samples, [159], np.ones(160, bool), LSB)[0]
+    assert value == pytest.approx(20 + 63.5, abs=1e-3)
+
+
+def test_five_megahertz_is_nulled():
+    instants = np.arange(320) * 12.5e-9
+    samples = 60 * LSB * np.sin(2 * math.pi * 5e6 * instants + 0.7)
+    value = ideal.filter_codes(samples, [319], np.ones(320, bool), LSB)[0]
+    assert value == pytest.approx(63.5, abs=0.05)
+
+
+def test_four_megahertz_attenuation_matches_table():
+    # Ideal attenuation 22.24 dB at 4 MHz (Lin et al., Table I)
+    instants = np.arange(640) * 12.5e-9
+    outputs = []
+    for phase in np.linspace(0, 2 * math.pi, 16, endpoint=False):
+        samples = 60 * LSB * np.sin(2 * math.pi * 4e6 * instants + phase)
+        outputs.append(ideal.filter_codes(samples, [639], np.ones(640, bool), LSB)[0] - 63.5)
+    assert 20 * math.log10(60 / max(np.abs(outputs))) == pytest.approx(22.27, abs=0.3)
+
+
+def test_test_mode_takes_last_slot():
+    samples = np.arange(32) * LSB
+    assert ideal.test_codes(samples, [15, 31], LSB) == pytest.approx([15 + 63.5, 31 + 63.5])
+
+
+# RECORDS
+def test_tone_error_is_quantisation_only(tmp_path):
+    path = tmp_path / "codes.txt"
+    synthetic.write(path, tone(1.25e6, 57.6), 14)
+    record = Record(path, synthetic.VDD, synthetic.VREF)
+    filtering = ~record.code_modes()
+    expected = ideal.filter_codes(record.samples, record.last_slots[filtering],
+                                  ~record.test_frames, LSB)
+    assert len(expected) >= 9
+    assert measure.rms_error(record.codes[filtering], expected) < 0.4
+
+
+def test_tone_error_sees_a_halved_gain(tmp_path):
+    path = tmp_path / "codes.txt"
+    synthetic.write(path, tone(1.25e6, 57.6), 14, gain=(0.5, 1.0))
+    record = Record(path, synthetic.VDD, synthetic.VREF)
+    expected = ideal.filter_codes(record.samples, record.last_slots, ~record.test_frames, LSB)
+    assert measure.rms_error(record.codes, expected) > 8
+
+
+def test_gain_match_reads_known_errors(tmp_path):
+    for gains, expected in (((1.0, 1.0), 0.0), ((0.95, 1.0), -5.0), ((1.0, 0.95), 5.26)):
+        record = ramp_record(tmp_path, gains)
+        testing = record.code_modes()
+        filtering = ~testing
+        assert np.count_nonzero(testing) >= 7 and np.count_nonzero(filtering) >= 7
+        value = measure.gain_error_pct(
+            ideal.filter_codes(record.samples, record.last_slots[filtering], ~record.test_frames, LSB),
+            record.codes[filtering],
+            ideal.test_codes(record.samples, record.last_slots[testing], LSB),
+            record.codes[testing])
+        assert value == pytest.approx(expected, abs=1.0)
+
+
+def test_swapped_slope_sign_is_seen():
+    x = np.arange(10.0)
+    assert measure.slope(x, 2 * x) == pytest.approx(2)
+    assert measure.slope(x, -2 * x) == pytest.approx(-2)
+
+
+def test_rejection_known_answer():
+    assert measure.rejection_db(64, [64, 64], [66, 66]) == pytest.approx(20 * math.log10(64 / 3))
+    assert measure.rejection_db(64, [66, 66], [64, 64]) == pytest.approx(20 * math.log10(64 / 3))
+    assert measure.rejection_db(64, [64], [64, 64]) == pytest.approx(20 * math.log10(64))
+
+
+def test_codes_are_read_while_dvalid_is_high(tmp_path):
+    path = tmp_path / "codes.txt"
+    synthetic.write(path, lambda t: 10.3 * LSB, 8, valid_from=2)
+    record = Record(path, synthetic.VDD, synthetic.VREF)
+    assert list(record.codes) == [74] * len(record.codes)
+    assert len(record.codes) == 6
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "codes.txt"
+    columns = [name for name in synthetic.COLUMNS if name != "v(dout3)"]
+    synthetic.write(path, lambda t: 0.0, 6, columns=columns)
+    with pytest.raises(WaveError):
+        Record(path, synthetic.VDD, synthetic.VREF)
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "codes.txt"
+    synthetic.write(path, lambda t: 0.0, 6)
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveError):
+        Record(path, synthetic.VDD, synthetic.VREF)
+
+
+def test_empty_file_fails(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text("")
+    with pytest.raises(WaveError):
+        Record(path, synthetic.VDD, synthetic.VREF)
+
+
+def test_measures_refuse_too_little():
+    with pytest.raises(ValueError):
+        measure.slope([1, 2], [1, 2])
+    with pytest.raises(ValueError):
+        measure.slope([1, 1, 1], [1, 2, 3])
+    with pytest.raises(ValueError):
+        measure.rms_error([1], [1])
+    with pytest.raises(ValueError):
+        measure.rejection_db(64, [], [64])
+
+
+# BISECTION
+def converter(edge):
+    return lambda level: 64 if level >= edge else 63
+
+
+def bisect(edge, bound):
+    search = Bisection(bound)
+    while not search.done:
+        search.update(converter(edge)(search.level))
+    return search
+
+
+def test_bisection_finds_edge_inside():
+    for edge in (0.7, -1.3, 0.0):
+        search = bisect(edge, 2.0)
+        assert not search.at_bound
+        assert search.estimate == pytest.approx(edge, abs=0.07)
+
+
+def test_bisection_beyond_two_lsb_hits_bound_then_wide_search():
+    search = bisect(-3.1, 2.0)
+    assert search.at_bound
+    wide = bisect(-3.1, 8.0)
+    assert not wide.at_bound
+    assert wide.estimate == pytest.approx(-3.1, abs=0.26)
+
+
+def test_bisection_refuses_garbage():
+    with pytest.raises(ValueError):
+        Bisection(2.0).update(200)
+
+
+def test_signed_worst_both_orders():
+    assert signed_worst([0.3, -0.5]) == -0.5
+    assert signed_worst([-0.5, 0.3]) == -0.5
+    assert signed_worst([0.5, -0.3]) == 0.5
+    assert signed_worst([-0.3, 0.5]) == 0.5
+    with pytest.raises(ValueError):
+        signed_worst([])
+
+
+# OFFSET TESTER
+def run_tester(edge_a, edge_b, valid_from=4):
+    from ourif.offset import Tester
+    tester = Tester()
+    levels = {}
+    for frame in range(40):
+        sampled = frame - 1
+        if sampled >= 0 and frame >= valid_from and sampled in levels:
+            edge = edge_a if sampled % 2 == 0 else edge_b
+            tester.take(sampled, converter(edge)(levels[sampled]))
+        if tester.finished:
+            return tester.result, frame
+        levels[frame] = tester.level_for("a" if frame % 2 == 0 else "b", frame)
+    raise AssertionError("tester did not finish")
+
+
+def test_tester_bisects_both_cdacs():
+    result, frames = run_tester(0.4, -0.9)
+    assert result["a"] == pytest.approx(0.4, abs=0.07)
+    assert result["b"] == pytest.approx(-0.9, abs=0.07)
+    assert frames <= 16
+
+
+def test_tester_widens_beyond_two_lsb():
+    result, _ = run_tester(5.2, 0.1)
+    assert result["a"] == pytest.approx(5.2, abs=0.26)
+    assert result["b"] == pytest.approx(0.1, abs=0.07)
