@@ -8,10 +8,10 @@ VINP inp_src 0 sin({vcm} {amplitude} 1.25meg 0 0 30)
 VINN inn_src 0 sin({vcm} {-amplitude} 1.25meg 0 0 30)
 VTEST test 0 0
 
-* Average over the last two frames, after reset has acted.
+* Average over frames 1 and 2, after reset has acted.
 .options reltol=2e-3
-.tran 2n 0.81u
-.meas tran supply_current avg i(VSUPPLY) from=0.41u to=0.81u
-.meas tran reference_current avg i(VREFERENCE) from=0.41u to=0.81u
+.tran 2n 0.61u
+.meas tran supply_current avg i(VSUPPLY) from=0.21u to=0.61u
+.meas tran reference_current avg i(VREFERENCE) from=0.21u to=0.61u
 .meas tran power_uw param = '-1e6 * (vdd * supply_current + vref * reference_current)'
 .end

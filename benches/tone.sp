@@ -9,6 +9,6 @@ VINN inn_src 0 sin({vcm} {-amplitude} 1.25meg 0 0 30)
 VTEST test 0 0
 
 .options reltol=2e-3
-.tran 2n 2.8u
+.tran 2n 2.36u
 .include $ROOT/benches/record.spice
 .end

@@ -170,9 +170,10 @@ Clock  Sampling CDAC X         Converting CDAC Y                          CH sha
 - Y's iso switch closes while Y's top is still held, so the comparator input
   starts every conversion from VREF. The top opens TQ after the falling edge in
   clock 2, before the share gates open at the PH1D fall D after that edge.
-- In test mode the 20 nodes of X track from the PH1D rise in clock 14 and
-  sample at the PH1D fall in clock 15, the window of slot 15. Y is converting
-  then, so no other CDAC is on the input.
+- In test mode the 20 nodes of X track from the PH1D rise in clock 0 and
+  sample at the PH1D fall in clock 15, the edge of slot 15. All 64 units then
+  settle through the source and the top switch in series (about 5 ns), so
+  they get the whole frame. The other CDAC is converting or idle meanwhile.
 - TEST is latched for each CDAC at the rising edge that starts clock 15 of the
   frame before its sampling frame, which is where its slot 0 starts tracking,
   and both latches follow TEST during reset. The latched mode governs that CDAC
@@ -237,23 +238,29 @@ CLK through 50 ohm with 100 ps edges, VREF through 10 ohm and VDD through
 ============================= ============ ========================================================
 Row                           Bench        Stimulus
 ============================= ============ ========================================================
-rejection_5mhz                reject5m     DC reference, then a full-scale 5 MHz tone from a frame
-                                           edge at phase 0, 45, 90 or 135 degrees
-gain_match, function_corners  gain         test mode, then filter mode, each a ramp from -54 to
-                                           +54 LSB at 13.5 LSB a frame (a half-integer step, so
-                                           quantisation errors alternate and cancel in the slope)
+rejection_5mhz                reject5m     DC reference (codes of frames 5 and 6), then a
+                                           full-scale 5 MHz tone from frame 7 at phase 0, 45, 90
+                                           or 135 degrees (codes of frames 9 and 10); long sweep
+gain_match, function_corners  gain         test mode from reset, then filter mode, each a ramp
+                                           from -43.75 to +43.75 LSB at 17.5 LSB a frame (a
+                                           half-integer step, so quantisation errors alternate)
 offset, offset_stretch        offset       test mode, a tester sets A's level in even frames and
                                            B's in odd frames, five bisection steps each over
-                                           +/-2 LSB, again over +/-8 LSB where a bound was hit
-function_typical              tone         1.25 MHz at 0.9 of full scale in filter mode
-power                         power        the tone, synthesised controller, four frames
+                                           +/-2 LSB, again over +/-8 LSB where a bound was hit;
+                                           long sweep
+function_typical              tone         1.25 MHz at 0.9 of full scale in filter mode, six codes
+power                         power        the same tone, synthesised controller, four frames
+fullscale_leakage             fullscale    test mode at +60 and -60 LSB, ff_hot at 1.14 V
 history_ratio_low, _high      ratio        AC capacitance of the CH bus and of each bank
 share_residual                share        one bank into CH at three CH levels
 select_margin_en, _hold,      phase_margin phase_gen with bench selects TQ after each edge
 top_before_share, phase_glitch
 comparator_decision           comparator   1 mV at 0.9 V common mode
+logic_reset                   logic_reset  the controller's reset test in Icarus, RTL and gates
 ============================= ============ ========================================================
 
-The codes are compared with the ideal H(z) applied to the input at the actual
+The long sweeps are configured in sweeps/ourif.toml and run with make
+sweep-offset and make sweep-reject, because their 72 whole-core runs need
+far more CPU than CI has. The codes are compared with the ideal H(z) applied to the input at the actual
 sampling edges (the falling edges of PH1D in the same run), so every
 whole-core figure is independent of the bench's frame alignment.

@@ -51,12 +51,38 @@ Longer gates do not help enough (452 nA at 0.2 um, 291 nA at 0.5 um) and cost
 resistance. At ff_hot's own 1.26 V supply the leakage is 36 nA. Hand runs in
 the CDAC block work.
 
+Controller bridge delays
+------------------------
+
+d_cosim adds 1 ns to every controller output by default, which would have
+put the bench's clock-to-output delay at 1.4 ns and the select margin under
+0.5 ns. With delay=0 instead, the Icarus shim stopped on time reversals at
+every clock edge, because ngspice rejects time steps after an event and steps
+back behind the cosimulation time. The model now takes delay=0.1n and the
+input bridges 0.25 ns, so the outputs still cross mid-rail 0.4 ns after the
+clock edge.
+
 Whole-core run time
 -------------------
 
 The first whole-core deck took about 140 s of CPU a frame with gear
-integration and reltol = 1e-4. Device evaluation is 85% of it (about 12 us
-for each of the 890 PSP instances for each Newton iteration), and the time
-step is set by the clock edges, not by the .tran step. Trapezoidal
-integration with reltol = 2e-3 and a 2 ns quiet step brought it to about
-44 s a frame.
+integration and reltol = 1e-4, while a broken supply still kept the circuit
+idle. Trapezoidal integration, reltol = 2e-3 and a 2 ns quiet step brought
+the idle deck to about 44 s a frame, but with the core converting it takes
+about 150 s a frame at tt: 2,200 time points and 11,000 Newton iterations a
+frame at about 11 us for each of the 890 PSP instances. The points gather at
+the PH1D edges (about 40 each a clock), where slots connect and sampling gates
+open. Looser tolerances gained under 20% and a smooth clock source none, so
+the long sweeps (offset and 5 MHz rejection, 72 runs) were moved out of CI.
+
+Test-mode gain 2% low
+---------------------
+
+The first gain run at tt (signoff sim signoff/ourif.toml gain --corner tt,
+schematic) read a filter-mode slope of 1.016 and a test-mode slope of 0.980,
+a gain_match of 3.7% against the 3% limit, and test-mode codes that
+remembered the previous conversion by about 2%. In test mode all 64 units
+settle through the 1 kohm source and the 2 kohm top switch in series, about
+5 ns, and the 1.5-clock window left 3.6 time constants. Test mode now tracks
+for the whole sampling frame and still samples on the slot-15 edge, so the
+sampling-switch charge is unchanged.

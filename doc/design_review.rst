@@ -137,9 +137,9 @@ of architecture (findings 14 on). No limit of the specification was eased.
        difference between the two levels, up to 0.57 LSB in the offset
        bisection.
      - major
-     - Test-mode tracking runs in clocks 14 and 15 of the sampling frame,
-       while the other CDAC converts, so no other CDAC is on the input. The
-       plan now says so.
+     - Test-mode tracking runs from clock 0 to the slot-15 edge of the
+       sampling frame, after the other CDAC's last edge. The plan now says
+       so.
      - offset; the controller testbench checks the test-mode windows
    * - 15
      - Slot k+1 joins the input half a clock before slot k samples, with its

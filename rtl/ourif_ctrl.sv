@@ -186,7 +186,9 @@ module ourif_ctrl (
   assign convert_a = frame;
   assign convert_b = ~frame;
 
-  assign sample_test   = {16{slot[14] | slot[15]}};
+  // Test mode tracks the whole frame, because all 64 units settle through the
+  // source and the top switch in series, and ends on the slot-15 edge.
+  assign sample_test   = {16{|slot}};
   assign sample_filter = slot | {slot[14:0], 1'b0};
 
   assign as_en = mode_a ? (sample_a ? sample_test : 16'd0)
@@ -251,7 +253,7 @@ module ourif_ctrl (
   assign hold_sample_a = ~hold_frame;
   assign hold_sample_b = hold_frame;
 
-  assign hold_test = {16{hold_slot[14]}};
+  assign hold_test = {16{|hold_slot[14:0]}};
   assign hold_filter = {hold_slot[14:0], 1'b0};
 
   assign as_hold = hold_mode_a ? (hold_sample_a ? hold_test : 16'd0)

@@ -112,7 +112,7 @@ module ctrl_tb;
       return v;
     if (f % 2 == z) begin
       if (mode_of(f - 1))
-        v = (c >= 14) ? '1 : '0;
+        v = '1;
       else
         for (int j = 0; j < 16; j++)
           v[j] = (c == j) || (c == j - 1);
@@ -130,7 +130,7 @@ module ctrl_tb;
       return v;
     if (f % 2 == z) begin
       if (mode_of(f - 1))
-        v = (c == 14) ? '1 : '0;
+        v = (c <= 14) ? '1 : '0;
       else
         for (int j = 1; j < 16; j++)
           v[j] = (c == j - 1);
