@@ -86,3 +86,12 @@ settle through the 1 kohm source and the 2 kohm top switch in series, about
 5 ns, and the 1.5-clock window left 3.6 time constants. Test mode now tracks
 for the whole sampling frame and still samples on the slot-15 edge, so the
 sampling-switch charge is unchanged.
+
+Operating point at ss_cold
+--------------------------
+
+In the first CI run the gain deck failed at two corners: at ss_cold the
+operating point did not converge (gmin and source stepping both failed), and
+at ff_hot the transient stopped with a time step too small at 195 ns. Both
+passed with a 1 Tohm shunt from every node to ground (``rshunt``), which
+leaks 1 pA a volt, under 0.001 LSB from a held node in a frame.
