@@ -10,9 +10,10 @@ VINP inp_src 0 pwl(0 {vcm + level} 0.82u {vcm + level} 0.84u {vcm - level})
 VINN inn_src 0 pwl(0 {vcm - level} 0.82u {vcm - level} 0.84u {vcm + level})
 VTEST test 0 {vdd}
 
-* A 1 Tohm shunt on every node lets the operating point converge at ss_cold
-* and keeps ff_hot off a time-step failure; it leaks under 0.001 LSB a frame.
-.options reltol=2e-3 rshunt=1e12
+* Gear integration and a 1 Tohm shunt on every node keep the run off the
+* time-step failures that trapezoidal runs met at every corner; the shunt
+* leaks under 0.001 LSB a frame.
+.options method=gear reltol=2e-3 rshunt=1e12
 .tran 2n 1.76u
 .include $ROOT/benches/record.spice
 .end

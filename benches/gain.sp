@@ -15,9 +15,10 @@ VINN inn_src 0 pwl(0 {vcm + span} 0.205u {vcm + span} 1.205u {vcm - span} 1.25u 
 + 1.3u {vcm + span} 2.21u {vcm + span} 3.21u {vcm - span} 4u {vcm - span})
 VTEST test 0 pwl(0 {vdd} 1.3u {vdd} 1.3001u 0)
 
-* A 1 Tohm shunt on every node lets the operating point converge at ss_cold
-* and keeps ff_hot off a time-step failure; it leaks under 0.001 LSB a frame.
-.options reltol=2e-3 rshunt=1e12
+* Gear integration and a 1 Tohm shunt on every node keep the run off the
+* time-step failures that trapezoidal runs met at every corner; the shunt
+* leaks under 0.001 LSB a frame.
+.options method=gear reltol=2e-3 rshunt=1e12
 .tran 2n 3.76u
 .include $ROOT/benches/record.spice
 .end

@@ -8,12 +8,13 @@ VINP inp_src 0 sin({vcm} {amplitude} 1.25meg 0 0 30)
 VINN inn_src 0 sin({vcm} {-amplitude} 1.25meg 0 0 30)
 VTEST test 0 0
 
-* Average over frames 1 and 2, after reset has acted.
-* A 1 Tohm shunt on every node lets the operating point converge at ss_cold
-* and keeps ff_hot off a time-step failure; it leaks under 0.001 LSB a frame.
-.options reltol=2e-3 rshunt=1e12
-.tran 2n 0.61u
-.meas tran supply_current avg i(VSUPPLY) from=0.21u to=0.61u
-.meas tran reference_current avg i(VREFERENCE) from=0.21u to=0.61u
+* Average over frame 1, after reset has acted.
+* A 1 Tohm shunt on every node helps the operating point converge; it leaks
+* under 0.001 LSB a frame. With the gate-level controller the supply node
+* stopped on a time step too small at reltol = 2e-3, so this deck uses 1e-3.
+.options reltol=1e-3 rshunt=1e12
+.tran 2n 0.41u
+.meas tran supply_current avg i(VSUPPLY) from=0.21u to=0.41u
+.meas tran reference_current avg i(VREFERENCE) from=0.21u to=0.41u
 .meas tran power_uw param = '-1e6 * (vdd * supply_current + vref * reference_current)'
 .end

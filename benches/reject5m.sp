@@ -11,9 +11,10 @@ BINP inp_src 0 V = {vcm} + (time > {start} ? {amplitude} * sin(2 * pi * 5e6 * (t
 BINN inn_src 0 V = {vcm} - (time > {start} ? {amplitude} * sin(2 * pi * 5e6 * (time - {start}) + {phase} * pi / 180) : 0)
 VTEST test 0 0
 
-* A 1 Tohm shunt on every node lets the operating point converge at ss_cold
-* and keeps ff_hot off a time-step failure; it leaks under 0.001 LSB a frame.
-.options reltol=2e-3 rshunt=1e12
+* Gear integration and a 1 Tohm shunt on every node keep the run off the
+* time-step failures that trapezoidal runs met at every corner; the shunt
+* leaks under 0.001 LSB a frame.
+.options method=gear reltol=2e-3 rshunt=1e12
 .tran 2n 2.36u
 .include $ROOT/benches/record.spice
 .end

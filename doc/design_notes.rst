@@ -95,3 +95,15 @@ operating point did not converge (gmin and source stepping both failed), and
 at ff_hot the transient stopped with a time step too small at 195 ns. Both
 passed with a 1 Tohm shunt from every node to ground (``rshunt``), which
 leaks 1 pA a volt, under 0.001 LSB from a held node in a frame.
+
+Time-step failures with trapezoidal integration
+-----------------------------------------------
+
+With trapezoidal integration at reltol = 2e-3 and the node shunt, the second
+CI run still stopped with a time step too small: the tone deck at tt at
+1.01 us and the gain deck at ff_hot at 1.42 us, at points that the first run
+had passed. The gate-level power deck stopped the same way at 45 ns. Gear
+integration (as the PDK's known behaviour suggests) passed those points, so
+the whole-core decks now use method = gear at reltol = 2e-3, about a quarter
+slower. The power deck, whose failure went away at reltol = 1e-3 with
+trapezoidal integration, keeps that setting.

@@ -27,7 +27,7 @@ def compose(root, header, netlist, vdd, vcm):
         with open(os.path.join(root, path)) as handle:
             lines.append(handle.read().replace("$ROOT", root))
     lines += [f"VINP inp_src 0 {vcm}", f"VINN inn_src 0 {vcm}", f"VTEST test 0 {vdd}",
-              ".options reltol=2e-3 rshunt=1e12",
+              ".options method=gear reltol=2e-3 rshunt=1e12",
               f".tran 2n {FRAME_LIMIT * FRAME:.4g}",
               ".save " + " ".join(PROBES), ".end"]
     return "\n".join(lines) + "\n"

@@ -27,7 +27,33 @@ The design is described in [doc/architecture.rst](doc/architecture.rst), its rev
 
 Every figure below comes from the schematic (no block is drawn yet), with estimated wire loads and the PDK's junction areas, and names the `signoff sim` run that gave it. The model rows have no figure yet.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corners run | Run | Source |
+|---|---|---|---|---|---|
+| function_typical | at most 3 LSB rms | TONE_TT | tt | R_TONE | schematic |
+| gain_match | within 3% | GAIN_PCT | tt, ss_cold, ff_hot | R_GAIN | schematic |
+| function_corners | at most 5 LSB | GAIN_MAX | tt, ss_cold, ff_hot | R_GAIN | schematic |
+| power | at most 300 uW | POWER | tt | R_POWER | schematic, controller as kit cells |
+| rejection_5mhz | at least 24 dB | 32.6 dB at 0, 45, 90 and 135 degrees | tt only | `signoff sim sweeps/ourif.toml reject5m --corner tt --at phase=P` (trapezoidal integration, before the change to gear) | schematic, not the extracted array |
+| offset | at most 1 LSB (3 sigma of 20) | not measured; one run without mismatch gave +0.06 LSB (A) and -0.06 LSB (B) | tt, nominal only | `signoff sim signoff/ourif.toml offset --corner tt --samples 0`, before test mode tracked the whole frame | schematic |
+| offset_stretch | at most 0.5 LSB | not measured | none | | |
+| attenuation_9_11mhz, attenuation_4_6mhz, sndr_test_mode, model_agreement | | not built | none | | model |
+| logic_reset | 0 unknown outputs | 0 | once | `signoff sim signoff/ourif.toml logic_reset` | RTL and gates in Icarus |
+| logic_bench, flow rows | | not built | none | | |
+
+Rows of the project's own:
+
+| Row | Limit | Worst figure | Corners | Source |
+|---|---|---|---|---|
+| history_ratio_low, history_ratio_high | 1.94 to 2.06 | 1.9885 (ff_hot) to 2.0149 (ss_cold) | all three | schematic with wire-load estimates |
+| share_residual | at most 1e-3 | 4.3e-6 (ff_hot) | all three | schematic |
+| select_margin_en | at least 0.5 ns | 1.41 ns (ff_hot) | all three | schematic, bench selects 0.4 ns after the edge |
+| select_margin_hold | at least 0.5 ns | 1.28 ns (ff_hot) | all three | schematic |
+| top_before_share | at least 0.5 ns | 1.34 ns (ff_hot) | all three | schematic |
+| phase_glitch | at most 0.1 V | 1.0 mV | all three | schematic |
+| comparator_decision | at most 2 ns | 1.63 ns (tt) | all three | schematic |
+| fullscale_leakage | at most 1.5 LSB | FULLSCALE | ff_hot at 1.14 V | schematic |
+
+The block rows come from `signoff sim signoff/ourif.toml BENCH --corner C` for ratio, share, phase_margin and comparator. Figures marked as not measured or not built are listed, with their reasons, in `signoff/pending`.
 
 ## Running it
 
@@ -44,7 +70,13 @@ The project needs these tools, which come with the machine image: the PDK in `$P
 
 ## CI time
 
-CI_TABLE
+Every whole-core run is a transient of the full core (about 890 PSP transistors, 434 capacitors, the controller through 192 bridges) and costs about 150 s of CPU a simulated frame at tt, measured with `signoff sim` on this machine (8 cores). One run of each bench at tt, in CPU time:
+
+| Bench | Frames | CPU a run | Runs in CI |
+|---|---|---|---|
+CI_ROWS
+
+The rows of `signoff run` in CI add up to about CI_CPU CPU-minutes, which signoff spreads over the 8 cores. The longest single run (CI_LONGEST) and the planted comparator fault, which runs the tone bench again, set the wall time at an estimated CI_WALL minutes, well above the specification's 30-minute aim. The offset and 5 MHz rejection sweeps would add about 26 CPU-hours, so they run outside CI with `make sweep-offset` and `make sweep-reject`. CI_MEASURED
 
 ## Layout of the repository
 
