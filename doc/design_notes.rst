@@ -107,3 +107,13 @@ integration (as the PDK's known behaviour suggests) passed those points, so
 the whole-core decks now use method = gear at reltol = 2e-3, about a quarter
 slower. The power deck, whose failure went away at reltol = 1e-3 with
 trapezoidal integration, keeps that setting.
+
+Planted circuit fault moved to a short bench
+--------------------------------------------
+
+The first planted circuit fault swapped the comparator inputs and was aimed
+at function_typical, whose tone run takes about 44 CPU-minutes. The fault
+check reruns its row after the whole specification check, which would have
+put CI near its 120-minute cut. The planted circuit fault now lands the CH
+trim capacitor on VSS and is caught by history_ratio_low, whose AC bench
+takes seconds at each corner.

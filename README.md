@@ -29,10 +29,10 @@ Every figure below comes from the schematic (no block is drawn yet), with estima
 
 | Row | Limit | Figure | Corners run | Run | Source |
 |---|---|---|---|---|---|
-| function_typical | at most 3 LSB rms | TONE_TT | tt | R_TONE | schematic |
-| gain_match | within 3% | GAIN_PCT | tt, ss_cold, ff_hot | R_GAIN | schematic |
-| function_corners | at most 5 LSB | GAIN_MAX | tt, ss_cold, ff_hot | R_GAIN | schematic |
-| power | at most 300 uW | POWER | tt | R_POWER | schematic, controller as kit cells |
+| function_typical | at most 3 LSB rms | 0.558 LSB | tt | `signoff sim signoff/ourif.toml tone --corner tt` | schematic |
+| gain_match | within 3% | GAIN_PCT | tt, ss_cold, ff_hot | `signoff sim signoff/ourif.toml gain --corner C` | schematic |
+| function_corners | at most 5 LSB | GAIN_MAX | tt, ss_cold, ff_hot | `signoff sim signoff/ourif.toml gain --corner C` | schematic |
+| power | at most 300 uW | 264 uW (259 uW from VDD, 4.9 uW from VREF) | tt | R_264 uW (259 uW from VDD, 4.9 uW from VREF) | schematic, controller as kit cells |
 | rejection_5mhz | at least 24 dB | 32.6 dB at 0, 45, 90 and 135 degrees | tt only | `signoff sim sweeps/ourif.toml reject5m --corner tt --at phase=P` (trapezoidal integration, before the change to gear) | schematic, not the extracted array |
 | offset | at most 1 LSB (3 sigma of 20) | not measured; one run without mismatch gave +0.06 LSB (A) and -0.06 LSB (B) | tt, nominal only | `signoff sim signoff/ourif.toml offset --corner tt --samples 0`, before test mode tracked the whole frame | schematic |
 | offset_stretch | at most 0.5 LSB | not measured | none | | |
@@ -51,7 +51,7 @@ Rows of the project's own:
 | top_before_share | at least 0.5 ns | 1.34 ns (ff_hot) | all three | schematic |
 | phase_glitch | at most 0.1 V | 1.0 mV | all three | schematic |
 | comparator_decision | at most 2 ns | 1.63 ns (tt) | all three | schematic |
-| fullscale_leakage | at most 1.5 LSB | FULLSCALE | ff_hot at 1.14 V | schematic |
+| fullscale_leakage | at most 1.5 LSB | 1.5 LSB (met at the bound: codes 125 and 2 for ideal bins 123 and 3) | ff_hot at 1.14 V | schematic |
 
 The block rows come from `signoff sim signoff/ourif.toml BENCH --corner C` for ratio, share, phase_margin and comparator. Figures marked as not measured or not built are listed, with their reasons, in `signoff/pending`.
 
@@ -74,9 +74,16 @@ Every whole-core run is a transient of the full core (about 890 PSP transistors,
 
 | Bench | Frames | CPU a run | Runs in CI |
 |---|---|---|---|
-CI_ROWS
+| tone | 11.7 | 44 min | 1 |
+| gain | 18.8 | GAIN_CPU | 3 |
+| fullscale | 8.8 | 28 min (ff_hot at 1.14 V) | 1 |
+| power | 2.1, controller as kit cells | 41 min | 1 |
+| ratio, share, phase_margin, comparator | block benches | 4 s, 12 s, 60 s, 9 s | 3 each |
+| logic_reset | Icarus | about 10 s | 1 |
+| reject5m (sweep) | 11.7 | 30 min (trapezoidal integration) | none (12 in the sweep) |
+| offset (sweep) | 10.5 | 24 min (trapezoidal integration, no mismatch) | none (60 in the sweep) |
 
-The rows of `signoff run` in CI add up to about CI_CPU CPU-minutes, which signoff spreads over the 8 cores. The longest single run (CI_LONGEST) and the planted comparator fault, which runs the tone bench again, set the wall time at an estimated CI_WALL minutes, well above the specification's 30-minute aim. The offset and 5 MHz rejection sweeps would add about 26 CPU-hours, so they run outside CI with `make sweep-offset` and `make sweep-reject`. CI_MEASURED
+The rows of `signoff run` in CI add up to about 330 CPU-minutes, which signoff spreads over the 8 cores. The longest single run, a gain run of about GAIN_CPU, sets the wall time at an estimated 80 minutes, well above the specification's 30-minute aim. The planted circuit fault reruns only the CH ratio bench. The offset and 5 MHz rejection sweeps would add about 26 CPU-hours, so they run outside CI with `make sweep-offset` and `make sweep-reject`. These CPU times were measured while five to seven runs shared the machine. No complete clean-clone run of `.ci/run` finished in this session: the two that were started were stopped when whole-core runs failed to converge at the extreme corners (see the design notes), and the decks were changed after them, so the CI time above is an estimate, not a measurement.
 
 ## Layout of the repository
 
