@@ -30,9 +30,9 @@ Every figure below comes from the schematic (no block is drawn yet), with estima
 | Row | Limit | Figure | Corners run | Run | Source |
 |---|---|---|---|---|---|
 | function_typical | at most 3 LSB rms | 0.558 LSB | tt | `signoff sim signoff/ourif.toml tone --corner tt` | schematic |
-| gain_match | within 3% | GAIN_PCT | tt, ss_cold, ff_hot | `signoff sim signoff/ourif.toml gain --corner C` | schematic |
-| function_corners | at most 5 LSB | GAIN_MAX | tt, ss_cold, ff_hot | `signoff sim signoff/ourif.toml gain --corner C` | schematic |
-| power | at most 300 uW | 264 uW (259 uW from VDD, 4.9 uW from VREF) | tt | R_264 uW (259 uW from VDD, 4.9 uW from VREF) | schematic, controller as kit cells |
+| gain_match | within 3% | +0.35% (tt), +0.28% (ss_cold), +1.29% (ff_hot) | tt, ss_cold, ff_hot | `signoff sim signoff/ourif.toml gain --corner C` | schematic |
+| function_corners | at most 5 LSB | 1.29 LSB (tt), 1.30 LSB (ss_cold), 1.79 LSB (ff_hot) | tt, ss_cold, ff_hot | `signoff sim signoff/ourif.toml gain --corner C` | schematic |
+| power | at most 300 uW | 264 uW (259 uW from VDD, 4.9 uW from VREF) | tt | `signoff sim signoff/ourif.toml power --corner tt` | schematic, controller as kit cells |
 | rejection_5mhz | at least 24 dB | 32.6 dB at 0, 45, 90 and 135 degrees | tt only | `signoff sim sweeps/ourif.toml reject5m --corner tt --at phase=P` (trapezoidal integration, before the change to gear) | schematic, not the extracted array |
 | offset | at most 1 LSB (3 sigma of 20) | not measured; one run without mismatch gave +0.06 LSB (A) and -0.06 LSB (B) | tt, nominal only | `signoff sim signoff/ourif.toml offset --corner tt --samples 0`, before test mode tracked the whole frame | schematic |
 | offset_stretch | at most 0.5 LSB | not measured | none | | |
@@ -75,7 +75,7 @@ Every whole-core run is a transient of the full core (about 890 PSP transistors,
 | Bench | Frames | CPU a run | Runs in CI |
 |---|---|---|---|
 | tone | 11.7 | 44 min | 1 |
-| gain | 18.8 | GAIN_CPU | 3 |
+| gain | 18.8 | 70 min | 3 |
 | fullscale | 8.8 | 28 min (ff_hot at 1.14 V) | 1 |
 | power | 2.1, controller as kit cells | 41 min | 1 |
 | ratio, share, phase_margin, comparator | block benches | 4 s, 12 s, 60 s, 9 s | 3 each |
@@ -83,7 +83,7 @@ Every whole-core run is a transient of the full core (about 890 PSP transistors,
 | reject5m (sweep) | 11.7 | 30 min (trapezoidal integration) | none (12 in the sweep) |
 | offset (sweep) | 10.5 | 24 min (trapezoidal integration, no mismatch) | none (60 in the sweep) |
 
-The rows of `signoff run` in CI add up to about 330 CPU-minutes, which signoff spreads over the 8 cores. The longest single run, a gain run of about GAIN_CPU, sets the wall time at an estimated 80 minutes, well above the specification's 30-minute aim. The planted circuit fault reruns only the CH ratio bench. The offset and 5 MHz rejection sweeps would add about 26 CPU-hours, so they run outside CI with `make sweep-offset` and `make sweep-reject`. These CPU times were measured while five to seven runs shared the machine. No complete clean-clone run of `.ci/run` finished in this session: the two that were started were stopped when whole-core runs failed to converge at the extreme corners (see the design notes), and the decks were changed after them, so the CI time above is an estimate, not a measurement.
+The rows of `signoff run` in CI add up to about 330 CPU-minutes, which signoff spreads over the 8 cores. The longest single run, a gain run of about 70 min, sets the wall time at an estimated 80 minutes, well above the specification's 30-minute aim. The planted circuit fault reruns only the CH ratio bench. The offset and 5 MHz rejection sweeps would add about 26 CPU-hours, so they run outside CI with `make sweep-offset` and `make sweep-reject`. These CPU times were measured while five to seven runs shared the machine. No complete clean-clone run of `.ci/run` finished in this session: the two that were started were stopped when whole-core runs failed to converge at the extreme corners (see the design notes), and the decks were changed after them, so the CI time above is an estimate, not a measurement.
 
 ## Layout of the repository
 
