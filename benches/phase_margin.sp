@@ -142,7 +142,7 @@ meas tran en_fall trig v(en0) val=$&half fall=1 targ v(xpg.ph1d) val=$&half rise
 meas tran hold_rise trig v(hold0) val=$&half rise=1 targ v(xpg.ph1d) val=$&half fall=2 > /dev/null
 meas tran hold_fall trig v(hold0) val=$&half fall=1 targ v(xpg.ph1d) val=$&half fall=3 > /dev/null
 meas tran top trig v(ATOP_GB) val=$&half rise=1 targ v(AH_G0) val=$&half fall=1 > /dev/null
-meas tran gap trig v(xpg.ph1d) val=$&half fall=2 targ v(ph2) val=$&half rise=2 > /dev/null
+meas tran gap trig v(xpg.ph1d) val=$&half fall=2 targ v(ph2) val=$&half rise=1 > /dev/null
 meas tran delay_rise trig v(clk) val=$&half rise=2 targ v(xpg.ph1d) val=$&half rise=2 > /dev/null
 meas tran delay_fall trig v(clk) val=$&half fall=2 targ v(xpg.ph1d) val=$&half fall=2 > /dev/null
 
@@ -161,13 +161,16 @@ meas tran g1_before max v(AS_G1) from=0.2n to=$&t_g1_on > /dev/null
 meas tran g1_after max v(AS_G1) from=$&t_after2 to=45n > /dev/null
 meas tran g2_all max v(AS_G2) from=0.2n to=45n > /dev/null
 
+* PH2 must stay low in the first clock, while the iso enable (en0) is still low.
+meas tran ph2_idle max v(ph2) from=0.2n to=13n > /dev/null
+
 * FIGURES
 let en_margin_ns = 1e9*min(en_rise, en_fall)
 let hold_margin_ns = 1e9*min(hold_rise, hold_fall)
 let top_margin_ns = 1e9*top
 let ph2_gap_ns = 1e9*gap
 let ph1d_delay_ns = 1e9*delay_rise
-let glitch_v = max(vsup - g0_on, max(g0_after, max(g1_before, max(g1_after, g2_all))))
+let glitch_v = max(vsup - g0_on, max(g0_after, max(g1_before, max(g1_after, max(g2_all, ph2_idle)))))
 echo "en_margin_ns = $&en_margin_ns"
 echo "hold_margin_ns = $&hold_margin_ns"
 echo "top_margin_ns = $&top_margin_ns"

@@ -56,8 +56,8 @@ top_switch     leaf      PMOS from a CDAC top plate to VREF.
 iso_switch     leaf      TG from a CDAC top plate to the comparator input.
 strongarm      leaf      NMOS-input StrongARM latch, evaluating while PH2 is high.
 sr_latch       leaf      NAND SR latch that holds the decision.
-nonoverlap     leaf      PH1D (CLK delayed on both edges) and PH2 (CLK low and
-                         PH1D low).
+nonoverlap     leaf      PH1D (CLK delayed on both edges) and PH2 (CLK low,
+                         PH1D low and AISO or BISO high).
 phase_gate     leaf      G = EN and (PH or HOLD), with its complement. The top and
                          iso gates have PH and HOLD tied to VDD, so G = EN.
 cdac_half      SPICE     cdac_array, 40 slot cells, two top and two iso switches.
@@ -131,9 +131,13 @@ the iso enables are EN-type lines. The HOLD-type lines are decoded from a copy
 of the counter retimed on the falling edge, so a reset released near either
 edge cannot shift them against the EN lines.
 
-PH2, the comparator clock, is high only while CLK is low and PH1D is low, and
-its rising edge is slowed by about 0.45 ns. The comparator therefore fires
-after the sampling and share gates have opened, never across their edge.
+PH2, the comparator clock, is high only while CLK is low, PH1D is low and
+one iso switch is closed (AISO or BISO), and its rising edge is slowed by
+about 0.45 ns. The comparator therefore fires after the sampling and share
+gates have opened, never across their edge, and only in clocks 2 to 10 of a
+frame. In the seven clocks when both iso switches are open the StrongARM
+stays in reset, so its floating inputs are not pumped by kickback. The iso
+enables change after the rising edge of CLK, while PH2 is held low by CLK.
 
 Frame timing
 ------------
@@ -154,10 +158,12 @@ Clock  Sampling CDAC X         Converting CDAC Y                          CH sha
 7      slot 7                  compare 5
 8, 9   slots 8, 9              compares 6, 7                              X bank 1
 10     slot 10                 decision 7 registered, code out, DVALID    X bank 1
-11     slot 11                 drivers off, iso opens; top closes on the
-                               falling edge
-12-14  slots 12 to 14          top held at VREF                           X bank 2
-15     slot 15                 idle
+11     slot 11                 iso opens, code still driven; top closes
+                               on the falling edge
+12, 13 slots 12, 13            drivers to the initial state (parked),     X bank 2
+                               top held at VREF
+14     slot 14                 drivers off, bottom nodes float parked     X bank 2
+15     slot 15                 idle, slot 0 of Y starts tracking
 ====== ======================= ========================================== ==============
 
 - Slot k tracks from the PH1D rise in clock k-1 and samples at the PH1D fall
@@ -167,6 +173,19 @@ Clock  Sampling CDAC X         Converting CDAC Y                          CH sha
 - A bottom node is never connected to two of input, CH bus and driver at once,
   and each hand-over leaves about half a clock (5.1 ns from the bank 3 share
   to the drivers at tt).
+- The code stays on Y's drivers until the top has returned to VREF at the
+  falling edge of clock 11, so no floating bottom node is kicked above VDD,
+  and the iso switch has opened a clock edge before any bottom node moves.
+  In clocks 12 and 13 the drivers go to the initial state of a conversion (H
+  groups at VREF, L groups at VSS) with the top held, and all drivers are
+  released at the rising edge of clock 14, one clock and D before slot 0 of Y
+  starts tracking. Every bottom node therefore waits for its slot at a level
+  fixed by its group, whatever the last code was, so the charge that a
+  joining slot kicks into its neighbour is a gain term plus a term common to
+  both halves. The same level keeps the top plate in range when all nodes
+  join at once in test mode. In a linear RC model of one half at ss, -40 C
+  and a 1.1 V input, parking every node at VSS pushes the held top to about
+  1.58 V, while the initial state gives about 1.31 V, the compare-1 range.
 - Y's iso switch closes while Y's top is still held, so the comparator input
   starts every conversion from VREF. The top opens TQ after the falling edge in
   clock 2, before the share gates open at the PH1D fall D after that edge.
@@ -199,8 +218,11 @@ for a zero), 1 LSB. Seven compares give seven bits.
   input pulls the P top plate down.
 - The comparator common mode is VREF + VREF/2 - VCM = 0.9 V.
 - At compare 1 with a full-scale input a top plate reaches about 1.36 V, above
-  an off PMOS gate at VDD = 1.14 V. The top and iso switches use the shortest
-  PMOS, which has the highest threshold in this PDK, to keep that leakage small.
+  an off PMOS gate at VDD = 1.14 V. The top switch (1.5/0.13 um PMOS) keeps the
+  shortest length, which gives the least leakage for its 2 kohm: at
+  L = 0.5 um it would need about 3.9 um and leak about 0.8 uA. The iso switch
+  (1/0.5 um, both devices) is not resistance-critical, and at that length its
+  PMOS leaks 206 nA instead of 475 nA at 0.13 um.
 
 Budgets
 -------
@@ -216,13 +238,17 @@ Untrimmed offset   comparator sigma 2.5 mV, injection mismatch   3 sigma = 0.56 
 Sampling           0.1 LSB within the 1.5-clock window at        about 8 tau in 18 ns
                    ss_cold, 0.1 V to 1.1 V, source 1 kohm
 Share              0.1% within 2.5 clocks at ss_cold             pole stays at 2/3
-Top-plate hold     about 2 kohm for the top switch at ss_cold    a tracking slot's kick decays before the
-                                                                 previous slot's edge
+Top-plate hold     about 2 kohm for the top switch at ss_cold    a joining slot's push on the top is about
+                                                                 6% left at the previous slot's edge, a
+                                                                 gain term of 0.1% to 0.5%
 IIR ratio          C_H,total / C_bank,total = 2.00 +/- 3%        22.3 dB at 4 MHz at 2/3, 21.5 dB at 0.64
-Filter vs test     under 1.5% at every corner                    share charge on CH is tripled at DC
+Filter vs test     under 1.5% at every corner, plus up to 0.5%   share charge on CH is tripled at DC; the
+                   from the neighbour kick                       kick of a joining slot is a gain term
 Comparator         decision under 2 ns for 1 mV at ss_cold;      SNDR of 40 dB leaves 4.9 mV rms
                    noise 1 mV rms (estimate from .noise)
 Select margin      D - TQ of at least 0.5 ns at every corner     glitch-free phase gates
+Top-plate leakage  top switch 695 nA and idle iso PMOS 206 nA    about 0.5 LSB near full scale against the
+                   at ff, 85 C, 1.14 V with the top at 1.36 V    1.5 LSB of fullscale_leakage
 ================== ============================================= ==============================================
 
 Benches and rows
@@ -250,7 +276,8 @@ offset, offset_stretch        offset       test mode, a tester sets A's level in
                                            long sweep
 function_typical              tone         1.25 MHz at 0.9 of full scale in filter mode, six codes
 power                         power        the same tone, synthesised controller, four frames
-fullscale_leakage             fullscale    test mode at +60 and -60 LSB, ff_hot at 1.14 V
+fullscale_leakage             fullscale    test mode at +60.5 and -60.5 LSB, ff_hot at 1.14 V
+neighbour_kick                kick         one half, slot 1 joining 6.25 ns before slot 0's edge
 history_ratio_low, _high      ratio        AC capacitance of the CH bus and of each bank
 share_residual                share        one bank into CH at three CH levels
 select_margin_en, _hold,      phase_margin phase_gen with bench selects TQ after each edge

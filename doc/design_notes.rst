@@ -117,3 +117,44 @@ check reruns its row after the whole specification check, which would have
 put CI near its 120-minute cut. The planted circuit fault now lands the CH
 trim capacitor on VSS and is caught by history_ratio_low, whose AC bench
 takes seconds at each corner.
+
+Comparator fired with floating inputs
+-------------------------------------
+
+The comparator clock PH2 ran in every clock, also in the seven clocks of a
+frame when both iso switches are open. The StrongARM inputs were then driven
+by kickback alone, and in the tone run at tt CMPP and CMPN swung between
+0.48 and 1.43 V each clock and reached 1.78 V, 0.58 V above VDD. PH2 is now
+gated in the non-overlap cell by AISO or BISO, so the StrongARM stays in reset
+while both iso switches are open. The phase_margin bench checks that PH2
+stays low while the iso enable is low, and every whole-core deck prints the
+range of CMPP and CMPN (cmp_max_v, cmp_min_v).
+
+Idle iso switch leakage
+-----------------------
+
+The idle CDAC's iso PMOS (1/0.13 um) leaked 475 nA from CMP at 1.36 V into
+its held top plate at ff, 85 C, 1.14 V, on top of the 695 nA of the
+converting top switch. The iso devices are now 1/0.5 um, which leak 206 nA
+there and are at most about 20 kohm at ss, -40 C, because the short device
+has the highest threshold but also 3.8 times the W/L. The top switch keeps
+L = 0.13 um: for its 2 kohm a 0.5 um device would need about 3.9 um and leak
+more.
+
+Neighbour kick through floating bottom nodes
+--------------------------------------------
+
+After a conversion the drivers let go of the bottom nodes at their code
+levels, so slot k+1 joined the input from a code-dependent rail half a clock
+before slot k sampled. The top plate also returned to VREF with the nodes
+floating, which lifted some of them to 1.39 V in the tone run at tt. The
+drivers now hold the code until the top is back at VREF, park every node at
+the initial state of a conversion in clocks 12 and 13, and let go a clock
+before the CDAC samples. The kick bench puts one half's slot 1 onto the input
+6.25 ns before slot 0's edge. At ss_cold it read 7.2 mV of kick on slot 0 at
+0.6 V (signoff sim signoff/ourif.toml kick --corner ss_cold, schematic),
+where the sampling gate is slowest, and -6.7 mV with the neighbour parked at
+the other rail, so the old scheme carried up to 1.8 LSB of code-dependent
+error at that corner. The mid-rail part is common to both halves at a
+differential input of zero, so the row judges the differential error that is
+left after a gain term.

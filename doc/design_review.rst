@@ -147,10 +147,10 @@ of architecture (findings 14 on). No limit of the specification was eased.
        kick leaves 0.54 LSB on slot k.
      - major
      - The sampling gate was sized for 11.8 kohm worst case (1.4 ns with the
-       source). The residue is still above 0.1 LSB at ss_cold by the
-       reviewer's bound. Parking the nodes at one level before sampling is
-       the fallback. Still open.
-     - function_typical, gain; the ss_cold figure waits on gain at ss_cold
+       source). Every bottom node is now parked at its group's level of the
+       initial state in clocks 12 and 13 and released a clock before its
+       CDAC samples, so the kick no longer depends on the code (finding 31).
+     - neighbour_kick at every corner; function_typical, gain
    * - 16
      - A ramp of 13.1 LSB a frame moves the quantisation error by 0.1 LSB a
        code, so the slope fit has a trend of up to 1.27% a mode.

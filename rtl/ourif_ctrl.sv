@@ -211,11 +211,15 @@ module ourif_ctrl (
   logic [5:0] decided, raise, lower;
   logic [5:0] low_h_p, low_h_n;         // H sides pulled to VSS
 
-  assign drive_a = convert_a & (|slot[10:3]);
-  assign drive_b = convert_b & (|slot[10:3]);
+  // The code stays driven while the top plate returns to VREF in clock 11.
+  // Clocks 12 and 13 park every bottom node at the initial state, and the
+  // drivers let go a clock before slot 0 tracks, so each slot joins the input
+  // from a level that does not depend on the last code.
+  assign drive_a = convert_a & (|slot[13:3]);
+  assign drive_b = convert_b & (|slot[13:3]);
 
-  assign decided = {|slot[10:9], |slot[10:8], |slot[10:7], |slot[10:6],
-                    |slot[10:5], |slot[10:4]};
+  assign decided = {|slot[11:9], |slot[11:8], |slot[11:7], |slot[11:6],
+                    |slot[11:5], |slot[11:4]};
   assign raise = decided & bits;
   assign lower = decided & ~bits;
 

@@ -14,7 +14,7 @@
 + BH_GB1 BH_GB2 BH_GB3 ATOP_GB BTOP_GB AISO_G AISO_GB BISO_G BISO_GB
 
 * CLOCKS
-XNO CLK ph1d PH2 VDD VSS nonoverlap
+XNO CLK ph1d PH2 VDD VSS AISO BISO nonoverlap
 
 * A SAMPLING GATES
 XAS0 AS_EN0 AS_HOLD0 ph1d AS_G0 AS_GB0 VDD VSS phase_gate

@@ -9,6 +9,8 @@ C {devices/opin.sym} -300 -580 0 0 {name=p2 lab=PH1D}
 C {devices/opin.sym} -300 -560 0 0 {name=p3 lab=PH2}
 C {devices/iopin.sym} -300 -540 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -300 -520 0 0 {name=p5 lab=VSS}
+C {devices/ipin.sym} -400 -500 0 0 {name=p6 lab=AISO}
+C {devices/ipin.sym} -400 -480 0 0 {name=p7 lab=BISO}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNIN
 l=0.13u
 w=1.0u
@@ -193,7 +195,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 830 2 0 {name=l57 sig_type=std_logic lab=ph2s}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l58 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 820 770 2 0 {name=l59 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 770 2 0 {name=l59 sig_type=std_logic lab=ph2t}
 C {devices/lab_pin.sym} 820 800 2 0 {name=l60 sig_type=std_logic lab=VDD}
 T {weak pull-up stack delays the PH2 rise to about 0.4 ns after the PH1D fall} 760 850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPR2
@@ -266,3 +268,78 @@ C {sg13g2_pr/cap_cpara.sym} 0 1400 0 0 {name=CW2 model=cparasitic C=10f spicepre
 C {devices/lab_pin.sym} 0 1370 2 0 {name=l83 sig_type=std_logic lab=PH2}
 C {devices/lab_pin.sym} 0 1430 2 0 {name=l84 sig_type=std_logic lab=VSS}
 T {wire-load estimate, PH2 to the comparator} 90 1390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNE1
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -30 2 0 {name=l85 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l86 sig_type=std_logic lab=AISO}
+C {devices/lab_pin.sym} 1220 30 2 0 {name=l87 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 0 2 0 {name=l88 sig_type=std_logic lab=VSS}
+T {compare enable, NOR of the iso enables} 1160 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MNE2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -30 2 0 {name=l89 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l90 sig_type=std_logic lab=BISO}
+C {devices/lab_pin.sym} 1620 30 2 0 {name=l91 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 0 2 0 {name=l92 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MPE1
+l=0.13u
+w=1.0u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 230 2 0 {name=l93 sig_type=std_logic lab=ene}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l94 sig_type=std_logic lab=AISO}
+C {devices/lab_pin.sym} 1220 170 2 0 {name=l95 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 200 2 0 {name=l96 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=MPE2
+l=0.13u
+w=1.0u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 230 2 0 {name=l97 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l98 sig_type=std_logic lab=BISO}
+C {devices/lab_pin.sym} 1620 170 2 0 {name=l99 sig_type=std_logic lab=ene}
+C {devices/lab_pin.sym} 1620 200 2 0 {name=l100 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MNR3
+l=0.13u
+w=1.0u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 770 2 0 {name=l101 sig_type=std_logic lab=ph2a}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l102 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1220 830 2 0 {name=l103 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 800 2 0 {name=l104 sig_type=std_logic lab=VSS}
+T {holds PH2 low while both iso switches are open} 1160 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 800 0 0 {name=MPR3
+l=0.13u
+w=2.0u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 830 2 0 {name=l105 sig_type=std_logic lab=ph2t}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=l106 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1620 770 2 0 {name=l107 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1620 800 2 0 {name=l108 sig_type=std_logic lab=VDD}
+T {wide, so the PH2 rise keeps its delay} 1560 850 0 0 0.15 0.15 {}

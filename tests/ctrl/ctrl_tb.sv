@@ -176,10 +176,10 @@ module ctrl_tb;
                                         input int g, input int n);
     int f = n / 16, c = n % 16;
     bit at_vref, decided, d;
-    if (!converting(z, n, 3, 10))
+    if (!converting(z, n, 3, 13))
       return 2'b10;
     at_vref = side == 0;
-    decided = c >= g + 4;
+    decided = c >= g + 4 && c <= 11;
     d = sar_decision(code[f], g + 1);
     if (decided) begin
       if (g < 5) begin
