@@ -1,71 +1,115 @@
-StrongARM comparator with SR latch, 1 mV decisions
+StrongARM comparator with SR latch, 1 mV decisions from the top plates
+.include $ROOT/benches/frontend.spice
 
-* SUPPLY
+* SUPPLY AND CLOCK
 Vdd supply 0 {vdd}
 VSS vss 0 0
+Vref reference 0 {vref}
+Vck ck_source 0 pulse({vdd} 0 2n 100p 100p 6.15n 12.5n)
+Rck ck_source ck 50
+XCLK ck ph2 supply vss frontend_clock
 
-* COMPARATOR CLOCK
-* PH2-like pulse, rising at 2 ns and high for about 4.5 ns in each 12.5 ns clock
-VCK ck 0 PULSE(0 {vdd} 1.95n 100p 100p 4.4n 12.5n)
+* BOTTOM NODES
+* The converting CDAC starts a conversion with H at VREF and L at VSS. The
+* idle CDAC and CH sit at the input common mode.
+Vbh both_source 0 {vref}
+Vbl botl_source 0 0
+Vidle idle 0 {vcm}
+Rbh both_source both 300
+Rbl botl_source botl 300
 
 * TOP PLATES
-* Every input sits on a floating 1.7 pF top plate behind a 1 kohm iso switch. The 1 Gohm
-* resistors only set the operating point, so kickback stays on the plates.
+* The 1 Gohm resistors only set the operating point, so kickback stays on
+* the plates. Instance 1 sees +1 mV and starts with DEC low, instance 2 sees
+* -1 mV and starts with DEC high.
 .param vcmp=0.9 vdiff=1m
 VTP tp 0 {vcmp+vdiff/2}
 VTN tn 0 {vcmp-vdiff/2}
-RTP1 tp topp1 1g
-RTN1 tn topn1 1g
-RTP2 tp topn2 1g
-RTN2 tn topp2 1g
-CTP1 topp1 0 1.7p
-CTN1 topn1 0 1.7p
-CTP2 topp2 0 1.7p
-CTN2 topn2 0 1.7p
-RIP1 topp1 inp1 1k
-RIN1 topn1 inn1 1k
-RIP2 topp2 inp2 1k
-RIN2 topn2 inn2 1k
+RTP1 tp topn1 1g
+RTN1 tn topp1 1g
+RTP2 tp topp2 1g
+RTN2 tn topn2 1g
 
-* COMPARATORS
-* Instance 1 sees +1 mV and starts with Q low, instance 2 sees -1 mV and starts with Q high.
-XSA1 inp1 inn1 ck outp1 outn1 supply vss strongarm
-XSR1 outn1 outp1 q1 qb1 supply vss sr_latch
-XSA2 inp2 inn2 ck outp2 outn2 supply vss strongarm
-XSR2 outn2 outp2 q2 qb2 supply vss sr_latch
-XCQ1 q1 vss cparasitic C=5f
-XCQ2 q2 vss cparasitic C=5f
-.ic v(q1)=0 v(qb2)=0
+* FRONT ENDS
+* Converting top switches off, iso switches on
+XFE1 both botl both botl idle topp1 topn1 reference supply supply vss ph2 dec1 decb1 supply vss frontend
+XFE2 both botl both botl idle topp2 topn2 reference supply supply vss ph2 dec2 decb2 supply vss frontend
+.ic v(dec1)=0 v(decb1)={vdd} v(dec2)={vdd} v(decb2)=0
 
-.tran 5p 25n
+.tran 5p 12n
 
 .control
 set num_threads=1
 run
 let half = v(supply)[0]/2
+let split1 = v(dec1) - v(decb1)
+let split2 = v(dec2) - v(decb2)
 
 * DECISIONS
+* Time each decision to the last zero crossing of DEC - DECB, because the
+* NAND latch passes through DEC = DECB = 1 on a slow decision.
+let clock_rise = -1
 let up = -1
 let down = -1
-meas tran up trig v(ck) val=$&half rise=1 targ v(q1) val=$&half rise=1 > /dev/null
-meas tran down trig v(ck) val=$&half rise=1 targ v(q2) val=$&half fall=1 > /dev/null
+meas tran clock_rise when v(ph2)=$&half rise=1 > /dev/null
+meas tran up when split1=0 cross=last > /dev/null
+meas tran down when split2=0 cross=last > /dev/null
 
-* KICKBACK
-meas tran top_max max v(topp1) from=1n to=25n > /dev/null
-meas tran top_min min v(topp1) from=1n to=25n > /dev/null
-
-* FIGURES
-let decision_ns = 1e9*max(up, down)
-let kickback_mv = 1e3*(top_max - top_min)
-echo "decision_ns = $&decision_ns"
-echo "kickback_mv = $&kickback_mv"
-
-* MISSING EVENTS
+* FINAL STATES
+* DEC and DECB are read as PH2 falls and after the StrongARM has reset.
+let wrong = 0
+let clock_fall = -1
+meas tran clock_fall when v(ph2)=$&half fall=1 > /dev/null
+if clock_fall < 0
+  let wrong = wrong + 1
+  echo "PH2 never fell"
+end
+meas tran up_eval find split1 at=$&clock_fall > /dev/null
+meas tran down_eval find split2 at=$&clock_fall > /dev/null
+meas tran up_held find split1 at=11.9n > /dev/null
+meas tran down_held find split2 at=11.9n > /dev/null
+let settled = 0.8 * v(supply)[0]
+if up_eval < settled
+  let wrong = wrong + 1
+  echo "decision on +1 mV is not high as PH2 falls"
+end
+if up_held < settled
+  let wrong = wrong + 1
+  echo "decision on +1 mV is not held high"
+end
+if down_eval > -settled
+  let wrong = wrong + 1
+  echo "decision on -1 mV is not low as PH2 falls"
+end
+if down_held > -settled
+  let wrong = wrong + 1
+  echo "decision on -1 mV is not held low"
+end
+if clock_rise < 0
+  let wrong = wrong + 1
+  echo "PH2 never rose"
+end
 if up < 0
+  let wrong = wrong + 1
   echo "measure up found no event"
 end
 if down < 0
+  let wrong = wrong + 1
   echo "measure down found no event"
+end
+
+* KICKBACK
+meas tran top_max max v(topn1) from=1n to=12n > /dev/null
+meas tran top_min min v(topn1) from=1n to=12n > /dev/null
+
+* FIGURES
+* A wrong or missing decision leaves decision_ns unprinted, so the row fails.
+let kickback_mv = 1e3*(top_max - top_min)
+echo "wrong_decisions = $&wrong"
+echo "kickback_mv = $&kickback_mv"
+if wrong = 0
+  let decision_ns = 1e9*(max(up, down) - clock_rise)
+  echo "decision_ns = $&decision_ns"
 end
 .endc
 

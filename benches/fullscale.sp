@@ -3,9 +3,11 @@ Ourif test-mode codes near full scale of both signs
 .include $ROOT/benches/rtl_controller.spice
 
 * STIMULUS
-* Test mode from reset: +60 LSB for frames 0 to 3, then -60 LSB for frames
-* 4 to 7, so each CDAC converts each sign twice.
-.param level = {60 * vref / 128}
+* Test mode from reset: +60.5 LSB for frames 0 to 3, then -60.5 LSB for
+* frames 4 to 7, so each CDAC converts each sign twice. The levels sit at bin
+* centres (codes 124 and 3), so a code read one off means an error under
+* 1.5 LSB and two off means at least 1.5 LSB.
+.param level = {60.5 * vref / 128}
 VINP inp_src 0 pwl(0 {vcm + level} 0.82u {vcm + level} 0.84u {vcm - level})
 VINN inn_src 0 pwl(0 {vcm - level} 0.82u {vcm - level} 0.84u {vcm + level})
 VTEST test 0 {vdd}

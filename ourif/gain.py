@@ -3,6 +3,8 @@ import numpy as np
 from . import ideal, measure
 from .record import load, report
 
+MID_SCALE = 63.5
+
 
 def main():
     record = load()
@@ -19,6 +21,7 @@ def main():
                                                     test_ideal, test_codes))
     report("max_error_lsb", max(measure.max_error(filter_codes, filter_ideal),
                                 measure.max_error(test_codes, test_ideal)))
+    report("test_offset_lsb", measure.input_offset(test_ideal - MID_SCALE, test_codes - MID_SCALE))
 
 
 if __name__ == "__main__":

@@ -3,13 +3,14 @@ import sys
 
 import numpy as np
 
-from .codes import BITS, lsb_volts, last_slot_index, read_codes, sampling_instants
+from .codes import BITS, CLOCK, lsb_volts, last_slot_index, read_codes, sampling_instants
 from .waves import WaveError, read_wrdata, value_at
 
 WAVE_FILE = "codes.txt"
 COLUMNS = ["time", "v(dvalid)", "v(xcore.xphase.ph1d)", "v(inp_src)", "v(inn_src)", "v(test)"] + \
     [f"v(dout{bit})" for bit in range(BITS)]
 SLOTS = 16
+PH1D_DELAY = 1.5e-9                     # PH1D lags CLK by about this at tt
 
 
 class Record:
@@ -27,17 +28,21 @@ class Record:
         self.instants = sampling_instants(wave, vdd)
         self.samples = value_at(self.time, self.input, self.instants)
         self.last_slots = np.array([last_slot_index(self.instants, t) for t in self.valid])
-        test = value_at(self.time, wave["v(test)"], self.instants) > vdd / 2
-        self.test_frames = self._frame_modes(test)
+        self.test_frames = self._frame_modes(wave["v(test)"])
 
     def _frame_modes(self, test):
-        """Mode of every sample's frame, latched a frame ahead as the controller does."""
-        anchor = self.last_slots[0]
-        modes = np.zeros(len(self.samples), dtype=bool)
-        for index in range(len(self.samples)):
-            last = index + (anchor - index) % SLOTS
-            modes[index] = test[max(last - SLOTS, 0)]
-        return modes
+        """Mode of every sample's frame, read where the controller latches TEST.
+
+        That is the rising edge that starts clock 15 of the frame before, half a
+        clock and the PH1D delay ahead of its slot-15 edge. The first frame after
+        reset takes the edge that starts its own clock 0.
+        """
+        index = np.arange(len(self.samples))
+        last = index + (self.last_slots[0] - index) % SLOTS
+        before = self.instants[np.maximum(last - SLOTS, 0)] - CLOCK / 2
+        first = self.instants[np.minimum(last, len(self.instants) - 1)] - (SLOTS - 0.5) * CLOCK
+        latch = np.where(last >= SLOTS, before, first) - PH1D_DELAY
+        return value_at(self.time, test, np.maximum(latch, self.time[0])) > self.vdd / 2
 
     def code_modes(self):
         return self.test_frames[self.last_slots]

@@ -2,7 +2,7 @@ import numpy as np
 
 from . import measure
 from .codes import FRAME
-from .record import load, report
+from .record import SLOTS, load, report
 
 SETTLE_FRAMES = 2
 
@@ -19,14 +19,24 @@ def main():
     start = tone_start(record)
     after = record.time >= start
     amplitude = 0.5 * np.ptp(record.input[after]) / record.lsb
-    first_slot = record.instants[record.last_slots - 15]
+    first_slot = record.instants[record.last_slots - (SLOTS - 1)]
     last_slot = record.instants[record.last_slots]
-    reference = record.codes[last_slot < start]
-    tone = record.codes[first_slot > start + SETTLE_FRAMES * FRAME]
-    if len(reference) < 1 or len(tone) < 2:
-        raise SystemExit(f"{len(reference)} reference and {len(tone)} tone codes, too few")
+    is_reference = last_slot < start
+    is_tone = first_slot > start + SETTLE_FRAMES * FRAME
+
+    # CDACS
+    # Frames alternate between the CDACs, so each code is judged against the
+    # reference of its own CDAC and offsets of opposite sign cannot cancel.
+    cdac = np.rint((record.last_slots - record.last_slots[0]) / SLOTS).astype(int) % 2
+    cdacs = []
+    for side in (0, 1):
+        reference = record.codes[is_reference & (cdac == side)]
+        tone = record.codes[is_tone & (cdac == side)]
+        if len(reference) < 1 or len(tone) < 1:
+            raise SystemExit(f"{len(reference)} reference and {len(tone)} tone codes from one CDAC, too few")
+        cdacs.append((reference, tone))
     report("tone_lsb", amplitude)
-    report("rejection_db", measure.rejection_db(amplitude, reference, tone))
+    report("rejection_db", measure.worst_rejection_db(amplitude, cdacs))
 
 
 if __name__ == "__main__":

@@ -1,3 +1,8 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import numpy as np
 
 from ourif import ideal
@@ -12,9 +17,28 @@ LATENCY = 0.4e-9
 START = 10e-9
 
 
+def latch_time(frame):
+    """Where the controller latches TEST for a sampling frame.
+
+    The rising edge that starts clock 15 of the frame before, and for frame 0
+    the first edge after reset, which starts clock 0.
+    """
+    if frame == 0:
+        return START
+    return START + ((frame - 1) * 16 + 15) * CLOCK
+
+
+def no_error(frame, test):
+    return 0.0
+
+
 def write(path, stimulus, frames, test=lambda t: 0.0, gain=(1.0, 1.0), offset=0.0,
-          valid_from=4, columns=COLUMNS):
-    """A record as the converter would leave it, with chosen gains per mode and an offset."""
+          valid_from=4, columns=COLUMNS, error=no_error):
+    """A record as the converter would leave it.
+
+    gain holds the filter-mode and test-mode gains. error(frame, test) adds a
+    code error to the conversion of a sampling frame (even frames are CDAC A's).
+    """
     time = np.arange(0.0, START + frames * FRAME, 0.1e-9)
     clock = ((time - START - DELAY) % CLOCK) < CLOCK / 2
     clock &= time >= START + DELAY
@@ -22,11 +46,8 @@ def write(path, stimulus, frames, test=lambda t: 0.0, gain=(1.0, 1.0), offset=0.
     instants = START + np.arange(frames * 16) * CLOCK + CLOCK / 2 + DELAY
     samples = np.array([stimulus(t) for t in instants])
     test_level = np.array([test(t) for t in time])
-    sample_test = np.array([test(t) for t in instants]) > VDD / 2
-    modes = np.zeros(len(samples), dtype=bool)
-    for index in range(len(samples)):
-        last = index + (15 - index % 16)
-        modes[index] = sample_test[max(last - 16, 0)]
+    frame_test = np.array([test(latch_time(frame)) > VDD / 2 for frame in range(frames)])
+    modes = np.repeat(frame_test, 16)
     dvalid = np.zeros_like(time)
     bits = np.zeros((7, len(time)))
     for frame in range(valid_from - 1, frames - 1):
@@ -37,7 +58,8 @@ def write(path, stimulus, frames, test=lambda t: 0.0, gain=(1.0, 1.0), offset=0.
         else:
             value = ideal.filter_codes(samples, [last], ~modes, LSB)[0]
             scale = gain[0]
-        code = int(np.clip(np.floor((value - 63.5) * scale + offset + 64.0), 0, 127))
+        shift = offset + error(frame, bool(modes[last]))
+        code = int(np.clip(np.floor((value - 63.5) * scale + shift + 64.0), 0, 127))
         begin = START + (frame + 1) * FRAME + 10 * CLOCK + LATENCY
         window = (time >= begin) & (time < begin + CLOCK)
         dvalid[window] = VDD

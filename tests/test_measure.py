@@ -105,6 +105,37 @@ def test_rejection_known_answer():
     assert measure.rejection_db(64, [64], [64, 64]) == pytest.approx(20 * math.log10(64))
 
 
+def test_rejection_takes_every_tone_code():
+    # Opposite shifts of 4 codes must not cancel in a mean
+    assert measure.rejection_db(64, [64, 64], [60, 68]) == pytest.approx(20 * math.log10(64 / 5))
+    assert measure.rejection_db(64, [64, 64], [68, 60]) == pytest.approx(20 * math.log10(64 / 5))
+
+
+def test_rejection_takes_the_worst_cdac():
+    a = ([64, 64], [65, 65])
+    b = ([70, 70], [67, 67])
+    assert measure.worst_rejection_db(64, [a, b]) == pytest.approx(20 * math.log10(64 / 4))
+    assert measure.worst_rejection_db(64, [b, a]) == pytest.approx(20 * math.log10(64 / 4))
+    with pytest.raises(ValueError):
+        measure.worst_rejection_db(64, [])
+
+
+def test_max_error_unequal_signs_both_orders():
+    assert measure.max_error([65, 61], [64, 64]) == pytest.approx(3)
+    assert measure.max_error([61, 65], [64, 64]) == pytest.approx(3)
+    assert measure.max_error([67, 63], [64, 64]) == pytest.approx(3)
+    with pytest.raises(ValueError):
+        measure.max_error([], [])
+
+
+def test_input_offset_known_answer():
+    inputs = np.arange(-40.0, 41.0, 10.0)
+    assert measure.input_offset(inputs, 1.02 * (inputs - 0.7)) == pytest.approx(0.7)
+    assert measure.input_offset(inputs, 0.98 * (inputs + 1.3)) == pytest.approx(-1.3)
+    with pytest.raises(ValueError):
+        measure.input_offset(inputs, -inputs)
+
+
 def test_codes_are_read_while_dvalid_is_high(tmp_path):
     path = tmp_path / "codes.txt"
     synthetic.write(path, lambda t: 10.3 * LSB, 8, valid_from=2)
