@@ -10,8 +10,9 @@ Rck ck_source ck 50
 XCLK ck ph2 supply vss frontend_clock
 
 * BOTTOM NODES
-* The converting CDAC starts a conversion with H at VREF and L at VSS. The
-* idle CDAC and CH sit at the input common mode.
+* The converting CDAC starts a conversion with H at VREF and L at VSS, each
+* side through about the on-resistance of its drivers in parallel. The idle
+* CDAC and CH sit at the input common mode.
 Vbh both_source 0 {vref}
 Vbl botl_source 0 0
 Vidle idle 0 {vcm}
@@ -98,6 +99,14 @@ if down < 0
   echo "measure down found no event"
 end
 
+* INPUTS AS PH2 RISES
+let input_up = -1
+let input_down = -1
+let across1 = v(xfe1.cmpn) - v(xfe1.cmpp)
+let across2 = v(xfe2.cmpn) - v(xfe2.cmpp)
+meas tran input_up find across1 at=$&clock_rise > /dev/null
+meas tran input_down find across2 at=$&clock_rise > /dev/null
+
 * KICKBACK
 meas tran top_max max v(topn1) from=1n to=12n > /dev/null
 meas tran top_min min v(topn1) from=1n to=12n > /dev/null
@@ -105,6 +114,10 @@ meas tran top_min min v(topn1) from=1n to=12n > /dev/null
 * FIGURES
 * A wrong or missing decision leaves decision_ns unprinted, so the row fails.
 let kickback_mv = 1e3*(top_max - top_min)
+let input_up_mv = 1e3*input_up
+let input_down_mv = 1e3*input_down
+echo "input_up_mv = $&input_up_mv"
+echo "input_down_mv = $&input_down_mv"
 echo "wrong_decisions = $&wrong"
 echo "kickback_mv = $&kickback_mv"
 if wrong = 0

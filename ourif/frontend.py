@@ -110,7 +110,7 @@ def compose(root, header, netlist, vdd, vref, vcm):
                       f"R{name}{side} {name}{side}_source {name}{side} {DRIVER}"]
 
     lines += ["XFE ph pl nh nl idle topp topn reference topgb iso isob ph2 dec decb supply vss frontend",
-              ".options method=gear reltol=1e-4",
+              ".options method=gear reltol=1e-4 rshunt=1e12",
               ".end"]
     return "\n".join(lines) + "\n"
 
