@@ -7,7 +7,7 @@ VSS vss 0 0
 Vref reference 0 {vref}
 Vck ck_source 0 pulse({vdd} 0 2n 100p 100p 6.15n 12.5n)
 Rck ck_source ck 50
-XCLK ck ph2 supply vss frontend_clock
+XCLK ck supply ph2 supply vss frontend_clock
 
 * BOTTOM NODES
 * The converting CDAC starts a conversion with H at VREF and L at VSS, each

@@ -32,9 +32,10 @@ XWD DEC VSS cparasitic C=5f
 .ends
 
 * COMPARATOR CLOCK
-* PH2 from the real non-overlap cell. The 44 phase gates on PH1D are
-* replaced by their gate capacitance, about 25 fF each.
-.subckt frontend_clock CLK PH2 SUPPLY VSS
-XNO CLK ph1d PH2 SUPPLY VSS nonoverlap
+* PH2 from the real non-overlap cell, enabled by EN as by an iso enable. The
+* 44 phase gates on PH1D are replaced by their gate capacitance, about 25 fF
+* each.
+.subckt frontend_clock CLK EN PH2 SUPPLY VSS
+XNO CLK ph1d PH2 SUPPLY VSS EN VSS nonoverlap
 XPH ph1d VSS cparasitic C=1.1p
 .ends

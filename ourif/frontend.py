@@ -89,7 +89,7 @@ def compose(root, header, netlist, vdd, vref, vcm):
     # falls in the low phase of clock 3.
     lines += [f"Vck ck_source 0 pulse({vdd} 0 {CLOCK / 2:.6g} 100p 100p {CLOCK / 2 - 0.1e-9:.6g} {CLOCK:.6g})",
               "Rck ck_source ck 50",
-              "XCLK ck ph2 supply vss frontend_clock"]
+              "XCLK ck supply ph2 supply vss frontend_clock"]
 
     # SELECTS
     iso = CLOCK + DELAY
