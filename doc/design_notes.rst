@@ -158,3 +158,35 @@ the other rail, so the old scheme carried up to 1.8 LSB of code-dependent
 error at that corner. The mid-rail part is common to both halves at a
 differential input of zero, so the row judges the differential error that is
 left after a gain term.
+
+Comparator bench timed a latch glitch
+-------------------------------------
+
+On a 1 mV decision both StrongARM outputs fall before one recovers, so the
+NAND latch passes through DEC = DECB = 1, and the bench timed that first
+rise. With the inputs swapped it still read 0.96 ns for a decision that ended
+low. The bench now times the last zero crossing of DEC - DECB and gives no
+figure when a decision ends in the wrong state.
+
+Share bench missed the weakest share gate
+-----------------------------------------
+
+The shares of the share bench ended at 0.43 to 0.77 V, where the share gate
+is strong. Two cases now end near 0.6 V, and the residual there at ss_cold is
+4.0e-4 (signoff sim signoff/ourif.toml share --corner ss_cold, schematic),
+against 4.3e-6 before.
+
+Test mode read after the controller latched it
+----------------------------------------------
+
+The record reader took the mode of a frame from TEST 7.75 ns after the
+controller latches it, which the old tests, built on the reader's own rule,
+could not see. Synthetic records now take the latch point from the RTL
+(the rising edge that starts clock 15), and the reader reads TEST there.
+
+Front-end operating point at ss_cold
+------------------------------------
+
+Two of the 20 mismatch samples of the front-end offset bench failed the
+operating point at ss_cold while the comparator inputs floated. A 1 Tohm
+node shunt (rshunt), as in the whole-core decks, fixed it.

@@ -5,7 +5,12 @@ The plan was reviewed before design work by readers who had no part in it and
 who had only the specification and the plan. Each finding below came with a
 worked failing case. A second reading of the plan added findings 10 to 13, and
 the select timing that fixes findings 10 and 13 was reviewed again as a change
-of architecture (findings 14 on). No limit of the specification was eased.
+of architecture (findings 14 to 25). A reading of the first whole-core
+netlists, benches and scripts, with benches rerun, gave findings 26 to 35.
+The bottom-node parking and the gated comparator clock that fix two of them
+were reviewed as a change of architecture by a reader who had only the
+specification and the changed plan (findings 36 to 40). No limit of the
+specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -219,3 +224,117 @@ of architecture (findings 14 on). No limit of the specification was eased.
      - HOLD lines are decoded from a falling-edge copy of the rising-edge
        counter.
      - the controller testbench (reset mid-frame)
+   * - 26
+     - The rejection figure averaged CDAC A and B, so opposite shifts
+       cancelled: a tone code 4 LSB off on each CDAC, one up and one down,
+       read 36.1 dB where it is 22.1 dB.
+     - major
+     - Every tone code is compared with its own CDAC's reference and the
+       worst is reported.
+     - tests of the rejection script, that case in both orders
+   * - 27
+     - The comparator bench timed a glitch. On a 1 mV decision the NAND
+       latch passes through DEC = DECB = 1, and with the inputs swapped the
+       bench still read 0.96 ns for a decision that ended low.
+     - major
+     - The bench checks the final state of every decision, times the last
+       zero crossing of DEC - DECB, and drives the StrongARM from the top
+       plates through the real iso switch, with the idle CDAC's open iso
+       switch beside it and PH2 from the real non-overlap cell.
+     - comparator_decision at every corner; a copy with swapped inputs
+       gave four wrong decisions and no figure
+   * - 28
+     - fullscale_leakage applied exactly +/-60 LSB, a code edge, so true
+       errors from 1.0 to 1.99 LSB all read 1.5 LSB and met the limit.
+     - major
+     - The bench applies bin centres (+/-60.5 LSB) and the script refuses
+       other levels.
+     - fullscale_leakage
+   * - 29
+     - The measurement tests missed five mutations: the abs in the largest
+       error, swapped modes in the gain script, no settling frames in the
+       rejection script, the two signs split at 0 in the full-scale script
+       and the current frame's TEST level in the record reader.
+     - major
+     - Each script's main runs on synthetic codes with hand-worked answers,
+       unequal errors of both signs in both orders, and TEST timed from the
+       controller's latch point. This found that the record reader read
+       TEST 7.75 ns after the controller latches it, which is fixed.
+     - the script tests; each of the five mutations, applied by hand to a
+       copy, fails at least two of them
+   * - 30
+     - The idle CDAC's iso PMOS (1/0.13 um) leaked 475 nA from CMP at 1.36 V
+       at ff, 85 C, 1.14 V, on top of the top switch's 695 nA, about 0.6 LSB
+       where the plan budgeted 0.4, and fullscale_leakage sat on its limit.
+     - major
+     - Iso devices 1/0.5 um (206 nA there, at most about 20 kohm at ss,
+       -40 C). Both paths are budgeted in the plan.
+     - fullscale_leakage at bin centres (finding 28)
+   * - 31
+     - Slot 1, parked at VSS by the last code, joins 6.25 ns before slot 0's
+       edge and leaves a code-dependent kick on slot 0. Half of it comes
+       through the droop of IN behind the 1 kohm source. Floating bottom
+       nodes were also kicked to 1.39 V when the top returned to VREF.
+     - major
+     - The drivers keep the code until the top is back at VREF, park every
+       node at the initial state in clocks 12 and 13 and let go at clock
+       14. The kick bench measured 1.8 LSB of code dependence at ss_cold
+       for the old scheme at mid-rail.
+     - neighbour_kick at every corner
+   * - 32
+     - The share bench never reached the worst CH level. Its shares ended
+       at 0.43 to 0.77 V, where the share gate is 6 to 15 kohm, while near
+       0.6 V it is 44 kohm at ss_cold.
+     - major
+     - Two cases end near 0.6 V, and the worst case sets the figure
+       (4.0e-4 at ss_cold).
+     - share_residual at every corner
+   * - 34
+     - The comparator fired on every PH2 pulse, also in the clocks when both
+       iso switches are open, and kickback alone drove its floating inputs
+       to 1.78 V.
+     - major
+     - PH2 is gated by AISO or BISO in the non-overlap cell, so the
+       StrongARM stays in reset outside clocks 2 to 10.
+     - phase_glitch (PH2 held low while the iso enable is low); cmp_max_v
+       and cmp_min_v of every whole-core deck
+   * - 36
+     - Change review. With every node parked at VSS, all 20 nodes of a
+       test-mode CDAC leave VSS together and push the held top to about
+       1.58 V at a 1.1 V input at ss, -40 C (linear RC model).
+     - minor
+     - Park at the initial state (H groups at VREF, L at VSS) instead,
+       about 1.31 V in the same model, the compare-1 range.
+     - neighbour_kick; fullscale_leakage
+   * - 37
+     - Change review. A joining slot now starts from a fixed level, so at DC
+       its push on the top no longer cancels against the signal and leaves a
+       gain term of 0.14% to 0.47% in filter mode only (linear RC model),
+       which the filter-against-test budget did not hold.
+     - minor
+     - Budgeted at up to 0.5% in the plan. The kick bench prints it
+       (kick_gain_pct).
+     - gain_match at every corner
+   * - 38
+     - Change review. The plan still said that the top and iso switches use
+       the shortest PMOS, so the iso would be drawn at 0.13 um and the
+       leakage budget would be 1.16 uA instead of 0.90 uA.
+     - minor
+     - Sizes and reasons of both switches written into the plan.
+     - fullscale_leakage
+   * - 39
+     - Change review. With parking from clock 11 the iso opening and the
+       drivers moving raced on one edge, and the comparator inputs could be
+       left up to 0.9 V apart.
+     - minor
+     - The code stays driven in clock 11, so the iso opens a clock before
+       any bottom node moves.
+     - the controller testbench (driver levels of every clock)
+   * - 40
+     - Change review. At a change from test to filter mode, slot 0 of the
+       other CDAC joins half a clock before the last test-mode sampling edge
+       and moves that code by about -0.41 LSB at +60 LSB.
+     - minor
+     - No change. It is one code a mode change, under 1 LSB, and the old
+       scheme did the same.
+     - gain (its ramps cross a change into filter mode)
