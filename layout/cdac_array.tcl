@@ -43,7 +43,8 @@ proc center {index} {
 }
 
 # Unit of the core site: CDAC side and node. Twins share a pair of columns,
-# mirrored in the right half. Each 4-unit slot takes the four mirror images
+# and every other pair is mirrored, so a column of A borders only its twin
+# column of B and the two CDACs share one centroid. Each 4-unit slot takes the four mirror images
 # of one site, so every slot has its centroid at the array centre. A bank
 # keeps to its own two columns, so that the long wires beside a node belong
 # to the same bank and add nothing to the bank's share against CH.
@@ -51,7 +52,7 @@ proc site {column row} {
     set core [expr {$column - 1}]
     set pair [expr {$core / 2}]
     set first [expr {$core % 2 == 0}]
-    if {$pair < 4} {set side [expr {$first ? "A" : "B"}]} else {set side [expr {$first ? "B" : "A"}]}
+    if {$pair % 2 == 0} {set side [expr {$first ? "A" : "B"}]} else {set side [expr {$first ? "B" : "A"}]}
     set line [expr {$row - 2}]
     set i [expr {min($pair, 7 - $pair)}]
     set j [expr {min($line, 7 - $line)}]
