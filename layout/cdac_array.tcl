@@ -42,12 +42,12 @@ proc center {index} {
     return [expr {$index * $pitch}]
 }
 
-# Unit of the core site: CDAC side and node. Twins share a pair of columns,
-# and every other pair is mirrored, so a column of A borders only its twin
-# column of B and the two CDACs share one centroid. Each 4-unit slot takes the four mirror images
-# of one site, so every slot has its centroid at the array centre. A bank
-# keeps to its own two columns, so that the long wires beside a node belong
-# to the same bank and add nothing to the bank's share against CH.
+# CDAC side and node of a core site. Twins share a pair of columns and every
+# other pair is mirrored, so a column of A borders only its twin column of B
+# and both CDACs have one centroid. A 4-unit slot takes the four mirror images
+# of one site, so its centroid is the array centre too. A bank keeps to its
+# own two columns, so the long wires beside a node belong to its own bank and
+# add nothing to the bank's capacitance against CH.
 proc site {column row} {
     set core [expr {$column - 1}]
     set pair [expr {$core / 2}]
@@ -117,6 +117,7 @@ foreach column {0 17} {
 }
 set far [center 17]
 set top [center 11]
+set outlet [expr {[center 16] + 2.5}]
 rect m6 -0.82 -0.82 [expr {$far + 0.82}] 0.82
 rect m6 -0.82 [expr {$top - 0.82}] [expr {$far + 0.82}] [expr {$top + 0.82}]
 rect m6 -0.82 -0.82 0.82 [expr {$top + 0.82}]
@@ -125,7 +126,7 @@ rect m6 -7.0 -0.82 -1.8 0.82
 rect m5 -7.0 -0.5 -3.2 0.5
 square via5 -6.0 0.0 0.31
 
-# Substrate tie under the same corner, so the substrate is VSS
+# Substrate tie
 square ptap -5.0 0.0 0.5
 square ptapc -5.0 0.0 0.2
 square m1 -5.0 0.0 0.3
@@ -139,10 +140,10 @@ set spine [expr {$far + 4.9}]
 set rail [expr {$far + 6.0}]
 foreach row {1 10} {
     set y [center $row]
-    rect m6 [expr {[center 1] - 1.815}] [expr {$y - 0.82}] 115.5 [expr {$y + 0.82}]
-    rect m6 113.5 [expr {$y - 1.0}] 115.5 [expr {$y + 1.0}]
-    square via6 114.5 $y 0.95
-    rect m7 113.5 [expr {$y - 1.0}] [expr {$rail + 1.0}] [expr {$y + 1.0}]
+    rect m6 [expr {[center 1] - 1.815}] [expr {$y - 0.82}] [expr {$outlet + 1.0}] [expr {$y + 0.82}]
+    square m6 $outlet $y 1.0
+    square via6 $outlet $y 0.95
+    rect m7 [expr {$outlet - 1.0}] [expr {$y - 1.0}] [expr {$rail + 1.0}] [expr {$y + 1.0}]
     for {set column 1} {$column < 17} {incr column} {
         set x [center $column]
         square via4 $x [expr {$y - 2.315}] 0.1
@@ -154,7 +155,7 @@ set upper [expr {[center 10] - 2.09}]
 rect m4 [expr {$spine - 0.3}] $bottom [expr {$spine + 0.3}] $upper
 rect m7 [expr {$rail - 1.0}] [expr {[center 1] - 1.0}] [expr {$rail + 1.0}] [expr {[center 10] + 1.0}]
 
-# Trim capacitor beside the spines
+# Trim capacitor
 set trim_x [expr {$far + 12.0}]
 set trim_y [expr {5.5 * $pitch}]
 square m5 $trim_x $trim_y 3.925
@@ -181,13 +182,13 @@ for {set column 1} {$column < 17} {incr column} {
         set y [expr {[center $row] - 2.315}]
         set key $column,$net
         if {![info exists extent($key)]} {set extent($key) [list $x $y $y]}
-        lassign $extent($key) x0 ymin ymax
+        lassign $extent($key) x ymin ymax
         set extent($key) [list $x [expr {min($ymin, $y)}] [expr {max($ymax, $y)}]]
         set sides($column) $side
     }
 }
 
-# Top plates: one TopMetal1 strap a column, tapped to its TopMetal2 collector
+# Top plates: a TopMetal1 strap a column, tapped to its TopMetal2 collector
 set collector(A) [expr {4.5 * $pitch}]
 set collector(B) [expr {6.5 * $pitch}]
 for {set column 1} {$column < 17} {incr column} {
@@ -203,8 +204,9 @@ foreach side {A B} {
     rect m7 -8.0 [expr {$y - 1.0}] [expr {[center 16] + 1.0}] [expr {$y + 1.0}]
 }
 
-# Node buses below (A) and above (B) the ring
-# Banks in groups, 1.6 um apart to keep their buses from coupling.
+# Node buses below (A) and above (B) the ring, a group a bank
+# The groups are 1.6 um apart, because a bus beside another bank's bus adds
+# to both banks.
 set offset 5.0
 foreach node $nodes {
     if {$node in {S4 S8 S12}} {set offset [expr {$offset + 1.6}]}
@@ -245,7 +247,5 @@ foreach side {A B} {
     }
 }
 
-select top cell
-property FIXED_BBOX [box values]
 gds write $output
 quit -noprompt
