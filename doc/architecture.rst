@@ -81,6 +81,47 @@ H2    9                             L2    11
 H3-5  13 split into 2, 1, 1 units   L3-5  15 split into 2, 1, 1 units
 ===== ============================= ===== =============================
 
+Array layout
+------------
+
+We draw cdac_array with one Magic script (layout/cdac_array.tcl), from which
+make writes the GDS. Every unit is the kit's cap_cmim, painted as its Metal5
+bottom plate, MIM, TopVia1 field and TopMetal1 top plate, on a 7 um pitch in
+18 columns and 12 rows.
+
+- The outer ring holds the 56 dummies. Their bottom plates are tied to the
+  VSS grid and their top plates are joined in a TopMetal1 ring that drops to
+  VSS at one corner, beside the substrate tie.
+- Rows 1 and 10 hold CH, 16 units each, symmetric about the centre. Their
+  top plates are strapped on TopMetal1 and leave on TopMetal2 to the VREF
+  rail at the right. Their bottom plates go on Metal4 straps to the CHB spine,
+  which also takes the trim capacitor outside the ring.
+- Rows 2 to 9 hold the twins. Each unit of A sits beside its twin in B, and
+  every other pair of columns is mirrored (A B, B A, A B, ...), so a column
+  of A borders only its twin column of B.
+- A 4-unit slot takes the four mirror images of one site about the array
+  centre, so every slot shares the centroid of CH. Split slots 13 and 15 give
+  their 2-unit node one diagonal pair and their 1-unit nodes the other two
+  images. Bank b keeps to the two A columns (and two B columns) b pairs in
+  from the edges, so the wires beside a node all belong to its own bank.
+- A Metal5 grid on VSS runs between every pair of plates, with a Metal3 wall
+  under each vertical strip. It is the grounded shield between twins.
+- Each bottom plate is tapped in its lower margin, outside the MIM, down to
+  one Metal3 wire for each node in its column. Wires of A run down to Metal4
+  buses below the ring and wires of B run up to buses above it, a group for
+  each bank with 1.6 um between groups. Top plates are strapped a column at a
+  time on TopMetal1 and collected on TopMetal2, TA between rows 4 and 5 and
+  TB between rows 6 and 7.
+
+Every port is labelled in the top cell: TA, TB and VREF on TopMetal2, CHB and
+the 40 node buses on Metal4 (nodes at the left end of each bus), VSS on the
+Metal5 grid.
+
+The schematic (xschem/cdac_array.sch) holds the devices alone, so LVS compares
+real devices. Its wire-load estimates moved to the cdac_array_loads wrapper
+(spice/cdac_array_loads.spice), for simulations of the schematic array. A half
+on the drawn array takes the extracted cdac_array itself.
+
 Ports
 -----
 

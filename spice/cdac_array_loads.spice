@@ -1,11 +1,10 @@
-* cdac_array with the schematic's wire-load estimates. A half that runs on
-* the schematic array takes this cell in place of cdac_array. The drawn array
-* carries its own wiring, so the extracted netlist never gets these.
 .subckt cdac_array_loads TA TB CHB VREF VSS
 + AS0 AS1 AS2 AS3 AS4 AS5 AS6 AS7 AS8 AS9
 + AS10 AS11 AS12 AS13A AS13B AS13C AS14 AS15A AS15B AS15C
 + BS0 BS1 BS2 BS3 BS4 BS5 BS6 BS7 BS8 BS9
 + BS10 BS11 BS12 BS13A BS13B BS13C BS14 BS15A BS15B BS15C
+* Only for the schematic array: the drawn one carries its own wiring, so the
+* extracted cdac_array is used without these loads.
 Xarray TA TB CHB VREF VSS
 + AS0 AS1 AS2 AS3 AS4 AS5 AS6 AS7 AS8 AS9
 + AS10 AS11 AS12 AS13A AS13B AS13C AS14 AS15A AS15B AS15C

@@ -25,7 +25,7 @@ The design is described in [doc/architecture.rst](doc/architecture.rst), its rev
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with estimated wire loads and the PDK's junction areas, and names the `signoff sim` run that gave it. The model rows have no figure yet.
+Every figure below comes from the schematic, with estimated wire loads and the PDK's junction areas, and names the `signoff sim` run that gave it. These runs were made before the capacitor array was drawn, and the whole-core configuration does not yet use the drawn array (see [Drawn array](#drawn-array)). The model rows have no figure yet.
 
 | Row | Limit | Figure | Corners run | Run | Source |
 |---|---|---|---|---|---|
@@ -55,6 +55,35 @@ Rows of the project's own:
 
 The block rows come from `signoff sim signoff/ourif.toml BENCH --corner C` for ratio, share, phase_margin and comparator. Figures marked as not measured or not built are listed, with their reasons, in `signoff/pending`.
 
+## Drawn array
+
+One half's `cdac_array` (CDAC A and B, CH, trim and dummy ring) is drawn by the Magic script `layout/cdac_array.tcl`, and `make` writes `build/gds/cdac_array.gds` from it. Its floorplan is described in the architecture notes. The block has a configuration of its own, `signoff/cdac_array.toml`, of kind analog: the kit's DRC deck, Magic and netgen LVS against `xschem/cdac_array.sch`, and two benches on the extracted netlist.
+
+![cdac_array layout](doc/cdac_array.png)
+
+The image is made by `scripts/layout_png.py` from the built GDS (`make layout-png`).
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| history_ratio (worst deviation of C_H,total / C_bank,total from 2) | at most 3% | 1.12% | 1.95% | 0.93% | extracted array in its half, slot cells and switches as schematics |
+| C_H,total / C_bank,total, lowest to highest bank | | 1.9956 to 2.0223 | 2.0149 to 2.0391 | 1.9813 to 2.0103 | same |
+| twin_coupling (to the other CDAC's nodes and top plate, over the node) | at most 0.3% | 0.107% | 0.101% | 0.115% | extracted array alone |
+| twin_coupling_unit | at most 78 aF | 54.4 aF | 54.4 aF | 54.4 aF | extracted array alone |
+
+DRC finds no error, LVS matches, and the planted layout fault (a TopMetal1 strap cut short, `tests/faults/top_strap_cut.patch`) fails LVS. The figures come from `signoff run signoff/cdac_array.toml`, which passes. The area is 18,223 um^2 with the node buses.
+
+The units bench prints the table that the real-number model will take: every node's capacitance, each bank's and CH's total with every other port held, and their ratio. At tt the extracted array alone gives:
+
+| Quantity | Figure |
+|---|---|
+| CH total (32 units and the trim) | 993.1 fF |
+| Bank totals, A0 to A3 | 475.0, 471.6, 471.9, 477.4 fF |
+| Bank totals, B0 to B3 | 475.0, 472.9, 472.0, 478.8 fF |
+| Per unit, banks and CH | 29.5 to 29.9 fF, 31.0 fF |
+| C_H / C_bank of the array alone | 2.074 to 2.106 |
+
+The array alone reads above 2 because the trim also covers the share-gate junctions on CHB, which sit in the slot cells.
+
 ## Running it
 
 Two commands, from a fresh clone:
@@ -64,9 +93,9 @@ Two commands, from a fresh clone:
 | `bash .ci/run` | installs the packages, builds netlists, RTL and gates from source, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make test` | runs the tests alone (measurement scripts with known answers, the controller's self-checking and reset testbenches on RTL and gates) |
 
-The project needs these tools, which come with the machine image: the PDK in `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with its Icarus shim, xschem, Icarus Verilog, Yosys and `signoff`. `signoff` is the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason.
+The project needs these tools, which come with the machine image: the PDK in `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with its Icarus shim, xschem, Magic, Icarus Verilog, Yosys and `signoff`, and KLayout's Python module (`$PYTHON_EXE`) for the layout image. `signoff` is the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason.
 
-`make all` builds the leaf netlists (`build/netlist`), the cosimulation controller (`build/rtl`) and the gate-level controller (`build/synth`). While designing, one bench runs at one corner with `signoff sim signoff/ourif.toml BENCH --corner tt`.
+`make all` builds the leaf netlists (`build/netlist`), the array's GDS (`build/gds`), the cosimulation controller (`build/rtl`) and the gate-level controller (`build/synth`). While designing, one bench runs at one corner with `signoff sim signoff/ourif.toml BENCH --corner tt`.
 
 ## CI time
 
@@ -79,6 +108,7 @@ Every whole-core run is a transient of the full core (about 890 PSP transistors,
 | fullscale | 8.8 | 28 min (ff_hot at 1.14 V) | 1 |
 | power | 2.1, controller as kit cells | 41 min | 1 |
 | ratio, share, phase_margin, comparator | block benches | 4 s, 12 s, 60 s, 9 s | 3 each |
+| signoff/cdac_array.toml whole | drawn array: DRC, LVS, extraction, ratio and units benches, layout fault | about 45 s | 1 |
 | logic_reset | Icarus | about 10 s | 1 |
 | reject5m (sweep) | 11.7 | 30 min (trapezoidal integration) | none (12 in the sweep) |
 | offset (sweep) | 10.5 | 24 min (trapezoidal integration, no mismatch) | none (60 in the sweep) |
@@ -90,7 +120,8 @@ The rows of `signoff run` in CI add up to about 330 CPU-minutes, which signoff s
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics |
-| `spice/` | `cdac_half`, `phase_gen`, `ourif_core` |
+| `layout/` | the Magic script that draws `cdac_array` |
+| `spice/` | `cdac_half`, `phase_gen`, `ourif_core`, and `cdac_array_loads` (the array with its schematic wire-load estimates) |
 | `rtl/` | `ourif_ctrl` and its d_cosim wrapper |
 | `benches/` | ngspice decks, the shared fixture and the controller include |
 | `ourif/` | measurement scripts: code records, ideal H(z), slopes, rejection, bisection |
