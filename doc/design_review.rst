@@ -176,8 +176,10 @@ of architecture (findings 14 on). No limit of the specification was eased.
      - Floating bank nodes of one CDAC couple to the moving twin bottom
        plates of the other. Within 0.1 LSB needs under 0.3% (78 aF).
      - major
-     - Shield between twins, to be checked on the extracted pair.
-     - pending with the array layout
+     - A grounded Metal5 grid with a Metal3 wall between twins, and pairs
+       mirrored so a column of A borders only its twin column of B.
+     - twin_coupling and twin_coupling_unit on the extracted array at every
+       corner
    * - 20
      - A bank joining CH while a slot starts tracking kicks the held top
        plate by up to 0.57 of the bank-to-CH difference, and a full-scale
