@@ -67,10 +67,13 @@ The image is made by `scripts/layout_png.py` from the built GDS (`make layout-pn
 |---|---|---|---|---|---|
 | history_ratio (worst deviation of C_H,total / C_bank,total from 2) | at most 3% | 1.12% | 1.95% | 0.93% | extracted array in its half, slot cells and switches as schematics |
 | C_H,total / C_bank,total, lowest to highest bank | | 1.9956 to 2.0223 | 2.0149 to 2.0391 | 1.9813 to 2.0103 | same |
+| history_ratio_mismatch (20 fixed-seed samples) | at most 3% | 1.06% to 1.25% | | | same, tt only |
 | twin_coupling (to the other CDAC's nodes and top plate, over the node) | at most 0.3% | 0.107% | 0.101% | 0.115% | extracted array alone |
 | twin_coupling_unit | at most 78 aF | 54.4 aF | 54.4 aF | 54.4 aF | extracted array alone |
 
 DRC finds no error, LVS matches, and the planted layout fault (a TopMetal1 strap cut short, `tests/faults/top_strap_cut.patch`) fails LVS. The figures come from `signoff run signoff/cdac_array.toml`, which passes. The area is 18,223 um^2 with the node buses.
+
+Two whole-core benches were also run at tt on the extracted array, with every other block as its schematic, from a copy of the whole-core configuration that adds the layout of `cdac_array` (not committed): `signoff sim CONFIG tone --corner tt` gave 1.01 LSB rms against the 3 LSB of function_typical (0.558 LSB on the schematic with estimates), and `signoff sim CONFIG reject5m --corner tt --at phase=0` gave 32.6 dB against the 24 dB of rejection_5mhz. Each took about 50 CPU-minutes while the machine was fully loaded.
 
 The units bench prints the table that the real-number model will take: every node's capacitance, each bank's and CH's total with every other port held, and their ratio. At tt the extracted array alone gives:
 
@@ -108,7 +111,7 @@ Every whole-core run is a transient of the full core (about 890 PSP transistors,
 | fullscale | 8.8 | 28 min (ff_hot at 1.14 V) | 1 |
 | power | 2.1, controller as kit cells | 41 min | 1 |
 | ratio, share, phase_margin, comparator | block benches | 4 s, 12 s, 60 s, 9 s | 3 each |
-| signoff/cdac_array.toml whole | drawn array: DRC, LVS, extraction, ratio and units benches, layout fault | about 45 s | 1 |
+| signoff/cdac_array.toml whole | drawn array: DRC, LVS, extraction, ratio (3 corners and 20 samples) and units benches, layout fault | about 85 s | 1 |
 | logic_reset | Icarus | about 10 s | 1 |
 | reject5m (sweep) | 11.7 | 30 min (trapezoidal integration) | none (12 in the sweep) |
 | offset (sweep) | 10.5 | 24 min (trapezoidal integration, no mismatch) | none (60 in the sweep) |
