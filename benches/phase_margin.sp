@@ -22,7 +22,7 @@ VTOP atop 0 PWL(0 {vdd} {f2-50p} {vdd} {f2+50p} 0)
 XPG clk ph2 supply vss en0 en1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss hold0 vss hold0
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss en0 vss vss
-+ vss hold0 vss vss vss vss vss vss vss vss vss vss vss atop supply en0 vss AS_G0 AS_G1 AS_G2 AS_G3
++ vss hold0 vss vss vss vss vss vss vss vss vss vss vss atop supply hold0 vss AS_G0 AS_G1 AS_G2 AS_G3
 + AS_G4 AS_G5 AS_G6 AS_G7 AS_G8 AS_G9 AS_G10 AS_G11 AS_G12 AS_G13 AS_G14 AS_G15 AS_GB0 AS_GB1 AS_GB2
 + AS_GB3 AS_GB4 AS_GB5 AS_GB6 AS_GB7 AS_GB8 AS_GB9 AS_GB10 AS_GB11 AS_GB12 AS_GB13 AS_GB14 AS_GB15
 + BS_G0 BS_G1 BS_G2 BS_G3 BS_G4 BS_G5 BS_G6 BS_G7 BS_G8 BS_G9 BS_G10 BS_G11 BS_G12 BS_G13 BS_G14
@@ -161,8 +161,11 @@ meas tran g1_before max v(AS_G1) from=0.2n to=$&t_g1_on > /dev/null
 meas tran g1_after max v(AS_G1) from=$&t_after2 to=45n > /dev/null
 meas tran g2_all max v(AS_G2) from=0.2n to=45n > /dev/null
 
-* PH2 must stay low in the first clock, while the iso enable (en0) is still low.
-meas tran ph2_idle max v(ph2) from=0.2n to=13n > /dev/null
+* The iso enable AISO is a HOLD-type line (hold0 here), so PH2 fires only in
+* the clock whose falling edge raised it and must stay low in the clocks
+* before and after.
+meas tran ph2_idle max v(ph2) from=0.2n to=19n > /dev/null
+meas tran ph2_after max v(ph2) from=27n to=45n > /dev/null
 
 * FIGURES
 let en_margin_ns = 1e9*min(en_rise, en_fall)
@@ -170,7 +173,7 @@ let hold_margin_ns = 1e9*min(hold_rise, hold_fall)
 let top_margin_ns = 1e9*top
 let ph2_gap_ns = 1e9*gap
 let ph1d_delay_ns = 1e9*delay_rise
-let glitch_v = max(vsup - g0_on, max(g0_after, max(g1_before, max(g1_after, max(g2_all, ph2_idle)))))
+let glitch_v = max(vsup - g0_on, max(g0_after, max(g1_before, max(g1_after, max(g2_all, max(ph2_idle, ph2_after))))))
 echo "en_margin_ns = $&en_margin_ns"
 echo "hold_margin_ns = $&hold_margin_ns"
 echo "top_margin_ns = $&top_margin_ns"

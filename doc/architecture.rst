@@ -167,18 +167,22 @@ synthesised controller's largest output delay must be constrained to D - 0.5 ns
 at each corner once it goes through the flow. No minimum delay is needed,
 because half a clock plus TQ always exceeds D.
 
-The top enables are HOLD-type lines (they change after the falling edge) and
-the iso enables are EN-type lines. The HOLD-type lines are decoded from a copy
+The top and iso enables are HOLD-type lines (they change after the falling
+edge). The HOLD-type lines are decoded from a copy
 of the counter retimed on the falling edge, so a reset released near either
 edge cannot shift them against the EN lines.
 
 PH2, the comparator clock, is high only while CLK is low, PH1D is low and
 one iso switch is closed (AISO or BISO), and its rising edge is slowed by
 about 0.45 ns. The comparator therefore fires after the sampling and share
-gates have opened, never across their edge, and only in clocks 2 to 10 of a
-frame. In the seven clocks when both iso switches are open the StrongARM
-stays in reset, so its floating inputs are not pumped by kickback. The iso
-enables change after the rising edge of CLK, while PH2 is held low by CLK.
+gates have opened, never across their edge, and only in clocks 1 to 9 of a
+frame. In the other seven clocks both iso switches are open and the
+StrongARM stays in reset, so its floating inputs are not pumped by kickback.
+An iso enable changes TQ after the falling edge, D - TQ ahead of the PH1D
+fall that could start a PH2 pulse, so the gating cannot cut a pulse short.
+The iso switch opens half a clock after the StrongARM's last reset edge (the
+rising edge of clock 10), so that reset kick still lands on the top plate and
+not on the isolated comparator input.
 
 Frame timing
 ------------
@@ -191,16 +195,17 @@ the converting CDAC Y:
 Clock  Sampling CDAC X         Converting CDAC Y                          CH shares with
 ====== ======================= ========================================== ==============
 0, 1   slots 0, 1 sample       bank 3 shares                              Y bank 3
-2      slot 2                  iso closes on the rising edge; top opens   Y bank 3
-                               on the falling edge, share gates at the
-                               PH1D fall
+2      slot 2                  top opens on the falling edge (iso closed  Y bank 3
+                               since the falling edge of clock 1), share
+                               gates at the PH1D fall
 3      slot 3                  drivers to the initial state, compare 1
 4 to 6 slots 4 to 6            compares 2 to 4                            X bank 0
 7      slot 7                  compare 5
 8, 9   slots 8, 9              compares 6, 7                              X bank 1
-10     slot 10                 decision 7 registered, code out, DVALID    X bank 1
-11     slot 11                 iso opens, code still driven; top closes
-                               on the falling edge
+10     slot 10                 decision 7 registered, code out, DVALID;   X bank 1
+                               iso opens on the falling edge
+11     slot 11                 code still driven; top closes on the
+                               falling edge
 12, 13 slots 12, 13            drivers to the initial state (parked),     X bank 2
                                top held at VREF
 14     slot 14                 drivers off, bottom nodes float parked     X bank 2
@@ -216,7 +221,8 @@ Clock  Sampling CDAC X         Converting CDAC Y                          CH sha
   to the drivers at tt).
 - The code stays on Y's drivers until the top has returned to VREF at the
   falling edge of clock 11, so no floating bottom node is kicked above VDD,
-  and the iso switch has opened a clock edge before any bottom node moves.
+  and the iso switch has opened a clock and a half before any bottom node
+  moves.
   In clocks 12 and 13 the drivers go to the initial state of a conversion (H
   groups at VREF, L groups at VSS) with the top held, and all drivers are
   released at the rising edge of clock 14, one clock and D before slot 0 of Y
@@ -295,10 +301,12 @@ Top-plate leakage  top switch 695 nA and idle iso PMOS 206 nA    about 0.5 LSB n
 Benches and rows
 ----------------
 
-Every transistor bench is a plain deck over the whole core, with the RTL
-controller run by d_cosim (Icarus) through bridges with 0.35 ns delays and
+Every whole-core bench is a plain deck over the core with the extracted
+array, with the RTL controller run by d_cosim (Icarus) through bridges with
+0.35 ns delays and
 0.1 ns edges, except the power bench, which runs the synthesised controller as
-kit standard cells at transistor level. Inputs come through 1 kohm per side,
+kit standard cells at transistor level. The block benches run one block or
+the front end with bench selects. Inputs come through 1 kohm per side,
 CLK through 50 ohm with 100 ps edges, VREF through 10 ohm and VDD through
 1 ohm.
 
@@ -315,15 +323,21 @@ offset, offset_stretch        offset       test mode, a tester sets A's level in
                                            B's in odd frames, five bisection steps each over
                                            +/-2 LSB, again over +/-8 LSB where a bound was hit;
                                            long sweep
-function_typical              tone         1.25 MHz at 0.9 of full scale in filter mode, six codes
+function_typical              tone         1.25 MHz at 0.9 of full scale in filter mode, six codes;
+                                           prints the range of CMPP and CMPN
 power                         power        the same tone, synthesised controller, four frames
 fullscale_leakage             fullscale    test mode at +60.5 and -60.5 LSB, ff_hot at 1.14 V
 neighbour_kick                kick         one half, slot 1 joining 6.25 ns before slot 0's edge
 history_ratio_low, _high      ratio        AC capacitance of the CH bus and of each bank
-share_residual                share        one bank into CH at three CH levels
+share_residual                share        one bank into CH at five CH levels, two of them ending
+                                           near 0.6 V
 select_margin_en, _hold,      phase_margin phase_gen with bench selects TQ after each edge
 top_before_share, phase_glitch
-comparator_decision           comparator   1 mV at 0.9 V common mode
+comparator_decision           comparator   +1 and -1 mV on the top plates at 0.9 V common mode,
+                                           through the iso switches with the idle CDAC's open one
+                                           beside them, PH2 from the non-overlap cell
+frontend_offset               frontend     the same front end in a conversion, bisected to a
+                                           0.125 LSB bracket, 20 mismatch samples
 logic_reset                   logic_reset  the controller's reset test in Icarus, RTL and gates
 ============================= ============ ========================================================
 

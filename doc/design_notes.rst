@@ -190,3 +190,17 @@ Front-end operating point at ss_cold
 Two of the 20 mismatch samples of the front-end offset bench failed the
 operating point at ss_cold while the comparator inputs floated. A 1 Tohm
 node shunt (rshunt), as in the whole-core decks, fixed it.
+
+Comparator inputs kicked after the iso switch opened
+----------------------------------------------------
+
+With PH2 gated, a short whole-core run at tt (the tone deck cut to 0.45 us,
+schematic with the extracted array) still took CMPP and CMPN to 1.71 V, and
+kept them there through the idle clocks. The iso enable, an EN-type line,
+opened the iso switch 0.4 ns after the rising edge of clock 11, while PH2
+fell about 0.6 ns after that edge, so the StrongARM's reset kick landed on
+the isolated 8 fF input instead of the top plate. The iso enables are now
+HOLD-type lines: an iso switch closes at the falling edge of clock 1 and
+opens at the falling edge of clock 10, half a clock after the last reset
+edge, and PH2 does not fire in clock 10. The same run then held the inputs
+between 0.14 and 0.76 V through the idle clocks.

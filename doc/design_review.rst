@@ -296,8 +296,10 @@ specification was eased.
        iso switches are open, and kickback alone drove its floating inputs
        to 1.78 V.
      - major
-     - PH2 is gated by AISO or BISO in the non-overlap cell, so the
-       StrongARM stays in reset outside clocks 2 to 10.
+     - PH2 is gated by AISO or BISO in the non-overlap cell, and the iso
+       enables are HOLD-type lines, so the StrongARM stays in reset outside
+       clocks 1 to 9 and its last reset kick lands on the top plate before
+       the iso switch opens.
      - phase_glitch (PH2 held low while the iso enable is low); cmp_max_v
        and cmp_min_v of every whole-core deck
    * - 36
@@ -329,8 +331,8 @@ specification was eased.
        drivers moving raced on one edge, and the comparator inputs could be
        left up to 0.9 V apart.
      - minor
-     - The code stays driven in clock 11, so the iso opens a clock before
-       any bottom node moves.
+     - The code stays driven in clock 11, so the iso opens a clock and a
+       half before any bottom node moves.
      - the controller testbench (driver levels of every clock)
    * - 40
      - Change review. At a change from test to filter mode, slot 0 of the

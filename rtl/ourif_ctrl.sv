@@ -202,8 +202,6 @@ module ourif_ctrl (
   assign ah_en = mode_a ? 4'd0 : share_a;
   assign bh_en = mode_b ? 4'd0 : share_b;
 
-  assign iso_a = convert_a & (|slot[10:2]);
-  assign iso_b = convert_b & (|slot[10:2]);
 
   // DRIVER DECODE
 
@@ -274,5 +272,11 @@ module ourif_ctrl (
 
   assign top_a = ~(hold_sample_b & (|hold_slot[10:2]));
   assign top_b = ~(hold_sample_a & (|hold_slot[10:2]));
+
+  // The iso switches are HOLD-type lines, so an iso switch opens half a clock
+  // after the comparator's last reset, with the StrongARM's reset kick still
+  // landing on the top plate, and PH2 is gated off in clock 10.
+  assign iso_a = hold_sample_b & (|hold_slot[9:1]);
+  assign iso_b = hold_sample_a & (|hold_slot[9:1]);
 
 endmodule

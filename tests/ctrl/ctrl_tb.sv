@@ -37,8 +37,8 @@ module ctrl_tb;
   // OUTPUT GROUPS
   // EN-type outputs may only move at a rising edge, HOLD-type at a falling edge.
 
-  wire [ 67:0] hold_bus = {as_hold, bs_hold, ah_hold, bh_hold, top_a, top_b};
-  wire [119:0] en_bus = {as_en, bs_en, ah_en, bh_en, iso_a, iso_b,
+  wire [ 43:0] hold_bus = {as_hold, bs_hold, ah_hold, bh_hold, top_a, top_b, iso_a, iso_b};
+  wire [143:0] en_bus = {as_en, bs_en, ah_en, bh_en,
                          ap_dph, ap_dnh, ap_dpl, ap_dnl, an_dph, an_dnh, an_dpl, an_dnl,
                          bp_dph, bp_dnh, bp_dpl, bp_dnl, bn_dph, bn_dnh, bn_dpl, bn_dnl,
                          dout, dvalid};
@@ -217,15 +217,15 @@ module ctrl_tb;
 
   task automatic check_all(input string where);
     int n = clock_index, h = fall_index;
-    logic [119:0] want_en;
-    logic [67:0]  want_hold;
+    logic [143:0] want_en;
+    logic [43:0]  want_hold;
 
     want_en = {sample_en(0, n), sample_en(1, n), share_en(0, n), share_en(1, n),
-               converting(0, n, 2, 10), converting(1, n, 2, 10),
                drivers(0, 0, n), drivers(0, 1, n), drivers(1, 0, n), drivers(1, 1, n),
                output_word(n)};
     want_hold = {sample_hold(0, h), sample_hold(1, h), share_hold(0, h), share_hold(1, h),
-                 !converting(0, h, 2, 10), !converting(1, h, 2, 10)};
+                 !converting(0, h, 2, 10), !converting(1, h, 2, 10),
+                 converting(0, h, 1, 9), converting(1, h, 1, 9)};
 
     checks++;
     if (en_bus !== want_en)
@@ -238,7 +238,7 @@ module ctrl_tb;
 
   task automatic check_reset_state(input string where);
     checks++;
-    if (en_bus !== {42'd0, {4{24'hfc0fc0}}, 8'd0} || hold_bus !== {66'd0, 2'b11})
+    if (en_bus !== {40'd0, {4{24'hfc0fc0}}, 8'd0} || hold_bus !== {40'd0, 2'b11, 2'b00})
       fail($sformatf("%s outputs not at reset values", where));
   endtask
 
