@@ -204,3 +204,13 @@ HOLD-type lines: an iso switch closes at the falling edge of clock 1 and
 opens at the falling edge of clock 10, half a clock after the last reset
 edge, and PH2 does not fire in clock 10. The same run then held the inputs
 between 0.14 and 0.76 V through the idle clocks.
+
+Controller testbench compared a cut bus
+---------------------------------------
+
+The controller testbench packed 146 EN-type outputs into a 120-bit bus and
+the expected values into a 120-bit vector, so both lost their top 26 bits
+(all of A's sampling enables and ten of B's) and those outputs went
+unchecked. The buses now have their true widths (144 EN-type and 44
+HOLD-type bits with the iso enables), and the RTL and gate-level runs check
+every bit.
