@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 420 570 2 0 {name=l43 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 600 2 0 {name=l44 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MN11
 l=0.13u
-w=0.5u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -161,10 +161,10 @@ C {devices/lab_pin.sym} 820 570 2 0 {name=l45 sig_type=std_logic lab=bufn}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l46 sig_type=std_logic lab=latn}
 C {devices/lab_pin.sym} 820 630 2 0 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 600 2 0 {name=l48 sig_type=std_logic lab=VSS}
-T {small equal loads on the latch, because the SR latch input load depends on its state} 760 650 0 0 0.15 0.15 {}
+T {small equal loads on the latch, because the SR latch input load depends on its state. Low threshold, because when hot both latch nodes dip below VDD/2 before the latch resolves} 760 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MP11
 l=0.13u
-w=1.0u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -176,7 +176,7 @@ C {devices/lab_pin.sym} 20 770 2 0 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 800 2 0 {name=l52 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MN12
 l=0.13u
-w=0.5u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -188,7 +188,7 @@ C {devices/lab_pin.sym} 420 830 2 0 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 800 2 0 {name=l56 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MP12
 l=0.13u
-w=1.0u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
