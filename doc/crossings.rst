@@ -1,0 +1,166 @@
+Crossed corners
+===============
+
+The three locked corners pair slow transistors with the cold end and
+worst-case passives (ss_cold) and fast transistors with the hot end and
+best-case passives (ff_hot). The specification's ranges allow other
+combinations: VDD from 1.14 to 1.26 V, -40 to 85 C, every MOS corner of the
+PDK, and passives that do not track the transistors. Before the corners are
+closed, we run the short block benches once at those crossings. The runs are
+outside CI, and the locked corners and rows stay as they are.
+
+Crossings
+---------
+
+=========== ===== ====== =========== ============= =====
+Crossing    MOS   VDD    Temperature Res and cap   HBT
+=========== ===== ====== =========== ============= =====
+ss_hot      ss    1.14 V 85 C        wcs           wcs
+ff_cold     ff    1.26 V -40 C       bcs           bcs
+ff_hot_low  ff    1.14 V 85 C        bcs           bcs
+sf_cold     sf    1.14 V -40 C       typical       typical
+sf_hot      sf    1.14 V 85 C        typical       typical
+fs_cold     fs    1.14 V -40 C       typical       typical
+fs_hot      fs    1.14 V 85 C        typical       typical
+ss_cold_bcs ss    1.14 V -40 C       bcs           wcs
+ff_hot_wcs  ff    1.26 V 85 C        wcs           bcs
+=========== ===== ====== =========== ============= =====
+
+- The ss and ff crossings keep the passives of the locked corner with the same
+  MOS corner, so only the temperature or the supply moves.
+- The last two rows set the passives against the transistors. The design has
+  no resistors and no HBTs, so the passive corner acts through the MIM units
+  and the parasitic capacitors (area and parasitic capacitance each 10% off
+  typical), and the HBT corner simply follows the MOS corner.
+- VREF is 1.0 V and VCM 0.6 V throughout, as in the locked corners.
+
+Running
+-------
+
+After ``make all``, one command runs the four block benches (ratio, share,
+phase_margin and comparator) at every crossing and rewrites the results
+below::
+
+    make crossings
+
+For each bench it runs ``signoff sim sweeps/crossings.toml BENCH -j 2 --out
+build/signoff-crossings/BENCH``, records the CPU time of that run, and then
+writes the table. The target fails when a bench fails or a row misses, and the
+table is written in either case. ``CROSSINGS_JOBS=1`` runs on one core.
+The CPU times below were measured while other simulations shared the
+machine, which makes each run about a quarter slower than it is alone.
+
+The configuration repeats the leaf library, the four block benches and their
+eight rows from the project's shared configuration. It cannot include that
+file, because its fullscale_leakage row names the locked ff_hot corner, and it
+must not include the locked limits, whose corners and rows would add to these.
+A test keeps the repeated parts equal to the shared ones. The file lives under
+``sweeps/``, so CI's loop over ``signoff/`` never picks it up.
+
+Results
+-------
+
+Every figure comes from the schematic netlists, with the wire-load estimates
+that the benches carry. No block is drawn yet, so nothing here is extracted.
+Each cell gives the figure and whether it passes its row's limit.
+
+.. Results table, written by scripts/crossings_table.py from the last `make crossings`.
+
+=========== ================= ================== ============== ================ ================== ================ ============== ===================
+Crossing    history_ratio_low history_ratio_high share_residual select_margin_en select_margin_hold top_before_share phase_glitch   comparator_decision
+=========== ================= ================== ============== ================ ================== ================ ============== ===================
+limit       >= 1.94           <= 2.06            <= 0.001       >= 0.5 ns        >= 0.5 ns          >= 0.5 ns        <= 0.1 V       <= 2 ns
+ss_hot      2.008 pass        2.009 pass         3.781e-07 pass 2.066 pass       1.970 pass         2.119 pass       0.002330 pass  1.897 pass
+ff_cold     1.988 pass        1.989 pass         1.452e-08 pass 0.9868 pass      0.8111 pass        0.8662 pass      0.0009970 pass 0.9570 pass
+ff_hot_low  1.990 pass        1.991 pass         6.614e-06 pass 1.623 pass       1.477 pass         1.551 pass       0.0008972 pass 1.374 pass
+sf_cold     2.002 pass        2.004 pass         3.783e-09 pass 1.328 pass       1.236 pass         1.347 pass       0.0007349 pass 1.456 pass
+sf_hot      1.999 pass        2.001 pass         1.404e-06 pass 1.816 pass       1.774 pass         1.885 pass       0.0007743 pass 1.586 pass
+fs_cold     2.001 pass        2.002 pass         8.474e-09 pass 1.332 pass       1.096 pass         1.198 pass       0.0006588 pass 1.423 pass
+fs_hot      1.999 pass        2.000 pass         4.242e-06 pass 1.846 pass       1.626 pass         1.727 pass       0.0006928 pass 1.576 pass
+ss_cold_bcs 2.005 pass        2.005 pass         2.430e-09 pass 1.501 pass       1.386 pass         1.515 pass       0.0006400 pass 1.762 pass
+ff_hot_wcs  2.001 pass        2.002 pass         4.334e-06 pass 1.411 pass       1.278 pass         1.347 pass       0.0009228 pass 1.185 pass
+=========== ================= ================== ============== ================ ================== ================ ============== ===================
+
+============ ======================= =========== ==== ======== =========
+Bench        Deck                    Last change Runs CPU time CPU a run
+============ ======================= =========== ==== ======== =========
+ratio        benches/ratio.sp        f7ae31a     9    19 s     2.2 s
+share        benches/share.sp        f7ae31a     9    87 s     9.7 s
+phase_margin benches/phase_margin.sp f7ae31a     9    365 s    40.5 s
+comparator   benches/comparator.sp   f7ae31a     9    54 s     6.0 s
+============ ======================= =========== ==== ======== =========
+
+Netlists simulated: schematic. Work tree at commit 183ab9f. Misses: 0. CPU time of `make crossings`: 526 s.
+
+.. End of the written results table.
+
+Every row holds at every crossing, after the comparator change described
+below. Two crossings are worth a note:
+
+- ff_cold gives the smallest select margins (0.81 ns for HOLD, 0.99 ns for
+  EN), well below the 1.28 ns of ff_hot. PH1D is CLK delayed by D, and D is
+  shortest at ff_cold (1.39 ns). The bench launches its
+  selects a fixed 0.4 ns after each clock edge, so a controller whose selects
+  come later than about 0.7 ns after the edge at ff_cold would miss the 0.5 ns
+  margin. The output-delay bound of the controller must therefore be taken at
+  -40 C and 1.26 V as well as at the flow's own fast corner.
+- The history ratio moves by less than 0.02 across all crossings, because CH
+  and the banks are built from the same MIM units and both scale with the
+  capacitor corner.
+
+Comparator at the hot crossings
+-------------------------------
+
+The first run of ``make crossings`` missed comparator_decision at ss_hot
+(2.32 ns) and sf_hot (2.05 ns), and fs_hot came out at 1.995 ns. All the other
+rows passed at every crossing. The architecture budgets the decision at
+ss_cold, but the decision is slowest hot. At 1.14 V the latch transistors
+lose more drive to the lower mobility than they gain from the lower threshold,
+so regeneration slows down. ss_cold itself gave 1.59 ns, below tt (1.63 ns).
+
+The waveforms showed why the figure is that large. At every corner except the
+two cold ss ones, both latch nodes of the StrongARM fell below VDD/2 together
+before the latch resolved, so both output inverters switched and both
+StrongARM outputs went low for 0.35 to 0.94 ns. The SR latch then sat in its
+set-and-reset state with Q and QB both high, and the decision only arrived
+when the losing side recovered. The bench's instance that starts with Q low
+hid this, since its Q already showed the right answer. The instance that
+starts with Q high had to wait for the recovery, and it sets the figure.
+
+The first inverter behind each latch node now has a low threshold (NMOS 1.0 um
+instead of 0.5 um, PMOS 0.5 um instead of 1.0 um, both 0.13 um long), so only
+the losing node trips it. The latch, the input pair and the tail are
+unchanged, and so are the loads on the two latch nodes, which stay equal. The
+overlap measure below came from a scratch copy of the comparator deck with two
+added measures (the time that both outputs spend below VDD/2 in the first
+12 ns), and was not committed.
+
+=========== ================ ================ ================= ===========
+Corner      Decision before  Decision after   Both outputs low  Kickback
+                                              before            after
+=========== ================ ================ ================= ===========
+ss_hot      2.323 ns         1.897 ns         0.91 ns           42.4 mV
+sf_hot      2.047 ns         1.586 ns         0.94 ns           44.5 mV
+fs_hot      1.995 ns         1.576 ns         0.92 ns           48.8 mV
+ff_hot_low  1.791 ns         1.374 ns         0.91 ns           51.1 mV
+ff_hot_wcs  1.507 ns         1.185 ns         0.79 ns           52.0 mV
+sf_cold     1.644 ns         1.456 ns         0.44 ns           41.7 mV
+fs_cold     1.548 ns         1.423 ns         0.35 ns           46.1 mV
+ff_cold     1.145 ns         0.957 ns         0.47 ns           49.0 mV
+ss_cold_bcs 1.588 ns         1.762 ns         none              39.6 mV
+tt          1.630 ns         1.313 ns         0.69 ns           45.5 mV
+ss_cold     1.593 ns         1.767 ns         none              39.6 mV
+ff_hot      1.505 ns         1.183 ns         0.79 ns           52.0 mV
+=========== ================ ================ ================= ===========
+
+After the change no corner shows both outputs low. The kickback did not move
+by more than 0.1 mV anywhere. The two cold ss corners are slower by 0.17 ns,
+because there the latch had resolved before its nodes reached VDD/2, and the
+lower threshold only adds to the delay. The worst decision is now 1.90 ns at
+ss_hot, which leaves 0.1 ns against the 2 ns row. ss_hot stays in the
+crossings configuration, where comparator_decision holds this case.
+
+The tt, ss_cold and ff_hot figures come from ``signoff sim
+signoff/ourif.toml comparator --corner tt,ss_cold,ff_hot``. The input offset
+is not affected in principle, because the inverters act only after the latch
+has decided, but the offset sweep was not rerun.

@@ -50,7 +50,7 @@ Rows of the project's own:
 | select_margin_hold | at least 0.5 ns | 1.28 ns (ff_hot) | all three | schematic |
 | top_before_share | at least 0.5 ns | 1.34 ns (ff_hot) | all three | schematic |
 | phase_glitch | at most 0.1 V | 1.0 mV | all three | schematic |
-| comparator_decision | at most 2 ns | 1.63 ns (tt) | all three | schematic |
+| comparator_decision | at most 2 ns | 1.77 ns (ss_cold) | all three | schematic |
 | fullscale_leakage | at most 1.5 LSB | 1.5 LSB (met at the bound: codes 125 and 2 for ideal bins 123 and 3) | ff_hot at 1.14 V | schematic |
 
 The block rows come from `signoff sim signoff/ourif.toml BENCH --corner C` for ratio, share, phase_margin and comparator. Figures marked as not measured or not built are listed, with their reasons, in `signoff/pending`.
@@ -65,6 +65,8 @@ Two commands, from a fresh clone:
 | `make test` | runs the tests alone (measurement scripts with known answers, the controller's self-checking and reset testbenches on RTL and gates) |
 
 The project needs these tools, which come with the machine image: the PDK in `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with its Icarus shim, xschem, Icarus Verilog, Yosys and `signoff`. `signoff` is the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason.
+
+Before the corners are closed, `make crossings` runs the block benches once at the crossed corners that the specification's ranges allow, outside CI. Its results are in [doc/crossings.rst](doc/crossings.rst).
 
 `make all` builds the leaf netlists (`build/netlist`), the cosimulation controller (`build/rtl`) and the gate-level controller (`build/synth`). While designing, one bench runs at one corner with `signoff sim signoff/ourif.toml BENCH --corner tt`.
 
