@@ -99,10 +99,9 @@ below. Two crossings are worth a note:
 
 - ff_cold gives the smallest select margins (0.81 ns for HOLD, 0.99 ns for
   EN), well below the 1.28 ns of ff_hot. PH1D is CLK delayed by D, and D is
-  shortest at ff_cold (1.39 ns). The bench launches its
-  selects a fixed 0.4 ns after each clock edge, so a controller whose selects
-  come later than about 0.7 ns after the edge at ff_cold would miss the 0.5 ns
-  margin. The output-delay bound of the controller must therefore be taken at
+  shortest at ff_cold (1.39 ns). The bench launches its selects a fixed 0.4 ns
+  after each clock edge, so a controller whose selects come later than about
+  0.7 ns after the edge at ff_cold would miss the 0.5 ns margin. The output-delay bound of the controller must therefore be taken at
   -40 C and 1.26 V as well as at the flow's own fast corner.
 - The history ratio moves by less than 0.02 across all crossings, because CH
   and the banks are built from the same MIM units and both scale with the
@@ -111,10 +110,10 @@ below. Two crossings are worth a note:
 Comparator at the hot crossings
 -------------------------------
 
-The first run of ``make crossings`` missed comparator_decision at ss_hot
-(2.32 ns) and sf_hot (2.05 ns), and fs_hot came out at 1.995 ns. All the other
-rows passed at every crossing. The architecture budgets the decision at
-ss_cold, but the decision is slowest hot. At 1.14 V the latch transistors
+Before the change below, ``make crossings`` missed comparator_decision at
+ss_hot (2.32 ns) and sf_hot (2.05 ns), and fs_hot came out at 1.995 ns. All
+the other rows passed at every crossing. Ourif architecture (Budgets) sets
+the decision budget at ss_cold, but the decision is slowest hot. At 1.14 V the latch transistors
 lose more drive to the lower mobility than they gain from the lower threshold,
 so regeneration slows down. ss_cold itself gave 1.59 ns, below tt (1.63 ns).
 
@@ -135,23 +134,22 @@ overlap measure below came from a scratch copy of the comparator deck with two
 added measures (the time that both outputs spend below VDD/2 in the first
 12 ns), and was not committed.
 
-=========== ================ ================ ================= ===========
-Corner      Decision before  Decision after   Both outputs low  Kickback
-                                              before            after
-=========== ================ ================ ================= ===========
-ss_hot      2.323 ns         1.897 ns         0.91 ns           42.4 mV
-sf_hot      2.047 ns         1.586 ns         0.94 ns           44.5 mV
-fs_hot      1.995 ns         1.576 ns         0.92 ns           48.8 mV
-ff_hot_low  1.791 ns         1.374 ns         0.91 ns           51.1 mV
-ff_hot_wcs  1.507 ns         1.185 ns         0.79 ns           52.0 mV
-sf_cold     1.644 ns         1.456 ns         0.44 ns           41.7 mV
-fs_cold     1.548 ns         1.423 ns         0.35 ns           46.1 mV
-ff_cold     1.145 ns         0.957 ns         0.47 ns           49.0 mV
-ss_cold_bcs 1.588 ns         1.762 ns         none              39.6 mV
-tt          1.630 ns         1.313 ns         0.69 ns           45.5 mV
-ss_cold     1.593 ns         1.767 ns         none              39.6 mV
-ff_hot      1.505 ns         1.183 ns         0.79 ns           52.0 mV
-=========== ================ ================ ================= ===========
+=========== =============== ============== ======================= ==============
+Corner      Decision before Decision after Both outputs low before Kickback after
+=========== =============== ============== ======================= ==============
+ss_hot      2.323 ns        1.897 ns       0.91 ns                 42.4 mV
+sf_hot      2.047 ns        1.586 ns       0.94 ns                 44.5 mV
+fs_hot      1.995 ns        1.576 ns       0.92 ns                 48.8 mV
+ff_hot_low  1.791 ns        1.374 ns       0.91 ns                 51.1 mV
+ff_hot_wcs  1.507 ns        1.185 ns       0.79 ns                 52.0 mV
+sf_cold     1.644 ns        1.456 ns       0.44 ns                 41.7 mV
+fs_cold     1.548 ns        1.423 ns       0.35 ns                 46.1 mV
+ff_cold     1.145 ns        0.957 ns       0.47 ns                 49.0 mV
+ss_cold_bcs 1.588 ns        1.762 ns       none                    39.6 mV
+tt          1.630 ns        1.313 ns       0.69 ns                 45.5 mV
+ss_cold     1.593 ns        1.767 ns       none                    39.6 mV
+ff_hot      1.505 ns        1.183 ns       0.79 ns                 52.0 mV
+=========== =============== ============== ======================= ==============
 
 After the change no corner shows both outputs low. The kickback did not move
 by more than 0.1 mV anywhere. The two cold ss corners are slower by 0.17 ns,
