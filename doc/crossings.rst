@@ -162,3 +162,11 @@ The tt, ss_cold and ff_hot figures come from ``signoff sim
 signoff/ourif.toml comparator --corner tt,ss_cold,ff_hot``. The input offset
 is not affected in principle, because the inverters act only after the latch
 has decided, but the offset sweep was not rerun.
+
+With the changed comparator, the whole core still converts at tt.
+``signoff sim signoff/ourif.toml tone --corner tt`` gave function_typical
+0.558 LSB, the same as before the change, in 2606 CPU-seconds. A gain run at
+ss_cold (``signoff sim signoff/ourif.toml gain --corner ss_cold``) reached its
+90-minute cut after 88 CPU-minutes on a loaded machine without a figure, so
+gain_match and function_corners are not yet measured with the changed
+comparator.
