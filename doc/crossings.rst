@@ -37,8 +37,8 @@ ff_hot_wcs  ff    1.26 V 85 C        wcs           bcs
 Running
 -------
 
-After ``make all``, one command runs the four block benches (ratio, share,
-phase_margin and comparator) at every crossing and rewrites the results
+After ``make all``, one command runs the five block benches (ratio, share,
+phase_margin, comparator and kick) at every crossing and rewrites the results
 below::
 
     make crossings
@@ -50,18 +50,19 @@ table is written in either case. ``CROSSINGS_JOBS=1`` runs on one core.
 The CPU times below were measured while other simulations shared the
 machine, which makes each run about a quarter slower than it is alone.
 
-The configuration repeats the leaf library, the four block benches and their
-eight rows from the project's shared configuration. It cannot include that
-file, because its fullscale_leakage row names the locked ff_hot corner, and it
-must not include the locked limits, whose corners and rows would add to these.
-A test keeps the repeated parts equal to the shared ones. The file lives under
-``sweeps/``, so CI's loop over ``signoff/`` never picks it up.
+The configuration includes the block part of the project's configuration
+(``config/ourif.blocks.toml``: the leaf library with the drawn array, the block
+benches and their rows), which ``signoff/ourif.toml`` includes as well. It
+must not include the locked limits, whose corners and rows would add to
+these. The file lives under ``sweeps/``, so CI's loop over ``signoff/`` never
+picks it up.
 
 Results
 -------
 
-Every figure comes from the schematic netlists, with the wire-load estimates
-that the benches carry. No block is drawn yet, so nothing here is extracted.
+Every figure comes from the schematic netlists of the leaf cells, with the
+wire-load estimates that the benches carry, and from the extracted netlist of
+the drawn array.
 Each cell gives the figure and whether it passes its row's limit.
 
 .. Results table, written by scripts/crossings_table.py from the last `make crossings`.

@@ -1,5 +1,5 @@
 CROSSINGS_OUT := build/signoff-crossings
-CROSSINGS_BENCHES := ratio share phase_margin comparator
+CROSSINGS_BENCHES := ratio share phase_margin comparator kick
 CROSSINGS_JOBS ?= 2
 
 .PHONY: crossings

@@ -49,8 +49,17 @@ def simple_table(lines):
     return [rule, text(lines[0]), rule, *map(text, lines[1:]), rule]
 
 
-def results(out):
+def load_config():
     config = tomllib.loads(CONFIG.read_text())
+    for name in config.get("include", []):
+        included = tomllib.loads(Path(name).read_text())
+        for key in ("corner", "bench", "spec"):
+            config[key] = config.get(key, []) + included.get(key, [])
+    return config
+
+
+def results(out):
+    config = load_config()
     rows = config["spec"]
     benches = [bench["name"] for bench in config["bench"]]
 
