@@ -12,7 +12,7 @@ C {devices/opin.sym} -300 -520 0 0 {name=p5 lab=OUTN}
 C {devices/iopin.sym} -300 -500 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -300 -480 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MT
-l=0.13u
+l=0.2u
 w=1.0u
 ng=2
 m=1
@@ -23,11 +23,11 @@ C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=VSS}
-T {narrow tail limits the current, which raises gm/I of the pair and the gain ahead of the latch} -40 50 0 0 0.15 0.15 {}
+T {narrow tail limits the current, which raises gm/I of the pair and the gain ahead of the latch. L = 0.2 um trims the current at ff_hot} -40 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M1
 l=0.5u
-w=24.0u
-ng=12
+w=48.0u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -36,11 +36,11 @@ C {devices/lab_pin.sym} 420 -30 2 0 {name=l5 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 420 30 2 0 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 0 2 0 {name=l8 sig_type=std_logic lab=VSS}
-T {input pair area set by the 2.5 mV offset budget} 360 50 0 0 0.15 0.15 {}
+T {pair area for 1.1 mV of offset sigma. The width also raises gm/I, so less of the latch NMOS mismatch reaches the input} 360 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M2
 l=0.5u
-w=24.0u
-ng=12
+w=48.0u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -50,9 +50,9 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 820 30 2 0 {name=l11 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 820 0 2 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3
-l=0.6u
-w=6.0u
-ng=1
+l=0.45u
+w=16.0u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -61,11 +61,11 @@ C {devices/lab_pin.sym} 20 170 2 0 {name=l13 sig_type=std_logic lab=latn}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l14 sig_type=std_logic lab=latp}
 C {devices/lab_pin.sym} 20 230 2 0 {name=l15 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 20 200 2 0 {name=l16 sig_type=std_logic lab=VSS}
-T {latch NMOS mismatch reaches the input almost unattenuated, so it gets a large area} -40 250 0 0 0.15 0.15 {}
+T {about 0.4 of the latch NMOS mismatch reaches the input, so it gets a large area. No longer, to keep the ss_cold decision under 2 ns} -40 250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M4
-l=0.6u
-w=6.0u
-ng=1
+l=0.45u
+w=16.0u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 380 200 0 0 {name=l18 sig_type=std_logic lab=latn}
 C {devices/lab_pin.sym} 420 230 2 0 {name=l19 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 420 200 2 0 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=M5
-l=0.6u
+l=0.3u
 w=4.0u
 ng=1
 m=1
@@ -86,9 +86,9 @@ C {devices/lab_pin.sym} 820 230 2 0 {name=l21 sig_type=std_logic lab=latn}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l22 sig_type=std_logic lab=latp}
 C {devices/lab_pin.sym} 820 170 2 0 {name=l23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 200 2 0 {name=l24 sig_type=std_logic lab=VDD}
-T {latch PMOS, long for offset} 760 250 0 0 0.15 0.15 {}
+T {only 0.1 of the latch PMOS mismatch reaches the input, so it is short for fast regeneration} 760 250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M6
-l=0.6u
+l=0.3u
 w=4.0u
 ng=1
 m=1
