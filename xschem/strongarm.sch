@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 820 230 2 0 {name=l21 sig_type=std_logic lab=latn}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l22 sig_type=std_logic lab=latp}
 C {devices/lab_pin.sym} 820 170 2 0 {name=l23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 200 2 0 {name=l24 sig_type=std_logic lab=VDD}
-T {only 0.1 of the latch PMOS mismatch reaches the input, so it is short for fast regeneration} 760 250 0 0 0.15 0.15 {}
+T {at most 0.1 of the latch PMOS mismatch reaches the input, so it is short for fast regeneration} 760 250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M6
 l=0.3u
 w=4.0u
