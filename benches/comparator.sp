@@ -111,6 +111,16 @@ meas tran input_down find across2 at=$&clock_rise > /dev/null
 meas tran top_max max v(topn1) from=1n to=12n > /dev/null
 meas tran top_min min v(topn1) from=1n to=12n > /dev/null
 
+* INPUT RANGE
+* Behind the iso switch the comparator inputs take the kick of every
+* evaluation and reset before the top plate absorbs it.
+meas tran input_p_max max v(xfe1.cmpp) from=1n to=12n > /dev/null
+meas tran input_n_max max v(xfe1.cmpn) from=1n to=12n > /dev/null
+meas tran input_p_min min v(xfe1.cmpp) from=1n to=12n > /dev/null
+meas tran input_n_min min v(xfe1.cmpn) from=1n to=12n > /dev/null
+let input_max_v = (input_p_max + input_n_max + abs(input_p_max - input_n_max)) / 2
+let input_min_v = (input_p_min + input_n_min - abs(input_p_min - input_n_min)) / 2
+
 * FIGURES
 * A wrong or missing decision leaves decision_ns unprinted, so the row fails.
 let kickback_mv = 1e3*(top_max - top_min)
@@ -120,6 +130,8 @@ echo "input_up_mv = $&input_up_mv"
 echo "input_down_mv = $&input_down_mv"
 echo "wrong_decisions = $&wrong"
 echo "kickback_mv = $&kickback_mv"
+echo "input_max_v = $&input_max_v"
+echo "input_min_v = $&input_min_v"
 if wrong = 0
   let decision_ns = 1e9*(max(up, down) - clock_rise)
   echo "decision_ns = $&decision_ns"

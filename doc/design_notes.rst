@@ -214,3 +214,38 @@ the expected values into a 120-bit vector, so both lost their top 26 bits
 unchecked. The buses now have their true widths (144 EN-type and 44
 HOLD-type bits with the iso enables), and the RTL and gate-level runs check
 every bit.
+
+Comparator offset from the latch NMOS
+-------------------------------------
+
+The front-end offset at ff_hot came out at 1.03 LSB (|mean| + 3 sigma of 20
+samples, sigma 4.8 mV at the comparator), over the 1 LSB limit. With the
+comparator's mismatch switched off, the iso and top switches, the array and
+the non-overlap cell left 0.30 LSB, so the comparator carried most of it.
+Gate-shift runs on the StrongARM and SR latch showed that 0.71 of a latch
+NMOS threshold shift (6/0.6 um) reached the input at ff_hot, because the pair
+runs in strong inversion at the 0.92 V input common mode and has a gain of
+only about 1.4 ahead of the latch. The pair is now 48/0.5 um and the latch
+NMOS 16/0.45 um, so about 0.4 of that shift reaches the input, and the latch
+PMOS is 4/0.3 um and the tail 0.2 um long, which holds the slowest decision
+at 1.76 ns (ss_cold). The front end then read 0.59 LSB at ff_hot, 0.52 LSB at
+tt and 0.40 LSB at ss_cold (signoff sim signoff/ourif.toml frontend
+--samples 20, schematic). The cost is a lower top-plate attenuation (0.954 to
+0.912 at tt), more kickback (84 to 109 mV at ff_hot) and about 12 uW more
+comparator power at tt.
+
+Comparator reset kick above VDD
+-------------------------------
+
+With PH2 gated and the iso enables on HOLD-type lines the inputs stayed quiet
+through the idle clocks, but every reset edge during a conversion still
+kicked them: the same short run at tt reached 1.61 V, and the comparator
+bench with the wider pair read 1.49, 1.37 and 1.58 V at tt, ss_cold and
+ff_hot. The minimum reset switches pulled the pair's drains to VDD in a
+fraction of a nanosecond, faster than the iso switch (about 10 kohm) could
+pass the kick on to the top plate. The four reset PMOS are now 1/0.5 um: the
+bench reads 1.25, 1.20 and 1.26 V, within about 50 mV of VDD, and every
+internal node is back at VDD within 0.1 mV before the next evaluation at
+ss_cold. A weaker 0.5/1.0 um reset kept the inputs under 1 V but left the
+nodes 0.2 V short of VDD when the next evaluation starts, which would carry
+the last decision into the next one.

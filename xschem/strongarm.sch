@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l26 sig_type=std_logic lab=latn}
 C {devices/lab_pin.sym} 20 370 2 0 {name=l27 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 400 2 0 {name=l28 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=M7
-l=0.13u
+l=0.5u
 w=1.0u
 ng=1
 m=1
@@ -111,9 +111,9 @@ C {devices/lab_pin.sym} 420 430 2 0 {name=l29 sig_type=std_logic lab=latn}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l30 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 420 370 2 0 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 400 2 0 {name=l32 sig_type=std_logic lab=VDD}
-T {minimum reset switches} 360 450 0 0 0.15 0.15 {}
+T {reset switches at 1/0.5 um. A faster reset kicked the inputs up to 1.58 V behind the iso switch at ff_hot; this one keeps them near VDD and still settles in about 4 ns at ss_cold} 360 450 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=M8
-l=0.13u
+l=0.5u
 w=1.0u
 ng=1
 m=1
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 780 400 0 0 {name=l34 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 820 370 2 0 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 400 2 0 {name=l36 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M9
-l=0.13u
+l=0.5u
 w=1.0u
 ng=1
 m=1
@@ -136,9 +136,9 @@ C {devices/lab_pin.sym} 20 630 2 0 {name=l37 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l38 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 20 570 2 0 {name=l39 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 600 2 0 {name=l40 sig_type=std_logic lab=VDD}
-T {internal nodes reset too, to avoid memory between decisions} -40 650 0 0 0.15 0.15 {}
+T {internal nodes reset too, to avoid memory between decisions, at the same slow rate} -40 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M10
-l=0.13u
+l=0.5u
 w=1.0u
 ng=1
 m=1
