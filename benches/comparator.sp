@@ -130,8 +130,12 @@ echo "input_up_mv = $&input_up_mv"
 echo "input_down_mv = $&input_down_mv"
 echo "wrong_decisions = $&wrong"
 echo "kickback_mv = $&kickback_mv"
+* Counted from VDD up, and zero when the inputs stay below it.
+let input_over = input_max_v - v(supply)[0]
+let input_over_supply_mv = 1e3 * (input_over + abs(input_over)) / 2
 echo "input_max_v = $&input_max_v"
 echo "input_min_v = $&input_min_v"
+echo "input_over_supply_mv = $&input_over_supply_mv"
 if wrong = 0
   let decision_ns = 1e9*(max(up, down) - clock_rise)
   echo "decision_ns = $&decision_ns"
