@@ -278,10 +278,11 @@ Budgets
 Quantity           Budget                                        Basis
 ================== ============================================= ==============================================
 Power at tt        300 uW from VDD and VREF: controller 120,     A sg13g2_dfrbp_1 takes about 32 fJ per idle
-                   phases and clock 60, comparator and latch 20, clock, 2.6 uW each at 80 MHz, so few flip-flops
-                   drivers and switch gates 40, margin 60        run on the free clock.
-Untrimmed offset   comparator sigma 2.5 mV, injection mismatch   3 sigma = 0.56 LSB against 1 LSB
-                   sigma 1.5 mV, mean 0.2 LSB
+                   phases and clock 60, comparator and latch 31, clock, 2.6 uW each at 80 MHz, so few flip-flops
+                   drivers and switch gates 40, margin 49        run on the free clock. The comparator fires
+                                                                 in 9 of 16 clocks.
+Untrimmed offset   comparator sigma 2.5 mV, injection mismatch   3 sigma = 0.56 LSB against 1 LSB; the front
+                   sigma 1.5 mV, mean 0.2 LSB                    end measured 0.40 to 0.59 LSB
 Sampling           0.1 LSB within the 1.5-clock window at        about 8 tau in 18 ns
                    ss_cold, 0.1 V to 1.1 V, source 1 kohm
 Share              0.1% within 2.5 clocks at ss_cold             pole stays at 2/3
@@ -291,8 +292,9 @@ Top-plate hold     about 2 kohm for the top switch at ss_cold    a joining slot'
 IIR ratio          C_H,total / C_bank,total = 2.00 +/- 3%        22.3 dB at 4 MHz at 2/3, 21.5 dB at 0.64
 Filter vs test     under 1.5% at every corner, plus up to 0.5%   share charge on CH is tripled at DC; the
                    from the neighbour kick                       kick of a joining slot is a gain term
-Comparator         decision under 2 ns for 1 mV at ss_cold;      SNDR of 40 dB leaves 4.9 mV rms
-                   noise 1 mV rms (estimate from .noise)
+Comparator         decision under 2 ns for 1 mV at every corner  SNDR of 40 dB leaves 4.9 mV rms; the slowest
+                   and crossing; noise 1 mV rms (estimate from   decision is hot at the slow corner
+                   .noise); inputs within 0.1 V of VDD
 Select margin      D - TQ of at least 0.5 ns at every corner     glitch-free phase gates
 Top-plate leakage  top switch 695 nA and idle iso PMOS 206 nA    about 0.5 LSB near full scale against the
                    at ff, 85 C, 1.14 V with the top at 1.36 V    1.5 LSB of fullscale_leakage

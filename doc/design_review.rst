@@ -291,6 +291,14 @@ specification was eased.
      - Two cases end near 0.6 V, and the worst case sets the figure
        (4.0e-4 at ss_cold).
      - share_residual at every corner
+   * - 33
+     - The README and the pending list had wrong numbers and commands: the
+       offset command named a bench that only the sweep configuration has,
+       and the CPU sums disagreed with the table beside them.
+     - minor
+     - Both are rewritten from the runs of this version, and every figure
+       names its run.
+     - the README's CPU table, from a clean-clone run of the CI script
    * - 34
      - The comparator fired on every PH2 pulse, also in the clocks when both
        iso switches are open, and kickback alone drove its floating inputs
@@ -302,6 +310,15 @@ specification was eased.
        the iso switch opens.
      - phase_glitch (PH2 held low while the iso enable is low); cmp_max_v
        and cmp_min_v of every whole-core deck
+   * - 35
+     - xschem/cdac_array.sch was 2,058 lines of one instance per unit, with
+       no generator committed.
+     - minor
+     - Redrawn with xschem instance arrays in about 400 lines. Its netlist
+       has the same 217 cap_cmim with the same count on every pair of nets,
+       and the estimates of wiring moved to a wrapper that the drawn array
+       replaces.
+     - LVS of the drawn array against the schematic
    * - 36
      - Change review. With every node parked at VSS, all 20 nodes of a
        test-mode CDAC leave VSS together and push the held top to about
