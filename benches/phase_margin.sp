@@ -163,9 +163,10 @@ meas tran g2_all max v(AS_G2) from=0.2n to=45n > /dev/null
 
 * The iso enable AISO is a HOLD-type line (hold0 here), so PH2 fires only in
 * the clock whose falling edge raised it and must stay low in the clocks
-* before and after.
+* before and after. That pulse ends up to 1.7 ns after the rising edge at
+* 25.55 ns when hot at the slow corners, so the check after it starts at 29 ns.
 meas tran ph2_idle max v(ph2) from=0.2n to=19n > /dev/null
-meas tran ph2_after max v(ph2) from=27n to=45n > /dev/null
+meas tran ph2_after max v(ph2) from=29n to=45n > /dev/null
 
 * FIGURES
 let en_margin_ns = 1e9*min(en_rise, en_fall)

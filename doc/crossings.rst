@@ -67,31 +67,32 @@ Each cell gives the figure and whether it passes its row's limit.
 
 .. Results table, written by scripts/crossings_table.py from the last `make crossings`.
 
-=========== ================= ================== ============== ================ ================== ================ ============== ===================
-Crossing    history_ratio_low history_ratio_high share_residual select_margin_en select_margin_hold top_before_share phase_glitch   comparator_decision
-=========== ================= ================== ============== ================ ================== ================ ============== ===================
-limit       >= 1.94           <= 2.06            <= 0.001       >= 0.5 ns        >= 0.5 ns          >= 0.5 ns        <= 0.1 V       <= 2 ns
-ss_hot      2.008 pass        2.009 pass         3.781e-07 pass 2.066 pass       1.970 pass         2.119 pass       0.002330 pass  1.897 pass
-ff_cold     1.988 pass        1.989 pass         1.452e-08 pass 0.9868 pass      0.8111 pass        0.8662 pass      0.0009970 pass 0.9570 pass
-ff_hot_low  1.990 pass        1.991 pass         6.614e-06 pass 1.623 pass       1.477 pass         1.551 pass       0.0008972 pass 1.374 pass
-sf_cold     2.002 pass        2.004 pass         3.783e-09 pass 1.328 pass       1.236 pass         1.347 pass       0.0007349 pass 1.456 pass
-sf_hot      1.999 pass        2.001 pass         1.404e-06 pass 1.816 pass       1.774 pass         1.885 pass       0.0007743 pass 1.586 pass
-fs_cold     2.001 pass        2.002 pass         8.474e-09 pass 1.332 pass       1.096 pass         1.198 pass       0.0006588 pass 1.423 pass
-fs_hot      1.999 pass        2.000 pass         4.242e-06 pass 1.846 pass       1.626 pass         1.727 pass       0.0006928 pass 1.576 pass
-ss_cold_bcs 2.005 pass        2.005 pass         2.430e-09 pass 1.501 pass       1.386 pass         1.515 pass       0.0006400 pass 1.762 pass
-ff_hot_wcs  2.001 pass        2.002 pass         4.334e-06 pass 1.411 pass       1.278 pass         1.347 pass       0.0009228 pass 1.185 pass
-=========== ================= ================== ============== ================ ================== ================ ============== ===================
+=========== ================= ================== ============== ================ ================== ================ ============== ============== =================== =====================
+Crossing    history_ratio_low history_ratio_high share_residual select_margin_en select_margin_hold top_before_share phase_glitch   neighbour_kick comparator_decision comparator_input_kick
+=========== ================= ================== ============== ================ ================== ================ ============== ============== =================== =====================
+limit       >= 1.94           <= 2.06            <= 0.001       >= 0.5 ns        >= 0.5 ns          >= 0.5 ns        <= 0.1 V       <= 0.1 LSB     <= 2 ns             <= 100 mV
+ss_hot      2.009 pass        2.034 pass         7.809e-06 pass 1.868 pass       1.898 pass         2.047 pass       0.002470 pass  0.03375 pass   1.899 pass          41.51 pass
+ff_cold     1.981 pass        2.010 pass         1.353e-08 pass 0.8648 pass      0.7864 pass        0.8411 pass      0.0009997 pass 0.009661 pass  1.006 pass          38.50 pass
+ff_hot_low  1.982 pass        2.011 pass         6.419e-06 pass 1.445 pass       1.411 pass         1.485 pass       0.0008962 pass 0.004303 pass  1.411 pass          81.95 pass
+sf_cold     1.999 pass        2.026 pass         5.031e-06 pass 1.189 pass       1.194 pass         1.304 pass       0.0007336 pass 0.002832 pass  1.460 pass          68.70 pass
+sf_hot      1.997 pass        2.023 pass         2.030e-06 pass 1.630 pass       1.699 pass         1.809 pass       0.0007732 pass 0.001170 pass  1.643 pass          65.21 pass
+fs_cold     1.998 pass        2.024 pass         2.171e-07 pass 1.192 pass       1.063 pass         1.166 pass       0.0006596 pass 0.01263 pass   1.337 pass          76.33 pass
+fs_hot      1.996 pass        2.023 pass         4.077e-06 pass 1.654 pass       1.562 pass         1.663 pass       0.0006914 pass 0.006892 pass  1.594 pass          63.58 pass
+ss_cold_bcs 1.996 pass        2.024 pass         0.0006559 pass 1.357 pass       1.342 pass         1.472 pass       0.0006381 pass 0.0007537 pass 1.747 pass          53.49 pass
+ff_hot_wcs  2.002 pass        2.027 pass         4.072e-06 pass 1.250 pass       1.219 pass         1.288 pass       0.0009226 pass 0.008737 pass  1.286 pass          8.715 pass
+=========== ================= ================== ============== ================ ================== ================ ============== ============== =================== =====================
 
 ============ ======================= =========== ==== ======== =========
 Bench        Deck                    Last change Runs CPU time CPU a run
 ============ ======================= =========== ==== ======== =========
-ratio        benches/ratio.sp        f7ae31a     9    19 s     2.2 s
-share        benches/share.sp        f7ae31a     9    87 s     9.7 s
-phase_margin benches/phase_margin.sp f7ae31a     9    365 s    40.5 s
-comparator   benches/comparator.sp   f7ae31a     9    54 s     6.0 s
+ratio        benches/ratio.sp        f7ae31a     9    18 s     2.0 s
+share        benches/share.sp        6659a3f     9    133 s    14.8 s
+phase_margin benches/phase_margin.sp a2140ae     9    426 s    47.3 s
+comparator   benches/comparator.sp   b152500     9    101 s    11.2 s
+kick         benches/kick.sp         e675c5f     9    1444 s   160.4 s
 ============ ======================= =========== ==== ======== =========
 
-Netlists simulated: schematic. Work tree at commit 183ab9f. Misses: 0. CPU time of `make crossings`: 526 s.
+Netlists simulated: schematic. Work tree at commit 0913783, with uncommitted changes to benches or circuits. Misses: 0. CPU time of `make crossings`: 2121 s.
 
 .. End of the written results table.
 
@@ -113,7 +114,7 @@ Comparator at the hot crossings
 
 Before the change below, ``make crossings`` missed comparator_decision at
 ss_hot (2.32 ns) and sf_hot (2.05 ns), and fs_hot came out at 1.995 ns. All
-the other rows passed at every crossing. Ourif architecture (Budgets) sets
+the other rows passed at every crossing. Ourif architecture (Budgets) set
 the decision budget at ss_cold, but the decision is slowest hot. At 1.14 V the latch transistors
 lose more drive to the lower mobility than they gain from the lower threshold,
 so regeneration slows down. ss_cold itself gave 1.59 ns, below tt (1.63 ns).
