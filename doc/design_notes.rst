@@ -249,3 +249,74 @@ internal node is back at VDD within 0.1 mV before the next evaluation at
 ss_cold. A weaker 0.5/1.0 um reset kept the inputs under 1 V but left the
 nodes 0.2 V short of VDD when the next evaluation starts, which would carry
 the last decision into the next one.
+
+StrongARM outputs both low before the latch resolved
+----------------------------------------------------
+
+The first run of the block benches at the crossed corners (make crossings,
+schematic) missed comparator_decision at ss, 85 C (2.32 ns) and sf, 85 C
+(2.05 ns). At every corner but the two cold ss ones both latch nodes of the
+StrongARM fell below VDD/2 together before the latch resolved, so both output
+inverters switched, the SR latch sat with Q and QB both high, and the
+decision came only when the losing side recovered. The bench instance that
+starts with Q low hid this. The first inverters behind the latch nodes now
+have a low threshold (NMOS 1.0/0.13 um, PMOS 0.5/0.13 um), so only the losing
+node trips them, and the slowest decision at any crossing is 1.90 ns. The
+decision is slowest hot, not at ss_cold as the budget first assumed.
+
+PH2 check window at the hot crossings
+-------------------------------------
+
+The phase_margin check that PH2 stays low after its enable falls started
+1.45 ns after a rising edge, and at ss, sf and fs at 85 C the legitimate PH2
+pulse of the clock before ends up to 1.7 ns after that edge, so phase_glitch
+read a full pulse (1.18 V at ss, 85 C). The window now starts 3.45 ns after
+the edge, and the row reads 2.5 mV there.
+
+Drawing the array
+-----------------
+
+- The bottom-plate taps were first offset twice, so Via4 landed in the CH
+  plate below and LVS reported CHB shorted to the A nodes. The tap now takes
+  the unit centre.
+- Magic loads an existing cdac_array.mag from its working folder and draws
+  on top of it. The make rule runs it in an empty folder with no console
+  input.
+- The first placement mixed banks within each column, so long parallel
+  wires coupled different banks, added about 140 fF to each bank and put
+  the history ratio at 1.72 to 1.81. Each bank now keeps to its own pair of
+  columns, with 1.6 um between bus groups, and the worst ratio error is
+  1.95% (ss_cold).
+- With every twin pair facing the same way, inner A columns had two B
+  neighbours and about 50 aF a unit on TB (72 aF on a 1-unit node). Every
+  other pair is now mirrored, for a worst case of 54 aF.
+- The first extraction had no substrate tie. A ptap sits under the VSS
+  corner.
+- TopMetal1 notches and MIM spacing at the collector vias failed DRC (TM1.b,
+  MIM.e, TV1.d). The straps are widened over the gaps between pads.
+- Without the schematic's wire-load estimates the schematic ratio read 2.071
+  at ss_cold. The whole-core configuration now simulates the extracted
+  array, whose wiring is 45 to 51 fF on a 4-unit node against the 6 fF that
+  was estimated.
+
+Planted faults after the array was drawn
+----------------------------------------
+
+The circuit fault that put the CH trim on VSS patched the array's
+schematic, which the whole-core benches no longer simulate. The same slip
+now lives where the trim is drawn: the layout script leaves out the via from
+the trim's tab to the CHB spine, and history_ratio_low reads 1.861 at tt
+(signoff sim signoff/ourif.toml ratio on a patched copy). The circuit fault is
+now a slot cell whose share-gate PMOS takes HG instead of HGB, and
+share_residual reads 1.1 at tt on a patched copy.
+
+Controller clock into the cosimulation
+--------------------------------------
+
+To see whether the controller's clock bridge costs time points, the tone
+deck was cut to 1.25 frames and run once as it is and once with the
+controller's clock taken from a digital source at the same edges instead of
+the analog CLK node (hand-run ngspice, tt, schematic, rusage). The runs took
+18,922 and 18,646 iterations, 3,766 and 3,758 accepted and 1,362 and 1,355
+rejected time points, so the clock bridge is not where the time goes, and
+the decks keep the analog clock.
