@@ -47,7 +47,7 @@ settles to 0.1 LSB well inside 18 ns from a 1k source.} 60 -300 0 0 0.2 0.2 {}
 T {SHARE GATE} -100 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -60 40 0 0 {name=MHN
 l=0.2u
-w=0.15u
+w=0.22u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -59,7 +59,7 @@ C {lab_pin.sym} -40 70 0 1 {name=l23 sig_type=std_logic lab=BOT}
 C {lab_pin.sym} -40 40 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -60 160 0 0 {name=MHP
 l=0.2u
-w=0.15u
+w=0.22u
 ng=1
 m=1
 model=sg13_lv_pmos

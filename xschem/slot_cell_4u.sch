@@ -47,7 +47,7 @@ settles to 0.1 LSB well inside 18 ns from a 1k source.} 60 -300 0 0 0.2 0.2 {}
 T {SHARE GATE} -100 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -60 40 0 0 {name=MHN
 l=0.2u
-w=0.6u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -59,7 +59,7 @@ C {lab_pin.sym} -40 70 0 1 {name=l23 sig_type=std_logic lab=BOT}
 C {lab_pin.sym} -40 40 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -60 160 0 0 {name=MHP
 l=0.2u
-w=0.6u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -70,8 +70,8 @@ C {lab_pin.sym} -80 160 0 0 {name=l26 sig_type=std_logic lab=HGB}
 C {lab_pin.sym} -40 130 0 1 {name=l27 sig_type=std_logic lab=CHB}
 C {lab_pin.sym} -40 160 0 1 {name=l28 sig_type=std_logic lab=VDD}
 T {Kept small to limit its channel charge and the junctions on CHB.
-W = 0.6u is about 47k at worst (ss, -40 C), which still settles
-a bank into CH to 0.1% with a wide margin in 31 ns.} 60 0 0 0 0.2 0.2 {}
+W = 0.9u settles a bank into the drawn CH bus near 0.6 V to 1e-4
+at ss, -40 C in 31 ns; 0.6u left 1.3e-3 there.} 60 0 0 0 0.2 0.2 {}
 T {DRIVER} -100 240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -60 340 0 0 {name=MDP
 l=0.13u
