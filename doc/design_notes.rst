@@ -320,3 +320,16 @@ the analog CLK node (hand-run ngspice, tt, schematic, rusage). The runs took
 18,922 and 18,646 iterations, 3,766 and 3,758 accepted and 1,362 and 1,355
 rejected time points, so the clock bridge is not where the time goes, and
 the decks keep the analog clock.
+
+Share residual on the drawn array
+---------------------------------
+
+The first clean-clone CI run on the extracted array read share_residual at
+ss_cold as 1.30e-3, over the 1e-3 of the row (4.0e-4 on the schematic with
+estimates). The drawn CHB bus carries 125 fF and every 4-unit bottom node 45
+to 51 fF of wiring, where 24 fF and 6 fF were estimated, so the share near
+0.6 V, where the share gate is weakest, no longer settled in 2.5 clocks. The
+share gates are now 1.5 times wider (0.9/0.2 um in the 4-unit cell, scaled in
+the others), which gives 1.0e-4 there (signoff sim signoff/ourif.toml share
+--corner ss_cold) and moves history_ratio_high at ss_cold from 2.039 to
+2.051, inside its 2.06.
