@@ -118,9 +118,10 @@ the 40 node buses on Metal4 (nodes at the left end of each bus), VSS on the
 Metal5 grid.
 
 The schematic (xschem/cdac_array.sch) holds the devices alone, so LVS compares
-real devices. Its wire-load estimates moved to the cdac_array_loads wrapper
-(spice/cdac_array_loads.spice), for simulations of the schematic array. A half
-on the drawn array takes the extracted cdac_array itself.
+real devices, and every bench takes the extracted cdac_array. The wiring that
+extraction finds is far above the old estimates: 45 to 51 fF on a 4-unit
+node against 6 fF, 125 fF on CHB against 24 fF, and 84 to 88 fF on a top
+plate against 20 fF.
 
 Ports
 -----
