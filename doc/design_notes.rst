@@ -333,3 +333,14 @@ share gates are now 1.5 times wider (0.9/0.2 um in the 4-unit cell, scaled in
 the others), which gives 1.0e-4 there (signoff sim signoff/ourif.toml share
 --corner ss_cold) and moves history_ratio_high at ss_cold from 2.039 to
 2.051, inside its 2.06.
+
+Power deck stopped on the supply node again
+-------------------------------------------
+
+In both clean-clone CI runs of this version the power deck, which had kept
+trapezoidal integration at reltol = 1e-3, stopped with a time step too small
+on the supply node, at 119 ns with the share gates at 0.6 um and at 398 ns
+with them at 0.9 um. The gate-level controller switches many cells at each
+edge behind the 1 ohm supply resistor. The deck now uses gear integration,
+as the other whole-core decks do.
+

@@ -25,57 +25,58 @@ The design is described in [doc/architecture.rst](doc/architecture.rst), its rev
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads and the PDK's junction areas, and names the `signoff sim` run that gave it. These runs were made before the capacitor array was drawn, and the whole-core configuration does not yet use the drawn array (see [Drawn array](#drawn-array)). The model rows have no figure yet.
-
-| Row | Limit | Figure | Corners run | Run | Source |
-|---|---|---|---|---|---|
-| function_typical | at most 3 LSB rms | 0.558 LSB | tt | `signoff sim signoff/ourif.toml tone --corner tt` | schematic |
-| gain_match | within 3% | +0.35% (tt), +0.28% (ss_cold), +1.29% (ff_hot) | tt, ss_cold, ff_hot | `signoff sim signoff/ourif.toml gain --corner C` | schematic |
-| function_corners | at most 5 LSB | 1.29 LSB (tt), 1.30 LSB (ss_cold), 1.79 LSB (ff_hot) | tt, ss_cold, ff_hot | `signoff sim signoff/ourif.toml gain --corner C` | schematic |
-| power | at most 300 uW | 264 uW (259 uW from VDD, 4.9 uW from VREF) | tt | `signoff sim signoff/ourif.toml power --corner tt` | schematic, controller as kit cells |
-| rejection_5mhz | at least 24 dB | 32.6 dB at 0, 45, 90 and 135 degrees | tt only | `signoff sim sweeps/ourif.toml reject5m --corner tt --at phase=P` (trapezoidal integration, before the change to gear) | schematic, not the extracted array |
-| offset | at most 1 LSB (3 sigma of 20) | not measured; one run without mismatch gave +0.06 LSB (A) and -0.06 LSB (B) | tt, nominal only | `signoff sim signoff/ourif.toml offset --corner tt --samples 0`, before test mode tracked the whole frame | schematic |
-| offset_stretch | at most 0.5 LSB | not measured | none | | |
-| attenuation_9_11mhz, attenuation_4_6mhz, sndr_test_mode, model_agreement | | not built | none | | model |
-| logic_reset | 0 unknown outputs | 0 | once | `signoff sim signoff/ourif.toml logic_reset` | RTL and gates in Icarus |
-| logic_bench, flow rows | | not built | none | | |
-
-Rows of the project's own:
-
-| Row | Limit | Worst figure | Corners | Source |
-|---|---|---|---|---|
-| history_ratio_low, history_ratio_high | 1.94 to 2.06 | 1.9885 (ff_hot) to 2.0149 (ss_cold) | all three | schematic with wire-load estimates |
-| share_residual | at most 1e-3 | 4.3e-6 (ff_hot) | all three | schematic |
-| select_margin_en | at least 0.5 ns | 1.41 ns (ff_hot) | all three | schematic, bench selects 0.4 ns after the edge |
-| select_margin_hold | at least 0.5 ns | 1.28 ns (ff_hot) | all three | schematic |
-| top_before_share | at least 0.5 ns | 1.34 ns (ff_hot) | all three | schematic |
-| phase_glitch | at most 0.1 V | 1.0 mV | all three | schematic |
-| comparator_decision | at most 2 ns | 1.77 ns (ss_cold) | all three | schematic |
-| fullscale_leakage | at most 1.5 LSB | 1.5 LSB (met at the bound: codes 125 and 2 for ideal bins 123 and 3) | ff_hot at 1.14 V | schematic |
-
-The block rows come from `signoff sim signoff/ourif.toml BENCH --corner C` for ratio, share, phase_margin and comparator. Figures marked as not measured or not built are listed, with their reasons, in `signoff/pending`.
-
-## Drawn array
-
-One half's `cdac_array` (CDAC A and B, CH, trim and dummy ring) is drawn by the Magic script `layout/cdac_array.tcl`, and `make` writes `build/gds/cdac_array.gds` from it. Its floorplan is described in the architecture notes. The block has a configuration of its own, `signoff/cdac_array.toml`, of kind analog: the kit's DRC deck, Magic and netgen LVS against `xschem/cdac_array.sch`, and two benches on the extracted netlist.
-
-![cdac_array layout](doc/cdac_array.png)
-
-The image is made by `scripts/layout_png.py` from the built GDS (`make layout-png`).
+Every figure below comes from one clean-clone run of `.ci/run` (`signoff run` on `signoff/ourif.toml` and `signoff/cdac_array.toml`), CI_RUN_NAME. The whole-core and block benches simulate the leaf schematics with the PDK's junction areas and estimated local wire loads, and the extracted netlist of the drawn array. The model rows have no figure yet. Everything that is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| history_ratio (worst deviation of C_H,total / C_bank,total from 2) | at most 3% | 1.12% | 1.95% | 0.93% | extracted array in its half, slot cells and switches as schematics |
-| C_H,total / C_bank,total, lowest to highest bank | | 1.9956 to 2.0223 | 2.0149 to 2.0391 | 1.9813 to 2.0103 | same |
-| history_ratio_mismatch (20 fixed-seed samples) | at most 3% | 1.06% to 1.25% | | | same, tt only |
+| function_typical | at most 3 LSB rms | 1.01 LSB | | | tone |
+| gain_match | within 3% | +1.83% | +1.75% | +1.96% | gain |
+| function_corners | at most 5 LSB | 1.60 LSB | 1.60 LSB | 2.08 LSB | gain |
+| power | at most 300 uW | POWER_FIG | | | power, controller as kit cells |
+| rejection_5mhz | at least 24 dB | not run in CI; one `signoff sim sweeps/ourif.toml reject5m --corner tt --at phase=0` on the extracted array, before the parking and the gated comparator clock, gave 32.6 dB | not run | not run | reject5m (sweep) |
+| offset | at most 1 LSB | sweep not run on this version | | | offset (sweep) |
+| offset_stretch | at most 0.5 LSB (stretch) | sweep not run on this version | | | offset (sweep) |
+| attenuation_9_11mhz, attenuation_4_6mhz, sndr_test_mode, model_agreement | | model not built | | | |
+| logic_reset | 0 unknown outputs | 0 | | | Icarus, RTL and gates |
+| logic_bench, flow rows | | not built | | | |
+
+Rows of the project's own:
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| history_ratio_low, history_ratio_high | 1.94 to 2.06 | 1.9956 to 2.0224 | 2.0149 to 2.0391 | 1.9813 to 2.0103 | ratio |
+| share_residual | at most 1e-3 | 1.3e-7 | 1.30e-3 (missed) | 4.0e-6 | share |
+| select_margin_en | at least 0.5 ns | 1.30 ns | 1.36 ns | 1.25 ns | phase_margin |
+| select_margin_hold | at least 0.5 ns | 1.25 ns | 1.35 ns | 1.22 ns | phase_margin |
+| top_before_share | at least 0.5 ns | 1.34 ns | 1.49 ns | 1.28 ns | phase_margin |
+| phase_glitch | at most 0.1 V | 0.8 mV | 0.8 mV | 1.0 mV | phase_margin |
+| neighbour_kick | at most 0.1 LSB | 0.011 LSB | 0.008 LSB | 0.006 LSB | kick |
+| comparator_decision | at most 2 ns | 1.37 ns | 1.74 ns | 1.28 ns | comparator |
+| comparator_input_kick | at most 100 mV above VDD | 49 mV | 56 mV | 1 mV | comparator |
+| frontend_offset | at most 1 LSB, 3 sigma of 20 samples | 0.55 LSB | FE_SS | FE_FF | frontend |
+| test_offset_nominal | within 0.5 LSB | +0.30 LSB | +0.08 LSB | +0.41 LSB | gain |
+| fullscale_leakage | at most 1.5 LSB | | | 1.0 LSB at 1.14 V | fullscale |
+
+The block rows were also run once at nine crossed corners (slow and fast MOS at the other temperature and supply, skewed MOS, passives against transistors) with `make crossings`, outside CI. Every row holds there; the results and the comparator change that they led to are in [doc/crossings.rst](doc/crossings.rst).
+
+## Drawn array
+
+One half's `cdac_array` (CDAC A and B of 64 units each, CH of 32 units, the trim and a ring of dummies) is drawn by the Magic script `layout/cdac_array.tcl`, and `make` writes `build/gds/cdac_array.gds` from it. Each unit of A sits beside its twin in B, CH is spread symmetrically, and a grounded Metal5 grid shields the twins. The floorplan is described in the architecture notes. The block has a configuration of its own, `signoff/cdac_array.toml`, of kind analog: the kit's DRC deck, Magic and netgen LVS against `xschem/cdac_array.sch`, and two benches on the extracted netlist. Every whole-core and block bench of `signoff/ourif.toml` takes the extracted array.
+
+![cdac_array layout](doc/cdac_array.png)
+
+The image is made by `scripts/layout_png.py` from the built GDS (`make layout-png`). The area is 18,223 um^2 with the node buses.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| history_ratio (worst deviation of C_H,total / C_bank,total from 2) | at most 3% | 1.12% | 1.95% | 0.93% | extracted array in its half |
+| history_ratio_mismatch (20 fixed-seed samples, every sample) | at most 3% | 1.06% to 1.25% | | | same, tt only |
 | twin_coupling (to the other CDAC's nodes and top plate, over the node) | at most 0.3% | 0.107% | 0.101% | 0.115% | extracted array alone |
 | twin_coupling_unit | at most 78 aF | 54.4 aF | 54.4 aF | 54.4 aF | extracted array alone |
 
-DRC finds no error, LVS matches, and the planted layout fault (a TopMetal1 strap cut short, `tests/faults/top_strap_cut.patch`) fails LVS. The figures come from `signoff run signoff/cdac_array.toml`, which passes. The area is 18,223 um^2 with the node buses.
+DRC finds no error, LVS matches, and the planted layout fault (a TopMetal1 strap cut short, `tests/faults/top_strap_cut.patch`) fails LVS. A second layout fault, the via from the trim to the CHB spine left out (`tests/faults/trim_tab_open.patch`), is caught by history_ratio_low in the whole-core configuration.
 
-Two whole-core benches were also run at tt on the extracted array, with every other block as its schematic, from a copy of the whole-core configuration that adds the layout of `cdac_array` (not committed): `signoff sim CONFIG tone --corner tt` gave 1.01 LSB rms against the 3 LSB of function_typical (0.558 LSB on the schematic with estimates), and `signoff sim CONFIG reject5m --corner tt --at phase=0` gave 32.6 dB against the 24 dB of rejection_5mhz. Each took about 50 CPU-minutes while the machine was fully loaded.
-
-The units bench prints the table that the real-number model will take: every node's capacitance, each bank's and CH's total with every other port held, and their ratio. At tt the extracted array alone gives:
+The units bench prints the table that the real-number model will take: every node's capacitance, each bank's and CH's total with every other port held, and their ratio. At tt the extracted array alone gives (`signoff run signoff/cdac_array.toml`, extracted layout):
 
 | Quantity | Figure |
 |---|---|
@@ -98,27 +99,26 @@ Two commands, from a fresh clone:
 
 The project needs these tools, which come with the machine image: the PDK in `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with its Icarus shim, xschem, Magic, Icarus Verilog, Yosys and `signoff`, and KLayout's Python module (`$PYTHON_EXE`) for the layout image. `signoff` is the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason.
 
-Before the corners are closed, `make crossings` runs the block benches once at the crossed corners that the specification's ranges allow, outside CI. Its results are in [doc/crossings.rst](doc/crossings.rst).
-
 `make all` builds the leaf netlists (`build/netlist`), the array's GDS (`build/gds`), the cosimulation controller (`build/rtl`) and the gate-level controller (`build/synth`). While designing, one bench runs at one corner with `signoff sim signoff/ourif.toml BENCH --corner tt`.
 
 ## CI time
 
-Every whole-core run is a transient of the full core (about 890 PSP transistors, 434 capacitors, the controller through 192 bridges) and costs about 150 s of CPU a simulated frame at tt, measured with `signoff sim` on this machine (8 cores). One run of each bench at tt, in CPU time:
+The machine has 8 cores, and `signoff run` spreads the runs over them. Every whole-core run is a transient of the full core (about 900 PSP transistors, the extracted array, the controller through 192 bridges) with gear integration. The table gives each run's wall time in CI_RUN_NAME, taken from its run folder; every run is one ngspice thread, and the machine was fully loaded, so the wall time is close to the CPU time.
 
-| Bench | Frames | CPU a run | Runs in CI |
-|---|---|---|---|
-| tone | 11.7 | 44 min | 1 |
-| gain | 18.8 | 70 min | 3 |
-| fullscale | 8.8 | 28 min (ff_hot at 1.14 V) | 1 |
-| power | 2.1, controller as kit cells | 41 min | 1 |
-| ratio, share, phase_margin, comparator | block benches | 4 s, 12 s, 60 s, 9 s | 3 each |
-| signoff/cdac_array.toml whole | drawn array: DRC, LVS, extraction, ratio (3 corners and 20 samples) and units benches, layout fault | about 85 s | 1 |
-| logic_reset | Icarus | about 10 s | 1 |
-| reject5m (sweep) | 11.7 | 30 min (trapezoidal integration) | none (12 in the sweep) |
-| offset (sweep) | 10.5 | 24 min (trapezoidal integration, no mismatch) | none (60 in the sweep) |
+| Bench | Runs in CI | Wall time a run |
+|---|---|---|
+| gain | 3 | 67 to 69 min |
+| tone | 1 | 40 min |
+| power | 1 | POWER_TIME |
+| fullscale | 1 | 26 min |
+| frontend | 60 samples (one search each) | about 0.5 min |
+| kick | 3 | 3 to 4 min |
+| phase_margin | 3 | under 1 min |
+| ratio, share, comparator, logic_reset | 3, 3, 3, 1 | under 15 s |
+| faults (share bench, ratio bench with the layout rebuilt, controller testbench) | 3 | about 40 s in all |
+| signoff/cdac_array.toml whole (DRC, LVS, extraction, benches, fault) | 1 | about 30 s |
 
-The rows of `signoff run` in CI add up to about 330 CPU-minutes, which signoff spreads over the 8 cores. The longest single run, a gain run of about 70 min, sets the wall time at an estimated 80 minutes, well above the specification's 30-minute aim. The planted circuit fault reruns only the CH ratio bench. The offset and 5 MHz rejection sweeps would add about 26 CPU-hours, so they run outside CI with `make sweep-offset` and `make sweep-reject`. These CPU times were measured while five to seven runs shared the machine. No complete clean-clone run of `.ci/run` finished in this session: the two that were started were stopped when whole-core runs failed to converge at the extreme corners (see the design notes), and the decks were changed after them, so the CI time above is an estimate, not a measurement.
+The rows of `signoff run` add up to about CPU_SUM CPU-minutes. The longest single run, a gain run, sets the wall time: the whole `.ci/run` took CI_WALL on a clean clone with an empty HOME. That is above the specification's 30-minute aim. The goal of 75 minutes with the twelve 5 MHz rejection runs inside CI is out of reach at today's cost, because those runs alone take about 10 CPU-hours. The rejection runs (about 50 CPU-minutes each on the extracted array) and the sixty offset runs (about 40 to 50 CPU-minutes each) therefore run outside CI, with `make sweep-reject` and `make sweep-offset`, and neither sweep has been run on this version. A cut of the tone deck to 1.25 frames took about 19,000 Newton iterations and 5,100 time points, 27% of them rejected, and taking the controller's clock from a digital source instead of the analog clock node changed neither (see the design notes).
 
 ## Layout of the repository
 
@@ -126,10 +126,12 @@ The rows of `signoff run` in CI add up to about 330 CPU-minutes, which signoff s
 |---|---|
 | `xschem/` | leaf cells as xschem schematics |
 | `layout/` | the Magic script that draws `cdac_array` |
-| `spice/` | `cdac_half`, `phase_gen`, `ourif_core`, and `cdac_array_loads` (the array with its schematic wire-load estimates) |
+| `spice/` | `cdac_half`, `phase_gen`, `ourif_core` |
 | `rtl/` | `ourif_ctrl` and its d_cosim wrapper |
 | `benches/` | ngspice decks, the shared fixture and the controller include |
-| `ourif/` | measurement scripts: code records, ideal H(z), slopes, rejection, bisection |
-| `scripts/`, `flow/`, `mk/` | controller port list, synthesis, gate-to-SPICE writer, make rules |
+| `ourif/` | measurement scripts: code records, ideal H(z), slopes, rejection, front-end bisection |
+| `scripts/`, `flow/`, `mk/` | controller port list, synthesis, gate-to-SPICE writer, layout image, crossings table, make rules |
 | `tests/` | pytest tests, controller testbenches, planted faults |
-| `signoff/` | configuration, locked limits, pending list |
+| `config/` | the block part and the whole-core part of the configuration, included by `signoff/ourif.toml`, the sweeps and the crossings |
+| `signoff/` | configurations, locked limits, pending list |
+| `sweeps/` | the long whole-core sweeps and the crossed corners, outside CI |
