@@ -202,7 +202,6 @@ module ourif_ctrl (
   assign ah_en = mode_a ? 4'd0 : share_a;
   assign bh_en = mode_b ? 4'd0 : share_b;
 
-
   // DRIVER DECODE
 
   logic       drive_a, drive_b;
