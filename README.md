@@ -25,14 +25,14 @@ The design is described in [doc/architecture.rst](doc/architecture.rst), its rev
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (`signoff run` on `signoff/ourif.toml` and `signoff/cdac_array.toml`), CI_RUN_NAME. The whole-core and block benches simulate the leaf schematics with the PDK's junction areas and estimated local wire loads, and the extracted netlist of the drawn array. The model rows have no figure yet. Everything that is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints.
+Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME (`signoff run` on `signoff/ourif.toml` and `signoff/cdac_array.toml`), of commit b97c88c, except where a row says otherwise. The whole-core and block benches simulate the leaf schematics with the PDK's junction areas and estimated local wire loads, and the extracted netlist of the drawn array. The model rows have no figure yet. Everything that is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| function_typical | at most 3 LSB rms | 1.01 LSB | | | tone |
-| gain_match | within 3% | +1.83% | +1.75% | +1.96% | gain |
+| function_typical | at most 3 LSB rms | 0.555 LSB | | | tone |
+| gain_match | within 3% | +1.83% | +1.42% | +1.96% | gain |
 | function_corners | at most 5 LSB | 1.60 LSB | 1.60 LSB | 2.08 LSB | gain |
-| power | at most 300 uW | POWER_FIG | | | power, controller as kit cells |
+| power | at most 300 uW | not measured: the deck stops on a time step too small at the supply node (see `signoff/pending`); the version before gave 264 uW | | | power, controller as kit cells |
 | rejection_5mhz | at least 24 dB | not run in CI; one `signoff sim sweeps/ourif.toml reject5m --corner tt --at phase=0` on the extracted array, before the parking and the gated comparator clock, gave 32.6 dB | not run | not run | reject5m (sweep) |
 | offset | at most 1 LSB | sweep not run on this version | | | offset (sweep) |
 | offset_stretch | at most 0.5 LSB (stretch) | sweep not run on this version | | | offset (sweep) |
@@ -44,16 +44,16 @@ Rows of the project's own:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| history_ratio_low, history_ratio_high | 1.94 to 2.06 | 1.9956 to 2.0224 | 2.0149 to 2.0391 | 1.9813 to 2.0103 | ratio |
-| share_residual | at most 1e-3 | 1.3e-7 | 1.30e-3 (missed) | 4.0e-6 | share |
+| history_ratio_low, history_ratio_high | 1.94 to 2.06 | 2.0046 to 2.0307 | 2.0274 to 2.0511 | 1.9891 to 2.0172 | ratio |
+| share_residual | at most 1e-3 | 7.5e-8 | 1.0e-4 | 2.6e-6 | share |
 | select_margin_en | at least 0.5 ns | 1.30 ns | 1.36 ns | 1.25 ns | phase_margin |
 | select_margin_hold | at least 0.5 ns | 1.25 ns | 1.35 ns | 1.22 ns | phase_margin |
 | top_before_share | at least 0.5 ns | 1.34 ns | 1.49 ns | 1.28 ns | phase_margin |
 | phase_glitch | at most 0.1 V | 0.8 mV | 0.8 mV | 1.0 mV | phase_margin |
-| neighbour_kick | at most 0.1 LSB | 0.011 LSB | 0.008 LSB | 0.006 LSB | kick |
+| neighbour_kick | at most 0.1 LSB | 0.011 LSB | 0.013 LSB | 0.006 LSB | kick |
 | comparator_decision | at most 2 ns | 1.37 ns | 1.74 ns | 1.28 ns | comparator |
 | comparator_input_kick | at most 100 mV above VDD | 49 mV | 56 mV | 1 mV | comparator |
-| frontend_offset | at most 1 LSB, 3 sigma of 20 samples | 0.55 LSB | FE_SS | FE_FF | frontend |
+| frontend_offset | at most 1 LSB, \|mean\| + 3 sigma of 20 samples | 0.55 LSB | 0.47 LSB | 0.64 LSB | frontend |
 | test_offset_nominal | within 0.5 LSB | +0.30 LSB | +0.08 LSB | +0.41 LSB | gain |
 | fullscale_leakage | at most 1.5 LSB | | | 1.0 LSB at 1.14 V | fullscale |
 
@@ -69,8 +69,8 @@ The image is made by `scripts/layout_png.py` from the built GDS (`make layout-pn
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| history_ratio (worst deviation of C_H,total / C_bank,total from 2) | at most 3% | 1.12% | 1.95% | 0.93% | extracted array in its half |
-| history_ratio_mismatch (20 fixed-seed samples, every sample) | at most 3% | 1.06% to 1.25% | | | same, tt only |
+| history_ratio (worst deviation of C_H,total / C_bank,total from 2) | at most 3% | 1.53% | 2.55% | 0.86% | extracted array in its half |
+| history_ratio_mismatch (20 fixed-seed samples, every sample) | at most 3% | 1.48% to 1.67% | | | same, tt only |
 | twin_coupling (to the other CDAC's nodes and top plate, over the node) | at most 0.3% | 0.107% | 0.101% | 0.115% | extracted array alone |
 | twin_coupling_unit | at most 78 aF | 54.4 aF | 54.4 aF | 54.4 aF | extracted array alone |
 
@@ -103,22 +103,22 @@ The project needs these tools, which come with the machine image: the PDK in `$P
 
 ## CI time
 
-The machine has 8 cores, and `signoff run` spreads the runs over them. Every whole-core run is a transient of the full core (about 900 PSP transistors, the extracted array, the controller through 192 bridges) with gear integration. The table gives each run's wall time in CI_RUN_NAME, taken from its run folder; every run is one ngspice thread, and the machine was fully loaded, so the wall time is close to the CPU time.
+The machine has 8 cores, and `signoff run` spreads the runs over them. Every whole-core run is a transient of the full core (about 900 PSP transistors, the extracted array, the controller through 192 bridges) with gear integration. The table gives each run's wall time in the clean-clone run of commit b97c88c, taken from its run folder; every run is one ngspice thread, and the machine was fully loaded, so the wall time is close to the CPU time.
 
 | Bench | Runs in CI | Wall time a run |
 |---|---|---|
-| gain | 3 | 67 to 69 min |
-| tone | 1 | 40 min |
-| power | 1 | POWER_TIME |
-| fullscale | 1 | 26 min |
+| gain | 3 | 65 to 67 min |
+| tone | 1 | 47 min |
+| power | 1 | 41 min (stopped near its end, see the results) |
+| fullscale | 1 | 32 min |
 | frontend | 60 samples (one search each) | about 0.5 min |
 | kick | 3 | 3 to 4 min |
-| phase_margin | 3 | under 1 min |
-| ratio, share, comparator, logic_reset | 3, 3, 3, 1 | under 15 s |
-| faults (share bench, ratio bench with the layout rebuilt, controller testbench) | 3 | about 40 s in all |
-| signoff/cdac_array.toml whole (DRC, LVS, extraction, benches, fault) | 1 | about 30 s |
+| phase_margin | 3 | about 1 min |
+| ratio, share, comparator, logic_reset | 3, 3, 3, 1 | under 30 s |
+| faults (share bench, ratio bench with the layout rebuilt, controller testbench) | 3 | 41 s in all |
+| signoff/cdac_array.toml whole (DRC, LVS, extraction, benches, fault) | 1 | about 40 s |
 
-The rows of `signoff run` add up to about CPU_SUM CPU-minutes. The longest single run, a gain run, sets the wall time: the whole `.ci/run` took CI_WALL on a clean clone with an empty HOME. That is above the specification's 30-minute aim. The goal of 75 minutes with the twelve 5 MHz rejection runs inside CI is out of reach at today's cost, because those runs alone take about 10 CPU-hours. The rejection runs (about 50 CPU-minutes each on the extracted array) and the sixty offset runs (about 40 to 50 CPU-minutes each) therefore run outside CI, with `make sweep-reject` and `make sweep-offset`, and neither sweep has been run on this version. A cut of the tone deck to 1.25 frames took about 19,000 Newton iterations and 5,100 time points, 27% of them rejected, and taking the controller's clock from a digital source instead of the analog clock node changed neither (see the design notes).
+The rows of `signoff run` add up to about 370 CPU-minutes. The longest single run, a gain run, sets the wall time: the whole `.ci/run` took 4247 s (71 minutes) on a clean clone with an empty HOME for commit a4bfc98, with one short front-end run beside it, and 4132 s (69 minutes) for commit b97c88c, which shared the machine with the end of the first run and with two hand runs of the power deck. That is above the specification's 30-minute aim. The goal of 75 minutes with the twelve 5 MHz rejection runs inside CI is out of reach at today's cost, because those runs alone take about 10 CPU-hours. The rejection runs (about 50 CPU-minutes each on the extracted array) and the sixty offset runs (about 40 to 50 CPU-minutes each) therefore run outside CI, with `make sweep-reject` and `make sweep-offset`, and neither sweep has been run on this version. A cut of the tone deck to 1.25 frames took about 19,000 Newton iterations and 5,100 time points, 27% of them rejected, and taking the controller's clock from a digital source instead of the analog clock node changed neither (see the design notes).
 
 ## Layout of the repository
 
