@@ -341,6 +341,9 @@ In both clean-clone CI runs of this version the power deck, which had kept
 trapezoidal integration at reltol = 1e-3, stopped with a time step too small
 on the supply node, at 119 ns with the share gates at 0.6 um and at 398 ns
 with them at 0.9 um. The gate-level controller switches many cells at each
-edge behind the 1 ohm supply resistor. The deck now uses gear integration,
-as the other whole-core decks do.
+edge behind the 1 ohm supply resistor, and gear integration stopped too
+(135 ns). With 100 pF of bench decoupling on the supply node the deck ran
+through with trapezoidal integration at 1e-3 and read 268.7 uW at tt
+(ngspice on the deck that signoff wrote, schematic leaves and extracted
+array), so the deck keeps that decoupling.
 

@@ -32,7 +32,7 @@ Every figure below comes from one clean-clone run of `.ci/run` with an empty HOM
 | function_typical | at most 3 LSB rms | 0.555 LSB | | | tone |
 | gain_match | within 3% | +1.83% | +1.42% | +1.96% | gain |
 | function_corners | at most 5 LSB | 1.60 LSB | 1.60 LSB | 2.08 LSB | gain |
-| power | at most 300 uW | not measured: the deck stops on a time step too small at the supply node (see `signoff/pending`); the version before gave 264 uW | | | power, controller as kit cells |
+| power | at most 300 uW | 268.7 uW (210.4 uA from VDD, 16.2 uA from VREF), from ngspice on the power deck as signoff writes it, with the 100 pF supply decoupling that the committed deck now has; the CI runs of a4bfc98 and b97c88c stopped on a time step too small without it | | | power, controller as kit cells |
 | rejection_5mhz | at least 24 dB | not run in CI; one `signoff sim sweeps/ourif.toml reject5m --corner tt --at phase=0` on the extracted array, before the parking and the gated comparator clock, gave 32.6 dB | not run | not run | reject5m (sweep) |
 | offset | at most 1 LSB | sweep not run on this version | | | offset (sweep) |
 | offset_stretch | at most 0.5 LSB (stretch) | sweep not run on this version | | | offset (sweep) |
@@ -109,7 +109,7 @@ The machine has 8 cores, and `signoff run` spreads the runs over them. Every who
 |---|---|---|
 | gain | 3 | 65 to 67 min |
 | tone | 1 | 47 min |
-| power | 1 | 41 min (stopped near its end, see the results) |
+| power | 1 | about 37 min (the hand run with decoupling) |
 | fullscale | 1 | 32 min |
 | frontend | 60 samples (one search each) | about 0.5 min |
 | kick | 3 | 3 to 4 min |
