@@ -347,3 +347,15 @@ through with trapezoidal integration at 1e-3 and read 268.7 uW at tt
 (ngspice on the deck that signoff wrote, schematic leaves and extracted
 array), so the deck keeps that decoupling.
 
+
+Trim re-centred for the wider share gates
+-----------------------------------------
+
+The wider share gates add junction capacitance to the bank nodes and to CHB
+alike, but the IIR ratio moved up at every corner: 2.005 to 2.031 at tt,
+1.989 to 2.017 at ff_hot and 2.027 to 2.051 at ss_cold (signoff sim
+signoff/ourif.toml ratio, extracted array), 0.009 below the 2.06 limit. The
+trim capacitor is now 6.15 um square instead of 6.65 um, about 10 fF less on
+CH, and the same run reads 1.971 to 2.031 over the three corners, with 0.03
+of margin on both sides. The array alone (units bench) holds 983.2 fF on CH
+at tt.

@@ -158,13 +158,13 @@ rect m7 [expr {$rail - 1.0}] [expr {[center 1] - 1.0}] [expr {$rail + 1.0}] [exp
 # Trim capacitor
 set trim_x [expr {$far + 12.0}]
 set trim_y [expr {5.5 * $pitch}]
-square m5 $trim_x $trim_y 3.925
-square mimcap $trim_x $trim_y 3.325
-square mimcc $trim_x $trim_y 3.125
-square m6 $trim_x $trim_y 3.125
-rect m6 [expr {$rail - 1.1}] [expr {$trim_y - 1.0}] [expr {$trim_x - 3.0}] [expr {$trim_y + 1.0}]
+square m5 $trim_x $trim_y 3.675
+square mimcap $trim_x $trim_y 3.075
+square mimcc $trim_x $trim_y 2.875
+square m6 $trim_x $trim_y 2.875
+rect m6 [expr {$rail - 1.1}] [expr {$trim_y - 1.0}] [expr {$trim_x - 2.75}] [expr {$trim_y + 1.0}]
 square via6 $rail $trim_y 0.95
-set tab [expr {$trim_x - 3.625}]
+set tab [expr {$trim_x - 3.375}]
 rect m4 [expr {$spine - 0.3}] [expr {$trim_y - 0.225}] [expr {$tab + 0.225}] [expr {$trim_y + 0.225}]
 square via4 $tab $trim_y 0.1
 

@@ -384,8 +384,8 @@ C {lab_pin.sym} 0 -330 0 1 {name=l81 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 0 -270 0 1 {name=l82 sig_type=std_logic lab=CHB}
 C {sg13g2_pr/cap_cmim.sym} 200 -300 0 0 {name=CTRIM
 model=cap_cmim
-w=6.65u
-l=6.65u
+w=6.15u
+l=6.15u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 200 -330 0 1 {name=l83 sig_type=std_logic lab=VREF}
