@@ -71,43 +71,44 @@ Each cell gives the figure and whether it passes its row's limit.
 Crossing    history_ratio_low history_ratio_high share_residual select_margin_en select_margin_hold top_before_share phase_glitch   neighbour_kick comparator_decision comparator_input_kick
 =========== ================= ================== ============== ================ ================== ================ ============== ============== =================== =====================
 limit       >= 1.94           <= 2.06            <= 0.001       >= 0.5 ns        >= 0.5 ns          >= 0.5 ns        <= 0.1 V       <= 0.1 LSB     <= 2 ns             <= 100 mV
-ss_hot      2.009 pass        2.034 pass         7.809e-06 pass 1.868 pass       1.898 pass         2.047 pass       0.002470 pass  0.03375 pass   1.899 pass          41.51 pass
-ff_cold     1.981 pass        2.010 pass         1.353e-08 pass 0.8648 pass      0.7864 pass        0.8411 pass      0.0009997 pass 0.009661 pass  1.006 pass          38.50 pass
-ff_hot_low  1.982 pass        2.011 pass         6.419e-06 pass 1.445 pass       1.411 pass         1.485 pass       0.0008962 pass 0.004303 pass  1.411 pass          81.95 pass
-sf_cold     1.999 pass        2.026 pass         5.031e-06 pass 1.189 pass       1.194 pass         1.304 pass       0.0007336 pass 0.002832 pass  1.460 pass          68.70 pass
-sf_hot      1.997 pass        2.023 pass         2.030e-06 pass 1.630 pass       1.699 pass         1.809 pass       0.0007732 pass 0.001170 pass  1.643 pass          65.21 pass
-fs_cold     1.998 pass        2.024 pass         2.171e-07 pass 1.192 pass       1.063 pass         1.166 pass       0.0006596 pass 0.01263 pass   1.337 pass          76.33 pass
-fs_hot      1.996 pass        2.023 pass         4.077e-06 pass 1.654 pass       1.562 pass         1.663 pass       0.0006914 pass 0.006892 pass  1.594 pass          63.58 pass
-ss_cold_bcs 1.996 pass        2.024 pass         0.0006559 pass 1.357 pass       1.342 pass         1.472 pass       0.0006381 pass 0.0007537 pass 1.747 pass          53.49 pass
-ff_hot_wcs  2.002 pass        2.027 pass         4.072e-06 pass 1.250 pass       1.219 pass         1.288 pass       0.0009226 pass 0.008737 pass  1.286 pass          8.715 pass
+ss_hot      2.001 pass        2.025 pass         2.624e-07 pass 1.868 pass       1.898 pass         2.047 pass       0.002470 pass  0.03120 pass   1.899 pass          41.51 pass
+ff_cold     1.969 pass        1.997 pass         1.095e-08 pass 0.8648 pass      0.7864 pass        0.8411 pass      0.0009997 pass 0.009765 pass  1.006 pass          38.50 pass
+ff_hot_low  1.973 pass        2.001 pass         4.414e-06 pass 1.445 pass       1.411 pass         1.485 pass       0.0008962 pass 0.004539 pass  1.411 pass          81.95 pass
+sf_cold     1.991 pass        2.017 pass         4.453e-08 pass 1.189 pass       1.194 pass         1.304 pass       0.0007336 pass 0.002377 pass  1.460 pass          68.70 pass
+sf_hot      1.988 pass        2.014 pass         1.288e-06 pass 1.630 pass       1.699 pass         1.809 pass       0.0007732 pass 0.0007629 pass 1.643 pass          65.21 pass
+fs_cold     1.989 pass        2.015 pass         4.736e-09 pass 1.192 pass       1.063 pass         1.166 pass       0.0006596 pass 0.009832 pass  1.337 pass          76.33 pass
+fs_hot      1.987 pass        2.013 pass         2.693e-06 pass 1.654 pass       1.562 pass         1.663 pass       0.0006914 pass 0.006877 pass  1.594 pass          63.58 pass
+ss_cold_bcs 1.992 pass        2.020 pass         4.595e-05 pass 1.357 pass       1.342 pass         1.472 pass       0.0006381 pass 0.003391 pass  1.747 pass          53.49 pass
+ff_hot_wcs  1.989 pass        2.013 pass         2.629e-06 pass 1.250 pass       1.219 pass         1.288 pass       0.0009226 pass 0.008881 pass  1.286 pass          8.715 pass
 =========== ================= ================== ============== ================ ================== ================ ============== ============== =================== =====================
 
 ============ ======================= =========== ==== ======== =========
 Bench        Deck                    Last change Runs CPU time CPU a run
 ============ ======================= =========== ==== ======== =========
-ratio        benches/ratio.sp        f7ae31a     9    18 s     2.0 s
-share        benches/share.sp        6659a3f     9    133 s    14.8 s
-phase_margin benches/phase_margin.sp a2140ae     9    426 s    47.3 s
-comparator   benches/comparator.sp   b152500     9    101 s    11.2 s
-kick         benches/kick.sp         e675c5f     9    1444 s   160.4 s
+ratio        benches/ratio.sp        f7ae31a     9    20 s     2.2 s
+share        benches/share.sp        6659a3f     9    174 s    19.4 s
+phase_margin benches/phase_margin.sp 2752ee2     9    497 s    55.2 s
+comparator   benches/comparator.sp   b152500     9    95 s     10.5 s
+kick         benches/kick.sp         e675c5f     9    1706 s   189.5 s
 ============ ======================= =========== ==== ======== =========
 
-Netlists simulated: schematic. Work tree at commit 0913783, with uncommitted changes to benches or circuits. Misses: 0. CPU time of `make crossings`: 2121 s.
+Netlists simulated: schematic. Work tree at commit 45ca312. Misses: 0. CPU time of `make crossings`: 2492 s.
 
 .. End of the written results table.
 
 Every row holds at every crossing, after the comparator change described
 below. Two crossings are worth a note:
 
-- ff_cold gives the smallest select margins (0.81 ns for HOLD, 0.99 ns for
-  EN), well below the 1.28 ns of ff_hot. PH1D is CLK delayed by D, and D is
-  shortest at ff_cold (1.39 ns). The bench launches its selects a fixed 0.4 ns
-  after each clock edge, so a controller whose selects come later than about
-  0.7 ns after the edge at ff_cold would miss the 0.5 ns margin. The output-delay bound of the controller must therefore be taken at
-  -40 C and 1.26 V as well as at the flow's own fast corner.
-- The history ratio moves by less than 0.02 across all crossings, because CH
-  and the banks are built from the same MIM units and both scale with the
-  capacitor corner.
+- ff_cold gives the smallest select margins (0.79 ns for HOLD, 0.86 ns for
+  EN), against 1.22 to 1.90 ns at the other crossings. PH1D is CLK delayed by
+  D, and D is shortest at ff_cold (1.39 ns). The bench launches its selects a
+  fixed 0.4 ns after each clock edge, so a controller whose selects come later
+  than about 0.7 ns after the edge at ff_cold would miss the 0.5 ns margin.
+  The output-delay bound of the controller must therefore be taken at -40 C
+  and 1.26 V as well as at the flow's own fast corner.
+- The history ratio stays between 1.969 and 2.025 at every crossing, inside
+  its 1.94 to 2.06 window, because CH and the banks are built from the same
+  MIM units and both scale with the capacitor corner.
 
 Comparator at the hot crossings
 -------------------------------

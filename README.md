@@ -57,7 +57,7 @@ Rows of the project's own:
 | test_offset_nominal | within 0.5 LSB | +0.30 LSB | +0.08 LSB | +0.41 LSB | gain |
 | fullscale_leakage | at most 1.5 LSB | | | 1.0 LSB at 1.14 V | fullscale |
 
-The block rows were also run once at nine crossed corners (slow and fast MOS at the other temperature and supply, skewed MOS, passives against transistors) with `make crossings`, outside CI, before the share gates were widened. Every row holds there; the results and the comparator change that they led to are in [doc/crossings.rst](doc/crossings.rst).
+The block rows were also run once at nine crossed corners (slow and fast MOS at the other temperature and supply, skewed MOS, passives against transistors) with `make crossings`, outside CI, on commit 45ca312 (wider share gates, re-centred trim). Every row holds there; the results and the comparator change that they led to are in [doc/crossings.rst](doc/crossings.rst).
 
 ## Drawn array
 
