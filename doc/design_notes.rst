@@ -321,6 +321,42 @@ the analog CLK node (hand-run ngspice, tt, schematic, rusage). The runs took
 rejected time points, so the clock bridge is not where the time goes, and
 the decks keep the analog clock.
 
+Controller bridge delays and the time points
+--------------------------------------------
+
+d_cosim truncates the analog step whenever Icarus answers an input in the
+past, so the split of the controller's 0.4 ns between the input bridge and
+d_cosim's own delay might have set the rejected time points. The tone deck,
+cut to 1.3 frames at tt on the extracted array (signoff sim, rusage), took
+19,185 iterations with 3,851 accepted and 1,437 rejected points as it is
+(input bridge 0.25 ns, d_cosim 0.1 ns), 19,181, 3,847 and 1,434 with 0.05 ns
+and 0.3 ns, and 18,867, 3,747 and 1,379 with 1 ps and 0.1 ns. None of these
+moves the cost by more than 2%, so the bridges keep their delays.
+
+Trapezoidal integration on the whole core
+-----------------------------------------
+
+Trapezoidal integration took 30% fewer Newton iterations than gear on the
+1.3-frame tone deck (13,669 against 19,185), so the tone deck was run whole
+with method=trap and reltol = 2e-3 at the three corners (signoff sim on a
+copy of the deck, extracted array). At ff_hot it stopped with a time step too
+small at 1.719 us, in frame 9. At tt it finished in 130,570 iterations, 25%
+fewer than gear, but its codes differ from gear's: error_rms_lsb read 1.01
+LSB against 0.555 LSB with gear in CI. The decks keep gear.
+
+Shorter gain bench tried
+------------------------
+
+The gain bench waits six frames for valid filter-mode codes after its switch
+from test mode. A version that started in filter mode from reset, took the
+filter ramp in frames 5 to 9 and the test ramp in frames 10 to 15, ran 3.36
+us instead of 3.76 us (signoff sim on a copy of the deck, every corner,
+extracted array). It stopped at ss_cold with a time step too small at 3.04
+us, in the test ramp, and at ff_hot its test-mode line crossed at +0.514 LSB
+against +0.41 LSB in the committed bench, over the 0.5 LSB of
+test_offset_nominal; tt gave +0.74% gain error and +0.357 LSB. The committed
+bench stays as it is.
+
 Share residual on the drawn array
 ---------------------------------
 

@@ -33,7 +33,7 @@ Every figure below comes from one clean-clone run of `.ci/run` with an empty HOM
 | gain_match | within 3% | +1.83% | +1.42% | +1.96% | gain |
 | function_corners | at most 5 LSB | 1.60 LSB | 1.60 LSB | 2.08 LSB | gain |
 | power | at most 300 uW | 268.7 uW (210.4 uA from VDD, 16.2 uA from VREF), from ngspice on the power deck as signoff writes it, with the 100 pF supply decoupling that the committed deck now has; the CI runs of a4bfc98 and b97c88c stopped on a time step too small without it | | | power, controller as kit cells |
-| rejection_5mhz | at least 24 dB | not run in CI; one `signoff sim sweeps/ourif.toml reject5m --corner tt --at phase=0` on the extracted array, before the parking and the gated comparator clock, gave 32.6 dB | not run | not run | reject5m (sweep) |
+| rejection_5mhz | at least 24 dB | 30.1 dB (36.1 dB at phases 90 and 135) | 30.1 dB | 30.1 dB (36.1 dB at phases 90 and 135) | reject5m, not in CI: `make sweep-reject` on commit 45ca312 (extracted array); the bench reads at most 36.1 dB, where no code moves, and 30.1 dB where one code moved |
 | offset | at most 1 LSB | sweep not run on this version | | | offset (sweep) |
 | offset_stretch | at most 0.5 LSB (stretch) | sweep not run on this version | | | offset (sweep) |
 | attenuation_9_11mhz, attenuation_4_6mhz, sndr_test_mode, model_agreement | | model not built | | | |
