@@ -339,10 +339,17 @@ Trapezoidal integration on the whole core
 Trapezoidal integration took 30% fewer Newton iterations than gear on the
 1.3-frame tone deck (13,669 against 19,185), so the tone deck was run whole
 with method=trap and reltol = 2e-3 at the three corners (signoff sim on a
-copy of the deck, extracted array). At ff_hot it stopped with a time step too
-small at 1.719 us, in frame 9. At tt it finished in 130,570 iterations, 25%
-fewer than gear, but its codes differ from gear's: error_rms_lsb read 1.01
-LSB against 0.555 LSB with gear in CI. The decks keep gear.
+copy of the deck, commit 45ca312, extracted array). At ff_hot it stopped with
+a time step too small at 1.719 us, in frame 9. At tt it finished in 130,570
+iterations, 25% fewer than gear, and its six codes (90, 35, 37, 92, 90, 35)
+are those of the reference run and of gear in CI. The reference is the same
+deck with gear and reltol = 1e-4, run by hand with ngspice from the deck that
+signoff wrote: its operating point failed at 1e-4, so the run starts with
+uic from the node voltages of an operating point at 2e-3; it took 6,160
+CPU-seconds and 468,968 iterations. With xmu = 0.4, which damps the
+trapezoidal rule, the ff_hot run finished in 140,111 iterations with the same
+six codes. That variant has not been run at tt and ss_cold, nor on the other
+decks, so the decks keep gear.
 
 Shorter gain bench tried
 ------------------------
@@ -353,7 +360,7 @@ filter ramp in frames 5 to 9 and the test ramp in frames 10 to 15, ran 3.36
 us instead of 3.76 us (signoff sim on a copy of the deck, every corner,
 extracted array). It stopped at ss_cold with a time step too small at 3.04
 us, in the test ramp, and at ff_hot its test-mode line crossed at +0.514 LSB
-against +0.41 LSB in the committed bench, over the 0.5 LSB of
+against +0.41 LSB in the committed bench (CI of commit 4264d9e), over the 0.5 LSB of
 test_offset_nominal; tt gave +0.74% gain error and +0.357 LSB. The committed
 bench stays as it is.
 

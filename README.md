@@ -25,17 +25,17 @@ The design is described in [doc/architecture.rst](doc/architecture.rst), its rev
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME (`signoff run` on `signoff/ourif.toml` and `signoff/cdac_array.toml`), of commit b97c88c, except where a row says otherwise. The whole-core and block benches simulate the leaf schematics with the PDK's junction areas and estimated local wire loads, and the extracted netlist of the drawn array. The model rows have no figure yet. Everything that is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints.
+Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME (`signoff run` on `signoff/ourif.toml` and `signoff/cdac_array.toml`), of commit 4264d9e (4147 s), except where a row says otherwise. The whole-core and block benches simulate the leaf schematics with the PDK's junction areas and estimated local wire loads, and the extracted netlist of the drawn array. The model rows have no figure yet. Everything that is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| function_typical | at most 3 LSB rms | 0.555 LSB | | | tone |
-| gain_match | within 3% | +1.83% | +1.42% | +1.96% | gain |
+| function_typical | at most 3 LSB rms | 1.01 LSB (0.555 LSB before the trim was re-centred; two of the six codes moved by one) | | | tone |
+| gain_match | within 3% | +1.83% | +1.61% | +1.96% | gain |
 | function_corners | at most 5 LSB | 1.60 LSB | 1.60 LSB | 2.08 LSB | gain |
-| power | at most 300 uW | 268.7 uW (210.4 uA from VDD, 16.2 uA from VREF), from ngspice on the power deck as signoff writes it, with the 100 pF supply decoupling that the committed deck now has; the CI runs of a4bfc98 and b97c88c stopped on a time step too small without it | | | power, controller as kit cells |
+| power | at most 300 uW | 268.6 uW | | | power, controller as kit cells, with 100 pF of bench supply decoupling |
 | rejection_5mhz | at least 24 dB | 30.1 dB (36.1 dB at phases 90 and 135) | 30.1 dB | 30.1 dB (36.1 dB at phases 90 and 135) | reject5m, not in CI: `make sweep-reject` on commit 45ca312 (extracted array); the bench reads at most 36.1 dB, where no code moves, and 30.1 dB where one code moved |
-| offset | at most 1 LSB | sweep not run on this version | | | offset (sweep) |
-| offset_stretch | at most 0.5 LSB (stretch) | sweep not run on this version | | | offset (sweep) |
+| offset | at most 1 LSB | sweep not run; four mismatch samples alone (`signoff sim sweeps/ourif.toml offset --corner tt --samples 4`, commit 4f5c45e): A +0.31, +0.06, -0.06, -0.19 LSB, B +0.31, -0.19, -0.19, -0.06 LSB | | | offset (sweep) |
+| offset_stretch | at most 0.5 LSB (stretch) | sweep not run; the four samples above give \|mean\| + 3 sigma of about 0.8 LSB | | | offset (sweep) |
 | attenuation_9_11mhz, attenuation_4_6mhz, sndr_test_mode, model_agreement | | model not built | | | |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus, RTL and gates |
 | logic_bench, flow rows | | not built | | | |
@@ -44,7 +44,7 @@ Rows of the project's own:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| history_ratio_low, history_ratio_high | 1.94 to 2.06 | 2.0046 to 2.0307 | 2.0274 to 2.0511 | 1.9891 to 2.0172 | ratio |
+| history_ratio_low, history_ratio_high | 1.94 to 2.06 | 1.9856 to 2.0115 | 2.0080 to 2.0315 | 1.9706 to 1.9986 | ratio |
 | share_residual | at most 1e-3 | 7.5e-8 | 1.0e-4 | 2.6e-6 | share |
 | select_margin_en | at least 0.5 ns | 1.30 ns | 1.36 ns | 1.25 ns | phase_margin |
 | select_margin_hold | at least 0.5 ns | 1.25 ns | 1.35 ns | 1.22 ns | phase_margin |
@@ -53,7 +53,7 @@ Rows of the project's own:
 | neighbour_kick | at most 0.1 LSB | 0.011 LSB | 0.013 LSB | 0.006 LSB | kick |
 | comparator_decision | at most 2 ns | 1.37 ns | 1.74 ns | 1.28 ns | comparator |
 | comparator_input_kick | at most 100 mV above VDD | 49 mV | 56 mV | 1 mV | comparator |
-| frontend_offset | at most 1 LSB, \|mean\| + 3 sigma of 20 samples | 0.55 LSB | 0.47 LSB | 0.64 LSB | frontend |
+| frontend_offset | at most 1 LSB, \|mean\| + 3 sigma of 20 samples | 0.53 LSB | 0.43 LSB | 0.64 LSB | frontend |
 | test_offset_nominal | within 0.5 LSB | +0.30 LSB | +0.08 LSB | +0.41 LSB | gain |
 | fullscale_leakage | at most 1.5 LSB | | | 1.0 LSB at 1.14 V | fullscale |
 
@@ -80,11 +80,11 @@ The units bench prints the table that the real-number model will take: every nod
 
 | Quantity | Figure |
 |---|---|
-| CH total (32 units and the trim) | 993.1 fF |
+| CH total (32 units and the trim) | 983.2 fF |
 | Bank totals, A0 to A3 | 475.0, 471.6, 471.9, 477.4 fF |
 | Bank totals, B0 to B3 | 475.0, 472.9, 472.0, 478.8 fF |
-| Per unit, banks and CH | 29.5 to 29.9 fF, 31.0 fF |
-| C_H / C_bank of the array alone | 2.074 to 2.106 |
+| Per unit, banks and CH | 29.5 to 29.9 fF, 30.7 fF |
+| C_H / C_bank of the array alone | 2.053 to 2.085 |
 
 The array alone reads above 2 because the trim also covers the share-gate junctions on CHB, which sit in the slot cells.
 
@@ -103,22 +103,32 @@ The project needs these tools, which come with the machine image: the PDK in `$P
 
 ## CI time
 
-The machine has 8 cores, and `signoff run` spreads the runs over them. Every whole-core run is a transient of the full core (about 900 PSP transistors, the extracted array, the controller through 192 bridges) with gear integration. The table gives each run's wall time in the clean-clone run of commit b97c88c, taken from its run folder; every run is one ngspice thread, and the machine was fully loaded, so the wall time is close to the CPU time.
+The machine has 8 cores (`nproc` gives 8), and `signoff run` spreads the runs over them. Every whole-core run is a transient of the full core (about 900 PSP transistors, the extracted array, the controller through 192 bridges) with gear integration; the power deck, whose controller is kit cells, uses trapezoidal integration. The table gives each run's wall time in the clean-clone run of commit 4264d9e, taken from its run folder. Every run is one ngspice thread, and the machine was fully loaded (for the last 40 minutes three hand runs shared it), so the wall time is close to the CPU time or above it.
 
 | Bench | Runs in CI | Wall time a run |
 |---|---|---|
-| gain | 3 | 65 to 67 min |
-| tone | 1 | 47 min |
-| power | 1 | about 37 min (the hand run with decoupling) |
-| fullscale | 1 | 32 min |
-| frontend | 60 samples (one search each) | about 0.5 min |
-| kick | 3 | 3 to 4 min |
-| phase_margin | 3 | about 1 min |
+| gain | 3 | 66 to 67 min |
+| power | 1 | 58 min |
+| tone | 1 | 46 min |
+| fullscale | 1 | 30 min |
+| frontend | 60 samples (one search each) | 0.5 to 0.8 min, 39 min in all |
+| kick | 3 | 3.5 to 4.4 min |
+| phase_margin | 3 | 1 min |
 | ratio, share, comparator, logic_reset | 3, 3, 3, 1 | under 30 s |
-| faults (share bench, ratio bench with the layout rebuilt, controller testbench) | 3 | 41 s in all |
+| faults (share bench, ratio bench with the layout rebuilt, controller testbench) | 3 | 36 s in all |
 | signoff/cdac_array.toml whole (DRC, LVS, extraction, benches, fault) | 1 | about 40 s |
 
-The rows of `signoff run` add up to about 370 CPU-minutes. The longest single run, a gain run, sets the wall time: the whole `.ci/run` took 4247 s (71 minutes) on a clean clone with an empty HOME for commit a4bfc98, with one short front-end run beside it, and 4132 s (69 minutes) for commit b97c88c, which shared the machine with the end of the first run and with two hand runs of the power deck. That is above the specification's 30-minute aim. The goal of 75 minutes with the twelve 5 MHz rejection runs inside CI is out of reach at today's cost, because those runs alone take about 10 CPU-hours. The rejection runs (about 50 CPU-minutes each on the extracted array) and the sixty offset runs (about 40 to 50 CPU-minutes each) therefore run outside CI, with `make sweep-reject` and `make sweep-offset`, and neither sweep has been run on this version. A cut of the tone deck to 1.25 frames took about 19,000 Newton iterations and 5,100 time points, 27% of them rejected, and taking the controller's clock from a digital source instead of the analog clock node changed neither (see the design notes).
+The runs of `signoff run` add up to about 390 minutes. The longest run, a gain run, sets the wall time: the whole `.ci/run` took 4147 s (69 minutes). That is above the specification's 30-minute aim.
+
+Two sweeps of the specification's rows and the crossed corners run outside CI:
+
+| Sweep | Command | Runs | CPU a run | In all | Last run |
+|---|---|---|---|---|---|
+| 5 MHz rejection | `make sweep-reject` | 12 (4 phases, 3 corners) | 42 to 48 min | 8.0 CPU-hours, 92 min on 6 cores | commit 45ca312, all 12 runs met the row |
+| offset | `make sweep-offset` | 60 (20 samples, 3 corners) | 31 min (10.5 frames of bisection) | about 31 CPU-hours | not run; four tt samples on commit 4f5c45e, 7,338 CPU-s |
+| crossed corners | `make crossings` | 45 block runs | 2 s to 3 min | 2,492 CPU-s | commit 45ca312, every row met |
+
+The 75-minute aim with the twelve rejection runs inside CI needs about 870 CPU-minutes in 75 minutes on 8 cores, where 600 are there, so the rejection runs stay in the sweep. The levers tried on this version, each in the design notes: trapezoidal integration (25 to 30% fewer iterations and the reference codes at tt, but a time step too small at ff_hot; damped with xmu = 0.4 it ran through there, and that variant has not been tried at the other corners), the split of the controller's delay between its bridges (under 2%), and a gain bench that starts in filter mode (11% shorter, but a time step too small at ss_cold and test_offset_nominal over its limit at ff_hot). Earlier: the tolerances (no change), a digital clock into the controller (no change) and KLU (5%). A reference run of the tone deck at tt with gear and reltol = 1e-4 (uic from an operating point at 2e-3, 6,160 CPU-s) gave the same six codes as the CI deck.
 
 ## Layout of the repository
 
