@@ -346,10 +346,16 @@ are those of the reference run and of gear in CI. The reference is the same
 deck with gear and reltol = 1e-4, run by hand with ngspice from the deck that
 signoff wrote: its operating point failed at 1e-4, so the run starts with
 uic from the node voltages of an operating point at 2e-3; it took 6,160
-CPU-seconds and 468,968 iterations. With xmu = 0.4, which damps the
-trapezoidal rule, the ff_hot run finished in 140,111 iterations with the same
-six codes. That variant has not been run at tt and ss_cold, nor on the other
-decks, so the decks keep gear.
+CPU-seconds and 468,968 iterations.
+
+With xmu = 0.4, which damps the trapezoidal rule, the tone deck ran through
+at all three corners (138,098, 132,771 and 140,111 iterations at tt, ss_cold
+and ff_hot), and its tt codes are again those of the reference. On the same
+commit, pure trapezoidal gain runs gave +1.83% and +0.30 LSB at tt, as gear
+in CI, and +1.75% and +0.08 LSB at ss_cold, where gear gave +1.61%; the
+fullscale deck with xmu = 0.4 at ff_hot and 1.14 V read 1.0 LSB, as gear.
+The decks keep gear until the damped rule has run on every whole-core deck
+at every corner inside one CI run.
 
 Shorter gain bench tried
 ------------------------
