@@ -354,8 +354,10 @@ and ff_hot), and its tt codes are again those of the reference. On the same
 commit, pure trapezoidal gain runs gave +1.83% and +0.30 LSB at tt, as gear
 in CI, and +1.75% and +0.08 LSB at ss_cold, where gear gave +1.61%; the
 fullscale deck with xmu = 0.4 at ff_hot and 1.14 V read 1.0 LSB, as gear.
-The decks keep gear until the damped rule has run on every whole-core deck
-at every corner inside one CI run.
+The gain deck with xmu = 0.4 gave +1.83% and +0.30 LSB at tt and +1.61% and
++0.08 LSB at ss_cold, as gear, but stopped at ff_hot with a time step too
+small at 1.432 us, where the ramp into filter mode begins. The decks keep
+gear.
 
 Shorter gain bench tried
 ------------------------
