@@ -341,7 +341,7 @@ Trapezoidal integration took 30% fewer Newton iterations than gear on the
 with method=trap and reltol = 2e-3 at the three corners (signoff sim on a
 copy of the deck, commit 45ca312, extracted array). At ff_hot it stopped with
 a time step too small at 1.719 us, in frame 9. At tt it finished in 130,570
-iterations, 25% fewer than gear, and its six codes (90, 35, 37, 92, 90, 35)
+iterations (no whole gear run was counted), and its six codes (90, 35, 37, 92, 90, 35)
 are those of the reference run and of gear in CI. The reference is the same
 deck with gear and reltol = 1e-4, run by hand with ngspice from the deck that
 signoff wrote: its operating point failed at 1e-4, so the run starts with
@@ -356,8 +356,8 @@ in CI, and +1.75% and +0.08 LSB at ss_cold, where gear gave +1.61%; the
 fullscale deck with xmu = 0.4 at ff_hot and 1.14 V read 1.0 LSB, as gear.
 The gain deck with xmu = 0.4 gave +1.83% and +0.30 LSB at tt and +1.61% and
 +0.08 LSB at ss_cold, as gear, but stopped at ff_hot with a time step too
-small at 1.432 us, where the ramp into filter mode begins. The decks keep
-gear.
+small at 1.432 us, just after the switch into filter mode at 1.41 us. The
+decks keep gear.
 
 Shorter gain bench tried
 ------------------------

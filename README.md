@@ -128,7 +128,7 @@ Two sweeps of the specification's rows and the crossed corners run outside CI:
 | offset | `make sweep-offset` | 60 (20 samples, 3 corners) | 31 min (10.5 frames of bisection) | about 31 CPU-hours | not run; four tt samples on commit 4f5c45e, 7,338 CPU-s |
 | crossed corners | `make crossings` | 45 block runs | 2 s to 3 min | 2,492 CPU-s | commit 45ca312, every row met |
 
-The 75-minute aim with the twelve rejection runs inside CI needs about 870 CPU-minutes in 75 minutes on 8 cores, where 600 are there, so the rejection runs stay in the sweep. The levers tried on this version, each in the design notes: trapezoidal integration (25 to 30% fewer iterations and the reference codes at tt, but a time step too small at ff_hot; damped with xmu = 0.4 the tone deck ran at every corner and gave the reference codes at tt, but the gain deck stopped the same way at ff_hot), the split of the controller's delay between its bridges (under 2%), and a gain bench that starts in filter mode (11% shorter, but a time step too small at ss_cold and test_offset_nominal over its limit at ff_hot). Earlier: the tolerances (no change), a digital clock into the controller (no change) and KLU (5%). A reference run of the tone deck at tt with gear and reltol = 1e-4 (uic from an operating point at 2e-3, 6,160 CPU-s) gave the same six codes as the CI deck.
+The 75-minute aim with the twelve rejection runs inside CI needs about 870 CPU-minutes in 75 minutes on 8 cores, where 600 are there, so the rejection runs stay in the sweep. The levers tried on this version, each in the design notes: trapezoidal integration (30% fewer iterations on a 1.3-frame cut of the tone deck, and the reference codes at tt, but a time step too small at ff_hot; damped with xmu = 0.4 the tone deck ran at every corner and gave the reference codes at tt, but the gain deck stopped the same way at ff_hot), the split of the controller's delay between its bridges (under 2%), and a gain bench that starts in filter mode (11% shorter, but a time step too small at ss_cold and test_offset_nominal over its limit at ff_hot). Earlier: the tolerances (no change), a digital clock into the controller (no change) and KLU (5%). A reference run of the tone deck at tt with gear and reltol = 1e-4 (uic from an operating point at 2e-3, 6,160 CPU-s) gave the same six codes as the CI deck.
 
 ## Layout of the repository
 
