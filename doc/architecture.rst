@@ -323,12 +323,14 @@ gain_match, function_corners  gain         test mode from reset, then filter mod
                                            from -43.75 to +43.75 LSB at 17.5 LSB a frame (a
                                            half-integer step, so quantisation errors alternate)
 offset, offset_stretch        offset       test mode, a tester sets A's level in even frames and
-                                           B's in odd frames, five bisection steps each over
-                                           +/-2 LSB, again over +/-8 LSB where a bound was hit;
-                                           long sweep
+                                           B's in odd frames; the code at zero input names the
+                                           1 LSB bin of the step, three halvings reach 0.125 LSB,
+                                           and an end of the bracket no code has confirmed is
+                                           simulated; long sweep
 function_typical              tone         1.25 MHz at 0.9 of full scale in filter mode, six codes;
                                            prints the range of CMPP and CMPN
-power                         power        the same tone, synthesised controller, four frames
+power                         power        the same tone, synthesised controller, two frames,
+                                           averaged over the second
 fullscale_leakage             fullscale    test mode at +60.5 and -60.5 LSB, ff_hot at 1.14 V
 neighbour_kick                kick         one half, slot 1 joining 6.25 ns before slot 0's edge
 history_ratio_low, _high      ratio        AC capacitance of the CH bus and of each bank

@@ -78,8 +78,11 @@ specification was eased.
        clips a larger sample.
      - major
      - The bench prints the signed offset of the CDAC with the larger
-       magnitude and bisects again over +/-8 LSB when a bound is hit.
-     - offset; the bisection has known-answer tests, one beyond 2 LSB
+       magnitude. The search starts from the 1 LSB bin that the code at zero
+       input names, and moves outward by 1 LSB when a simulated end of the
+       bracket disagrees, so no offset is clipped.
+     - offset; the bisection has known-answer tests, at 2.7 and -5.3 LSB and
+       past bins 1.5 LSB wide
    * - 8
      - A TEST change at a frame boundary shares a test-mode CDAC's bank 3 with
        a frozen CH, putting the next code 10.7 LSB off while DVALID is high.

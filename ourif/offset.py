@@ -8,10 +8,8 @@ from .pipe import Ngspice, SpiceError
 from .record import report
 from .waves import crossings, read_wrdata, value_at
 
-FIRST_BOUND = 2.0
-WIDE_BOUND = 8.0
-STEPS = 5
 FRAME_LIMIT = 40
+OPTIONS = ".options method=gear reltol=2e-3 rshunt=1e12"
 DECIDE_AT = 2.5 * CLOCK
 CHECK_AT = 11 * CLOCK
 STATE_FILE = "state.txt"
@@ -27,7 +25,7 @@ def compose(root, header, netlist, vdd, vcm):
         with open(os.path.join(root, path)) as handle:
             lines.append(handle.read().replace("$ROOT", root))
     lines += [f"VINP inp_src 0 {vcm}", f"VINN inn_src 0 {vcm}", f"VTEST test 0 {vdd}",
-              ".options method=gear reltol=2e-3 rshunt=1e12",
+              OPTIONS,
               f".tran 2n {FRAME_LIMIT * FRAME:.4g}",
               ".save " + " ".join(PROBES), ".end"]
     return "\n".join(lines) + "\n"
@@ -42,7 +40,7 @@ class Tester:
     """
 
     def __init__(self):
-        self.search = {"a": Bisection(FIRST_BOUND, STEPS), "b": Bisection(FIRST_BOUND, STEPS)}
+        self.search = {"a": Bisection(), "b": Bisection()}
         self.applied = {}
         self.used = set()
         self.result = {}
@@ -62,10 +60,7 @@ class Tester:
             return
         search.update(code)
         if search.done:
-            if search.at_bound and search.bound < WIDE_BOUND:
-                self.search[cdac] = Bisection(WIDE_BOUND, STEPS)
-            else:
-                self.result[cdac] = search.estimate
+            self.result[cdac] = search.estimate
 
     @property
     def finished(self):
@@ -124,7 +119,7 @@ def main():
                 level = tester.level_for("a" if frame % 2 == 0 else "b", frame)
                 spice.command(f"alter vinp {vcm + 0.5 * level * lsb:.9g}")
                 spice.command(f"alter vinn {vcm - 0.5 * level * lsb:.9g}")
-    except SpiceError as error:
+    except (SpiceError, RuntimeError) as error:
         raise SystemExit(str(error)) from error
     finally:
         spice.close()

@@ -5,7 +5,7 @@ import pytest
 
 import synthetic
 from ourif import ideal, measure
-from ourif.bisect import Bisection, signed_worst
+from ourif.bisect import MID_CODE, Bisection, signed_worst
 from ourif.codes import FRAME
 from ourif.record import Record
 from ourif.waves import WaveError
@@ -181,35 +181,59 @@ def test_measures_refuse_too_little():
 
 
 # BISECTION
-def converter(edge):
-    return lambda level: 64 if level >= edge else 63
+def converter(edge, width=1.0):
+    """Code 64 from the edge up, one code a width above and below it."""
+    def convert(level):
+        steps = (level - edge) / width
+        return int(min(127, max(0, MID_CODE + np.floor(steps))))
+    return convert
 
 
-def bisect(edge, bound):
-    search = Bisection(bound)
+def bisect(convert):
+    search = Bisection()
+    levels = []
     while not search.done:
-        search.update(converter(edge)(search.level))
-    return search
+        levels.append(search.level)
+        search.update(convert(search.level))
+    return search, levels
 
 
-def test_bisection_finds_edge_inside():
-    for edge in (0.7, -1.3, 0.0):
-        search = bisect(edge, 2.0)
-        assert not search.at_bound
-        assert search.estimate == pytest.approx(edge, abs=0.07)
+@pytest.mark.parametrize("edge, codes", [(0.3, 4), (-0.06, 4), (0.0, 4), (0.001, 4), (2.7, 4),
+                                         (-5.3, 4), (-0.9, 5), (1.0, 5)])
+def test_bisection_brackets_the_edge(edge, codes):
+    search, levels = bisect(converter(edge))
+    assert search.low < edge <= search.high
+    assert search.high - search.low == pytest.approx(0.125)
+    assert search.estimate == pytest.approx(edge, abs=0.0625)
+    assert search.taken == codes
+    assert levels[0] == 0.0
 
 
-def test_bisection_beyond_two_lsb_hits_bound_then_wide_search():
-    search = bisect(-3.1, 2.0)
-    assert search.at_bound
-    wide = bisect(-3.1, 8.0)
-    assert not wide.at_bound
-    assert wide.estimate == pytest.approx(-3.1, abs=0.26)
+def test_bisection_simulates_both_ends():
+    search, levels = bisect(converter(-0.95))
+    assert search.low in levels and search.high in levels
+
+
+@pytest.mark.parametrize("edge", [-1.2, 1.6])
+def test_bisection_moves_past_a_wide_bin(edge):
+    search, levels = bisect(converter(edge, width=1.5))
+    assert search.low < edge <= search.high
+    assert search.low in levels and search.high in levels
 
 
 def test_bisection_refuses_garbage():
     with pytest.raises(ValueError):
-        Bisection(2.0).update(200)
+        Bisection().update(200)
+    search, _ = bisect(converter(0.3))
+    with pytest.raises(RuntimeError):
+        search.update(64)
+
+
+def test_bisection_stops_on_a_converter_that_never_steps():
+    search = Bisection()
+    with pytest.raises(RuntimeError):
+        while not search.done:
+            search.update(MID_CODE)
 
 
 def test_signed_worst_both_orders():
@@ -239,12 +263,12 @@ def run_tester(edge_a, edge_b, valid_from=4):
 
 def test_tester_bisects_both_cdacs():
     result, frames = run_tester(0.4, -0.9)
-    assert result["a"] == pytest.approx(0.4, abs=0.07)
-    assert result["b"] == pytest.approx(-0.9, abs=0.07)
-    assert frames <= 16
+    assert result["a"] == pytest.approx(0.4, abs=0.0625)
+    assert result["b"] == pytest.approx(-0.9, abs=0.0625)
+    assert frames <= 14
 
 
-def test_tester_widens_beyond_two_lsb():
+def test_tester_follows_an_edge_beyond_two_lsb():
     result, _ = run_tester(5.2, 0.1)
-    assert result["a"] == pytest.approx(5.2, abs=0.26)
-    assert result["b"] == pytest.approx(0.1, abs=0.07)
+    assert result["a"] == pytest.approx(5.2, abs=0.0625)
+    assert result["b"] == pytest.approx(0.1, abs=0.0625)
