@@ -17,8 +17,10 @@ VTEST test 0 pwl(0 {vdd} 1.3u {vdd} 1.3001u 0)
 
 * Gear integration and a 1 Tohm shunt on every node keep the run off the
 * time-step failures that trapezoidal runs met at every corner; the shunt
-* leaks under 0.001 LSB a frame.
-.options method=gear reltol=2e-3 rshunt=1e12
+* leaks under 0.001 LSB a frame. At reltol = 5e-3 the tone codes at tt are
+* those of a 1e-4 reference run, with 28% fewer iterations than at 2e-3;
+* 1e-2 stopped on a time step too small.
+.options method=gear reltol=5e-3 rshunt=1e12
 .tran 2n 3.76u
 .include $ROOT/benches/record.spice
 .end

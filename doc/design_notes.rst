@@ -410,3 +410,48 @@ trim capacitor is now 6.15 um square instead of 6.65 um, about 10 fF less on
 CH, and the same run reads 1.971 to 2.031 over the three corners, with 0.03
 of margin on both sides. The array alone (units bench) holds 983.2 fF on CH
 at tt.
+
+Offset search from the first code
+---------------------------------
+
+The offset bench bisected five steps from +/-2 LSB, 10.5 frames a run. The
+code at zero input already names the 1 LSB bin that holds the step from 63
+to 64, so the search now starts there and halves three times to 0.125 LSB;
+an end of the bracket that no code has confirmed is simulated before the
+search ends, and the bracket moves outward when that code disagrees. On tt
+samples 1 and 2 (signoff sim on a copy of the configuration, gear at
+reltol = 2e-3, extracted array) it gave A +0.3125 and +0.0625 LSB and B
++0.3125 and -0.1875 LSB, the figures of the five-step search, in 8.5 frames
+instead of 10.5.
+
+Looser tolerances on the whole core
+-----------------------------------
+
+The tone deck cut to 1.3 frames at tt (signoff sim, extracted array, rusage)
+took 19,185 Newton iterations with gear at reltol = 2e-3, 13,791 at 5e-3
+and 11,022 at 1e-2, and 14,394 and 10,643 with trapezoidal integration
+damped by xmu = 0.3 at 2e-3 and 5e-3. At 1e-2 the whole tone deck stopped
+at tt with a time step too small at 0.882 us, and the power deck at 47.6 ns
+on the supply node, so 1e-2 is not usable. The offset bench at 1e-2 read
+sample 1's A at +0.1875 LSB against +0.3125 LSB at 2e-3, one bracket away,
+so the offset bench keeps 2e-3.
+
+At 5e-3 the whole decks ran through wherever they were tried (signoff sim on
+copies of the decks, commit 554627b, extracted array): the tone deck at tt
+and ff_hot gave the six codes of the reference run (90, 35, 37, 92, 90, 35),
+the 5 MHz deck at ff_hot and phase 0 the codes of the 2e-3 sweep (30.1 dB),
+the fullscale deck at ff_hot and 1.14 V 1.0 LSB, and the gain deck at ff_hot
++1.961%, 2.079 LSB and +0.404 LSB, against +1.96%, 2.08 LSB and +0.41 LSB at
+2e-3. At tt the gain deck read +1.826%, 1.605 LSB and +0.302 LSB (+1.83%,
+1.60 LSB and +0.30 LSB at 2e-3), and at ss_cold +1.749%, 1.604 LSB and
++0.078 LSB (+1.61%, 1.60 LSB and +0.08 LSB at 2e-3; trapezoidal integration
+had read +1.75% there). The tone, gain, fullscale and 5 MHz decks now use 5e-3.
+
+Verilator in place of Icarus
+----------------------------
+
+The controller was built for d_cosim with Verilator (ngspice's vlnggen
+script on the same RTL and wrapper) and the 1.3-frame cut run again: 19,185
+iterations, 3,851 accepted and 1,437 rejected time points, the same counts
+as with Icarus. The cost of the cosimulation does not lie in the Verilog
+simulator, and the decks keep Icarus.
