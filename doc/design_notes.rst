@@ -455,3 +455,14 @@ script on the same RTL and wrapper) and the 1.3-frame cut run again: 19,185
 iterations, 3,851 accepted and 1,437 rejected time points, the same counts
 as with Icarus. The cost of the cosimulation does not lie in the Verilog
 simulator, and the decks keep Icarus.
+
+Offset sweep above the budget at tt
+-----------------------------------
+
+The tt corner of the offset sweep (20 samples, commit 087e3c0) reads
+|mean| + 3 sigma = -0.620 LSB: the 1 LSB row is met, the 0.5 LSB stretch is
+missed, and the figure is 0.06 LSB above the plan's budget of 0.56 LSB. A
+and B alone give 0.47 and 0.55 LSB; the row takes the signed worst of the
+two in every sample, which widens the spread. The eight ss_cold samples give
+-0.500 LSB. The front-end bench, over its own 20 samples, reads 0.53 LSB at
+tt, close to the whole core's figure.

@@ -25,20 +25,46 @@ The design is described in [doc/architecture.rst](doc/architecture.rst), its rev
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME (`signoff run` on `signoff/ourif.toml` and `signoff/cdac_array.toml`), of commit 4264d9e (4147 s), except where a row says otherwise. The whole-core and block benches simulate the leaf schematics with the PDK's junction areas and estimated local wire loads, and the extracted netlist of the drawn array. The model rows have no figure yet. Everything that is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints.
+Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME (`signoff run` on `signoff/ourif.toml` and `signoff/cdac_array.toml`), of commit a4772b4 (4393 s, with four runs of the offset sweep sharing the machine), except where a row says otherwise. The whole-core and block benches simulate the leaf schematics with the PDK's junction areas and estimated local wire loads, and the extracted netlist of the drawn array. The model rows have no figure yet. Everything that is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| function_typical | at most 3 LSB rms | 1.01 LSB (0.555 LSB before the trim was re-centred; two of the six codes moved by one) | | | tone |
-| gain_match | within 3% | +1.83% | +1.61% | +1.96% | gain |
+| function_typical | at most 3 LSB rms | 1.01 LSB (codes 90, 35, 37, 92, 90, 35, those of a reltol = 1e-4 reference run) | | | tone |
+| gain_match | within 3% | +1.83% | +1.75% | +1.96% | gain |
 | function_corners | at most 5 LSB | 1.60 LSB | 1.60 LSB | 2.08 LSB | gain |
 | power | at most 300 uW | 268.6 uW | | | power, controller as kit cells, with 100 pF of bench supply decoupling |
-| rejection_5mhz | at least 24 dB | 30.1 dB (36.1 dB at phases 90 and 135) | 30.1 dB | 30.1 dB (36.1 dB at phases 90 and 135) | reject5m, not in CI: `make sweep-reject` on commit 45ca312 (extracted array); the bench reads at most 36.1 dB, where no code moves, and 30.1 dB where one code moved |
-| offset | at most 1 LSB | sweep not run; four mismatch samples alone (`signoff sim sweeps/ourif.toml offset --corner tt --samples 4`, commit 4f5c45e): A +0.31, +0.06, -0.06, -0.19 LSB, B +0.31, -0.19, -0.19, -0.06 LSB | | | offset (sweep) |
-| offset_stretch | at most 0.5 LSB (stretch) | sweep not run; the four samples above give \|mean\| + 3 sigma of about 0.8 LSB | | | offset (sweep) |
+| rejection_5mhz | at least 24 dB | 30.1 dB (36.1 dB at phases 90 and 135) | 30.1 dB | 30.1 dB (36.1 dB at phases 90 and 135) | reject5m, not in CI: `make sweep-reject` on commit 45ca312 (extracted array); the bench reads at most 36.1 dB, where no code moves, and 30.1 dB where one code moved; that sweep ran the deck at reltol = 2e-3, and at 5e-3, as the deck runs now, ff_hot at phase 0 gave the same codes |
+| offset | at most 1 LSB | -0.62 LSB (\|mean\| + 3 sigma of 20 samples, met) | -0.50 LSB over 8 of the 20 samples (the sweep was stopped there) | not run | offset, not in CI: sweep on commit 087e3c0, samples below |
+| offset_stretch | at most 0.5 LSB (stretch) | -0.62 LSB, missed | -0.50 LSB over 8 samples | not run | offset (sweep) |
 | attenuation_9_11mhz, attenuation_4_6mhz, sndr_test_mode, model_agreement | | model not built | | | |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus, RTL and gates |
 | logic_bench, flow rows | | not built | | | |
+
+Offset samples in LSB, test mode on the whole core, each bisected to a 0.125 LSB bracket whose both codes were simulated (`signoff sim sweeps/ourif.toml offset --corner tt -j 4`, and the same with `--corner ss_cold`, commit 087e3c0, gear at reltol = 2e-3, extracted array). Every run took 8.5 frames and about 27 CPU-minutes. The ss_cold sweep was stopped after its eighth sample to leave the machine to CI, and ff_hot was not run.
+
+| Sample | tt, A | tt, B | ss_cold, A | ss_cold, B |
+|---|---|---|---|---|
+| 1 | +0.3125 | +0.3125 | +0.1875 | +0.1875 |
+| 2 | +0.0625 | -0.1875 | -0.0625 | -0.0625 |
+| 3 | -0.0625 | -0.1875 | -0.1875 | -0.1875 |
+| 4 | -0.1875 | -0.0625 | -0.1875 | -0.0625 |
+| 5 | -0.0625 | -0.1875 | -0.0625 | -0.0625 |
+| 6 | -0.0625 | -0.1875 | -0.0625 | -0.1875 |
+| 7 | +0.0625 | +0.0625 | +0.0625 | +0.0625 |
+| 8 | -0.1875 | -0.3125 | -0.1875 | -0.1875 |
+| 9 | -0.0625 | -0.0625 | not run | not run |
+| 10 | +0.1875 | +0.0625 | not run | not run |
+| 11 | -0.0625 | -0.0625 | not run | not run |
+| 12 | +0.1875 | +0.1875 | not run | not run |
+| 13 | -0.0625 | -0.0625 | not run | not run |
+| 14 | +0.1875 | +0.1875 | not run | not run |
+| 15 | -0.0625 | -0.1875 | not run | not run |
+| 16 | +0.0625 | -0.1875 | not run | not run |
+| 17 | -0.3125 | -0.0625 | not run | not run |
+| 18 | -0.0625 | -0.0625 | not run | not run |
+| 19 | +0.0625 | +0.1875 | not run | not run |
+| 20 | -0.1875 | -0.1875 | not run | not run |
+| \|mean\| + 3 sigma of the signed worst of A and B | -0.620 | | -0.500 (8 samples) | |
 
 Rows of the project's own:
 
@@ -53,8 +79,8 @@ Rows of the project's own:
 | neighbour_kick | at most 0.1 LSB | 0.011 LSB | 0.013 LSB | 0.006 LSB | kick |
 | comparator_decision | at most 2 ns | 1.37 ns | 1.74 ns | 1.28 ns | comparator |
 | comparator_input_kick | at most 100 mV above VDD | 49 mV | 56 mV | 1 mV | comparator |
-| frontend_offset | at most 1 LSB, \|mean\| + 3 sigma of 20 samples | 0.53 LSB | 0.43 LSB | 0.64 LSB | frontend |
-| test_offset_nominal | within 0.5 LSB | +0.30 LSB | +0.08 LSB | +0.41 LSB | gain |
+| frontend_offset | at most 1 LSB, \|mean\| + 3 sigma of 20 samples | 0.53 LSB (CI of 4264d9e; the bench is unchanged) | 0.43 LSB (same) | 0.64 LSB | frontend |
+| test_offset_nominal | within 0.5 LSB | +0.30 LSB | +0.08 LSB | +0.40 LSB | gain |
 | fullscale_leakage | at most 1.5 LSB | | | 1.0 LSB at 1.14 V | fullscale |
 
 The block rows were also run once at nine crossed corners (slow and fast MOS at the other temperature and supply, skewed MOS, passives against transistors) with `make crossings`, outside CI, on commit 45ca312 (wider share gates, re-centred trim). Every row holds there; the results and the comparator change that they led to are in [doc/crossings.rst](doc/crossings.rst).
@@ -65,7 +91,7 @@ One half's `cdac_array` (CDAC A and B of 64 units each, CH of 32 units, the trim
 
 ![cdac_array layout](doc/cdac_array.png)
 
-The image is made by `scripts/layout_png.py` from the built GDS (`make layout-png`). The area is 18,223 um^2 with the node buses.
+The image is made by `scripts/layout_png.py` from the built GDS (`make layout-png`). The area is 18,191 um^2 with the node buses.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -103,32 +129,32 @@ The project needs these tools, which come with the machine image: the PDK in `$P
 
 ## CI time
 
-The machine has 8 cores (`nproc` gives 8), and `signoff run` spreads the runs over them. Every whole-core run is a transient of the full core (about 900 PSP transistors, the extracted array, the controller through 192 bridges) with gear integration; the power deck, whose controller is kit cells, uses trapezoidal integration. The table gives each run's wall time in the clean-clone run of commit 4264d9e, taken from its run folder. Every run is one ngspice thread, and the machine was fully loaded (for the last 40 minutes three hand runs shared it), so the wall time is close to the CPU time or above it.
+The machine has 8 cores (`nproc` gives 8), and `signoff run` spreads the runs over them. Every whole-core run is a transient of the full core (about 900 PSP transistors, the extracted array, the controller through 192 bridges) with gear integration at reltol = 5e-3; the power deck, whose controller is kit cells, uses trapezoidal integration at 1e-3. The table gives each run's CPU time in the clean-clone run of commit a4772b4, read from `ps` every 20 s while it ran. Every run is one ngspice thread. Four runs of the offset sweep shared the machine for the whole run, so its wall time (4393 s, 73 minutes) is longer than CI alone takes.
 
-| Bench | Runs in CI | Wall time a run |
+| Bench | Runs in CI | CPU a run |
 |---|---|---|
-| gain | 3 | 66 to 67 min |
-| power | 1 | 58 min |
-| tone | 1 | 46 min |
-| fullscale | 1 | 30 min |
-| frontend | 60 samples (one search each) | 0.5 to 0.8 min, 39 min in all |
-| kick | 3 | 3.5 to 4.4 min |
-| phase_margin | 3 | 1 min |
-| ratio, share, comparator, logic_reset | 3, 3, 3, 1 | under 30 s |
+| power | 1 | 58.5 min |
+| gain | 3 | 44.1 to 48.6 min |
+| tone | 1 | 30.2 min |
+| fullscale | 1 | 19.8 min |
+| frontend | 60 samples (one search each) | 0.3 to 0.8 min, 29.9 min in all |
+| kick | 3 | 2.8 to 3.6 min |
+| phase_margin | 3 | 0.6 to 0.8 min |
+| ratio, share, comparator, logic_reset | 3, 3, 3, 1 | under 0.3 min |
 | faults (share bench, ratio bench with the layout rebuilt, controller testbench) | 3 | 36 s in all |
 | signoff/cdac_array.toml whole (DRC, LVS, extraction, benches, fault) | 1 | about 40 s |
 
-The runs of `signoff run` add up to about 390 minutes. The longest run, a gain run, sets the wall time: the whole `.ci/run` took 4147 s (69 minutes). That is above the specification's 30-minute aim.
+The runs add up to about 290 CPU-minutes. The power run is the longest, so CI alone should take a little over an hour; that was not measured on an idle machine. It is above the specification's 30-minute aim.
 
 Two sweeps of the specification's rows and the crossed corners run outside CI:
 
 | Sweep | Command | Runs | CPU a run | In all | Last run |
 |---|---|---|---|---|---|
-| 5 MHz rejection | `make sweep-reject` | 12 (4 phases, 3 corners) | 42 to 48 min | 8.0 CPU-hours, 92 min on 6 cores | commit 45ca312, all 12 runs met the row |
-| offset | `make sweep-offset` | 60 (20 samples, 3 corners) | 31 min (10.5 frames of bisection) | about 31 CPU-hours | not run; four tt samples on commit 4f5c45e, 7,338 CPU-s |
+| 5 MHz rejection | `make sweep-reject` | 12 (4 phases, 3 corners) | 42 to 48 min at 2e-3 | 8.0 CPU-hours, 92 min on 6 cores | commit 45ca312, all 12 runs met the row |
+| offset | `make sweep-offset` | 60 (20 samples, 3 corners) | 27 min (8.5 frames of bisection) | about 27 CPU-hours | tt, all 20 samples, and ss_cold, 8 samples, on commit 087e3c0; ff_hot not run |
 | crossed corners | `make crossings` | 45 block runs | 2 s to 3 min | 2,492 CPU-s | commit 45ca312, every row met |
 
-The 75-minute aim with the twelve rejection runs inside CI needs about 870 CPU-minutes in 75 minutes on 8 cores, where 600 are there, so the rejection runs stay in the sweep. The levers tried on this version, each in the design notes: trapezoidal integration (30% fewer iterations on a 1.3-frame cut of the tone deck, and the reference codes at tt, but a time step too small at ff_hot; damped with xmu = 0.4 the tone deck ran at every corner and gave the reference codes at tt, but the gain deck stopped the same way at ff_hot), the split of the controller's delay between its bridges (under 2%), and a gain bench that starts in filter mode (11% shorter, but a time step too small at ss_cold and test_offset_nominal over its limit at ff_hot). Earlier: the tolerances (no change), a digital clock into the controller (no change) and KLU (5%). A reference run of the tone deck at tt with gear and reltol = 1e-4 (uic from an operating point at 2e-3, 6,160 CPU-s) gave the same six codes as the CI deck.
+With the decks at 5e-3 the twelve rejection runs would take about 30 CPU-minutes each, the tone deck's cost, since both are 11.8 frames long: about 650 CPU-minutes with the CI rows, where 75 minutes on 8 cores give 600, so the rejection runs stay in the sweep. Each rejection run spends 6.6 of its 11.8 frames waiting for DVALID while CH settles after reset; CH is not preset at reset, and a preset is the next lever on every whole-core bench. The levers tried, each in the design notes: looser tolerances (gear at 5e-3: 28% fewer iterations and the reference codes, adopted; 1e-2 stopped on time steps), trapezoidal integration (30% fewer iterations, but a time step too small at ff_hot; damped with xmu = 0.4 the gain deck still stopped at ff_hot), Verilator in place of Icarus (the same time points), the split of the controller's delay between its bridges (under 2%), and a gain bench that starts in filter mode (11% shorter, but a time step too small at ss_cold and test_offset_nominal over its limit at ff_hot). Earlier: trtol, itl4, abstol and vntol (no change), a digital clock into the controller (no change) and KLU (5%). A reference run of the tone deck at tt with gear and reltol = 1e-4 (uic from an operating point at 2e-3, 6,160 CPU-s) gave the same six codes as the CI deck at 2e-3 and at 5e-3.
 
 ## Layout of the repository
 
