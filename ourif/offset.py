@@ -9,6 +9,8 @@ from .record import report
 from .waves import crossings, read_wrdata, value_at
 
 FRAME_LIMIT = 40
+# Tighter than the decks' 5e-3, because the search resolves 0.125 LSB; at
+# 1e-2 one sample moved by a bracket.
 OPTIONS = ".options method=gear reltol=2e-3 rshunt=1e12"
 DECIDE_AT = 2.5 * CLOCK
 CHECK_AT = 11 * CLOCK
