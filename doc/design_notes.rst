@@ -464,5 +464,5 @@ The tt corner of the offset sweep (20 samples, commit 087e3c0) reads
 missed, and the figure is 0.06 LSB above the plan's budget of 0.56 LSB. A
 and B alone give 0.47 and 0.55 LSB; the row takes the signed worst of the
 two in every sample, which widens the spread. The eight ss_cold samples give
--0.500 LSB. The front-end bench, over its own 20 samples, reads 0.53 LSB at
-tt, close to the whole core's figure.
+-0.500 LSB, and eight ff_hot samples -0.757 LSB. The front-end bench, over its
+own 20 samples, reads 0.53 LSB at tt, close to the whole core's figure.

@@ -34,37 +34,37 @@ Every figure below comes from one clean-clone run of `.ci/run` with an empty HOM
 | function_corners | at most 5 LSB | 1.60 LSB | 1.60 LSB | 2.08 LSB | gain |
 | power | at most 300 uW | 268.6 uW | | | power, controller as kit cells, with 100 pF of bench supply decoupling |
 | rejection_5mhz | at least 24 dB | 30.1 dB (36.1 dB at phases 90 and 135) | 30.1 dB | 30.1 dB (36.1 dB at phases 90 and 135) | reject5m, not in CI: `make sweep-reject` on commit 45ca312 (extracted array); the bench reads at most 36.1 dB, where no code moves, and 30.1 dB where one code moved; that sweep ran the deck at reltol = 2e-3, and at 5e-3, as the deck runs now, ff_hot at phase 0 gave the same codes |
-| offset | at most 1 LSB | -0.62 LSB (\|mean\| + 3 sigma of 20 samples, met) | -0.50 LSB over 8 of the 20 samples (the sweep was stopped there) | not run | offset, not in CI: sweep on commit 087e3c0, samples below |
-| offset_stretch | at most 0.5 LSB (stretch) | -0.62 LSB, missed | -0.50 LSB over 8 samples | not run | offset (sweep) |
+| offset | at most 1 LSB | -0.62 LSB (\|mean\| + 3 sigma of 20 samples, met) | -0.50 LSB over 8 of the 20 samples (the sweep was stopped there) | -0.76 LSB over 8 samples | offset, not in CI: sweep on commit 087e3c0, samples below |
+| offset_stretch | at most 0.5 LSB (stretch) | -0.62 LSB, missed | -0.50 LSB over 8 samples | -0.76 LSB over 8 samples | offset (sweep) |
 | attenuation_9_11mhz, attenuation_4_6mhz, sndr_test_mode, model_agreement | | model not built | | | |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus, RTL and gates |
 | logic_bench, flow rows | | not built | | | |
 
-Offset samples in LSB, test mode on the whole core, each bisected to a 0.125 LSB bracket whose both codes were simulated (`signoff sim sweeps/ourif.toml offset --corner tt -j 4`, and the same with `--corner ss_cold`, commit 087e3c0, gear at reltol = 2e-3, extracted array). Every run took 8.5 frames and about 27 CPU-minutes. The ss_cold sweep was stopped after its eighth sample to leave the machine to CI, and ff_hot was not run.
+Offset samples in LSB, test mode on the whole core, each bisected to a 0.125 LSB bracket whose both codes were simulated (`signoff sim sweeps/ourif.toml offset --corner tt -j 4`, the same with `--corner ss_cold`, and `--corner ff_hot --samples 8 -j 8`, commit 087e3c0, gear at reltol = 2e-3, extracted array). Every run took 8.5 frames and about 27 CPU-minutes. The ss_cold sweep was stopped after its eighth sample to leave the machine to CI, and ff_hot was run for 8 samples in the time that was left.
 
-| Sample | tt, A | tt, B | ss_cold, A | ss_cold, B |
-|---|---|---|---|---|
-| 1 | +0.3125 | +0.3125 | +0.1875 | +0.1875 |
-| 2 | +0.0625 | -0.1875 | -0.0625 | -0.0625 |
-| 3 | -0.0625 | -0.1875 | -0.1875 | -0.1875 |
-| 4 | -0.1875 | -0.0625 | -0.1875 | -0.0625 |
-| 5 | -0.0625 | -0.1875 | -0.0625 | -0.0625 |
-| 6 | -0.0625 | -0.1875 | -0.0625 | -0.1875 |
-| 7 | +0.0625 | +0.0625 | +0.0625 | +0.0625 |
-| 8 | -0.1875 | -0.3125 | -0.1875 | -0.1875 |
-| 9 | -0.0625 | -0.0625 | not run | not run |
-| 10 | +0.1875 | +0.0625 | not run | not run |
-| 11 | -0.0625 | -0.0625 | not run | not run |
-| 12 | +0.1875 | +0.1875 | not run | not run |
-| 13 | -0.0625 | -0.0625 | not run | not run |
-| 14 | +0.1875 | +0.1875 | not run | not run |
-| 15 | -0.0625 | -0.1875 | not run | not run |
-| 16 | +0.0625 | -0.1875 | not run | not run |
-| 17 | -0.3125 | -0.0625 | not run | not run |
-| 18 | -0.0625 | -0.0625 | not run | not run |
-| 19 | +0.0625 | +0.1875 | not run | not run |
-| 20 | -0.1875 | -0.1875 | not run | not run |
-| \|mean\| + 3 sigma of the signed worst of A and B | -0.620 | | -0.500 (8 samples) | |
+| Sample | tt, A | tt, B | ss_cold, A | ss_cold, B | ff_hot, A | ff_hot, B |
+|---|---|---|---|---|---|---|
+| 1 | +0.3125 | +0.3125 | +0.1875 | +0.1875 | +0.3125 | +0.3125 |
+| 2 | +0.0625 | -0.1875 | -0.0625 | -0.0625 | +0.1875 | -0.0625 |
+| 3 | -0.0625 | -0.1875 | -0.1875 | -0.1875 | -0.0625 | -0.0625 |
+| 4 | -0.1875 | -0.0625 | -0.1875 | -0.0625 | -0.1875 | -0.0625 |
+| 5 | -0.0625 | -0.1875 | -0.0625 | -0.0625 | -0.1875 | -0.1875 |
+| 6 | -0.0625 | -0.1875 | -0.0625 | -0.1875 | -0.0625 | -0.3125 |
+| 7 | +0.0625 | +0.0625 | +0.0625 | +0.0625 | +0.0625 | -0.0625 |
+| 8 | -0.1875 | -0.3125 | -0.1875 | -0.1875 | -0.3125 | -0.3125 |
+| 9 | -0.0625 | -0.0625 | not run | not run | not run | not run |
+| 10 | +0.1875 | +0.0625 | not run | not run | not run | not run |
+| 11 | -0.0625 | -0.0625 | not run | not run | not run | not run |
+| 12 | +0.1875 | +0.1875 | not run | not run | not run | not run |
+| 13 | -0.0625 | -0.0625 | not run | not run | not run | not run |
+| 14 | +0.1875 | +0.1875 | not run | not run | not run | not run |
+| 15 | -0.0625 | -0.1875 | not run | not run | not run | not run |
+| 16 | +0.0625 | -0.1875 | not run | not run | not run | not run |
+| 17 | -0.3125 | -0.0625 | not run | not run | not run | not run |
+| 18 | -0.0625 | -0.0625 | not run | not run | not run | not run |
+| 19 | +0.0625 | +0.1875 | not run | not run | not run | not run |
+| 20 | -0.1875 | -0.1875 | not run | not run | not run | not run |
+| \|mean\| + 3 sigma of the signed worst of A and B | -0.620 | | -0.500 (8 samples) | | -0.757 (8 samples) | |
 
 Rows of the project's own:
 
@@ -151,7 +151,7 @@ Two sweeps of the specification's rows and the crossed corners run outside CI:
 | Sweep | Command | Runs | CPU a run | In all | Last run |
 |---|---|---|---|---|---|
 | 5 MHz rejection | `make sweep-reject` | 12 (4 phases, 3 corners) | 42 to 48 min at 2e-3 | 8.0 CPU-hours, 92 min on 6 cores | commit 45ca312, all 12 runs met the row |
-| offset | `make sweep-offset` | 60 (20 samples, 3 corners) | 27 min (8.5 frames of bisection) | about 27 CPU-hours | tt, all 20 samples, and ss_cold, 8 samples, on commit 087e3c0; ff_hot not run |
+| offset | `make sweep-offset` | 60 (20 samples, 3 corners) | 27 min (8.5 frames of bisection) | about 27 CPU-hours | tt, all 20 samples, ss_cold and ff_hot, 8 samples each, on commit 087e3c0 |
 | crossed corners | `make crossings` | 45 block runs | 2 s to 3 min | 2,492 CPU-s | commit 45ca312, every row met |
 
 With the decks at 5e-3 the twelve rejection runs would take about 30 CPU-minutes each, the tone deck's cost, since both are 11.8 frames long: about 650 CPU-minutes with the CI rows, where 75 minutes on 8 cores give 600, so the rejection runs stay in the sweep. Each rejection run spends 6.6 of its 11.8 frames waiting for DVALID while CH settles after reset; CH is not preset at reset, and a preset is the next lever on every whole-core bench. The levers tried, each in the design notes: looser tolerances (gear at 5e-3: 28% fewer iterations and the reference codes, adopted; 1e-2 stopped on time steps), trapezoidal integration (30% fewer iterations, but a time step too small at ff_hot; damped with xmu = 0.4 the gain deck still stopped at ff_hot), Verilator in place of Icarus (the same time points), the split of the controller's delay between its bridges (under 2%), and a gain bench that starts in filter mode (11% shorter, but a time step too small at ss_cold and test_offset_nominal over its limit at ff_hot). Earlier: trtol, itl4, abstol and vntol (no change), a digital clock into the controller (no change) and KLU (5%). A reference run of the tone deck at tt with gear and reltol = 1e-4 (uic from an operating point at 2e-3, 6,160 CPU-s) gave the same six codes as the CI deck at 2e-3 and at 5e-3.
