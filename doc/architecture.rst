@@ -160,18 +160,42 @@ of the clock in which EN rose, HOLD bridges the following low phase of PH1D,
 and G turns off exactly at the PH1D fall of the clock in which HOLD fell. A
 slot thus tracks for 1.5 clocks and a share lasts 2.5 clocks without a break.
 
-The margin of each select against PH1D is D minus the controller's
-clock-to-output delay TQ. It must be at least 0.5 ns at every corner. The
-transistor benches run the RTL through bridges whose outputs cross mid-rail
-TQ = 0.4 ns after the clock edge (a 0.35 ns delay and a 0.1 ns edge). The
-synthesised controller's largest output delay must be constrained to D - 0.5 ns
-at each corner once it goes through the flow. No minimum delay is needed,
-because half a clock plus TQ always exceeds D.
+The margin of each select against PH1D is D minus the delay TQ from the CLK
+port to the select, the controller's own clock tree included. It must be at
+least 0.5 ns at every corner. The transistor benches run the RTL through
+bridges whose outputs cross mid-rail TQ = 0.4 ns after the clock edge (a
+0.35 ns delay and a 0.1 ns edge). The routed controller is held to D - 0.5 ns
+at each Liberty corner of the flow, with D from the phase_margin bench at that
+corner's supply and temperature. EN lines and driver lines count from the
+rising edge of CLK against the PH1D rise, and HOLD lines (sample and share
+HOLD, top and iso) from the falling edge against the PH1D fall. No minimum
+delay is needed, because half a clock plus TQ always exceeds D.
+
+======= ================== ============== ==================
+Corner  Process and PVT    D rise / fall  Bound EN / HOLD
+======= ================== ============== ==================
+slow    ss, 1.08 V, 125 C  2.62 / 2.82 ns 2.12 / 2.32 ns
+typical tt, 1.20 V, 27 C   1.70 / 1.70 ns 1.20 / 1.20 ns
+fast    ff, 1.32 V, -40 C  1.20 / 1.15 ns 0.70 / 0.65 ns
+======= ================== ============== ==================
+
+The fast corner binds. Registers that wait most of a frame run on gated
+clocks: the settle count, the SAR decisions and the output register. Each
+gate is the kit's integrated clock gate (sg13g2_lgcp_1), whose latch is open
+while CLK is low, so a gated clock cannot glitch. The RTL simulates it as a
+latch and an AND gate, and the flow keeps the cell although its platform
+leaves it out of mapping. A gated tree adds about 0.2 ns at the fast corner,
+so the registers behind the sample and share selects stay on the free clock
+(the counter and its falling-edge copy, the mode registers and their copies,
+and the drive registers). The SAR decisions are held as a raise and a lower
+register for each group, which clear at the rising edge of clock 12, so each
+driver line is one gate from a register.
 
 The top and iso enables are HOLD-type lines (they change after the falling
-edge). The HOLD-type lines are decoded from a copy
-of the counter retimed on the falling edge, so a reset released near either
-edge cannot shift them against the EN lines.
+edge). The HOLD-type lines are decoded from a copy of the counter retimed on
+the falling edge, so a reset released near either edge cannot shift them
+against the EN lines. The copy keeps the clock as two one-hot quarters, so
+each HOLD line decodes its slot in one gate.
 
 PH2, the comparator clock, is high only while CLK is low, PH1D is low and
 one iso switch is closed (AISO or BISO), and its rising edge is slowed by
@@ -242,13 +266,19 @@ Clock  Sampling CDAC X         Converting CDAC Y                          CH sha
   settle through the source and the top switch in series (about 5 ns), so
   they get the whole frame. The other CDAC is converting or idle meanwhile.
 - TEST is latched for each CDAC at the rising edge that starts clock 15 of the
-  frame before its sampling frame, which is where its slot 0 starts tracking,
-  and both latches follow TEST during reset. The latched mode governs that CDAC
-  until its code is out.
-- DVALID stays low for five frames after reset and after any change into
-  filter mode, while CH settles: the fifth code after a stale CH carries
-  0.06% of the CH error (0.08 LSB for a 2 V error). Test-mode codes do not
-  use CH and are valid from the first conversion.
+  frame before its sampling frame, which is where its slot 0 starts tracking.
+  Each CDAC has its own mode register, and at each latching edge only the
+  register of the CDAC that samples next takes TEST. Reset clears both to
+  filter mode, and the first rising edge after reset latches A's mode, so a
+  tester holding TEST high gets test-mode samples from frame 0. The latched
+  mode governs that CDAC until its code is out.
+- DVALID stays low for the first five filter-mode codes after reset and after
+  any change into filter mode, while CH settles. Each frame leaves
+  (2/3)^4 = 0.20 of a CH error, so the fifth code carries 0.06% of it
+  (0.08 LSB for a 2 V error). We suppress that code too, as margin, and the
+  first valid code carries 0.012% (0.015 LSB). The settle count takes the
+  change from the mode registers, a frame after it was latched. Test-mode
+  codes do not use CH and are valid from the first conversion.
 
 Conversion
 ----------

@@ -1,5 +1,5 @@
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-CTRL_RTL := rtl/ourif_ctrl.sv rtl/ourif_ctrl_cosim.sv
+CTRL_RTL := rtl/ourif_clock_gate.sv rtl/ourif_ctrl.sv rtl/ourif_ctrl_cosim.sv
 CTRL_CELLS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 CTRL_LOGS := $(foreach view,rtl gates,$(foreach bench,ctrl_tb ctrl_reset_tb,build/ctrl_test/$(view)_$(bench).log))
 
@@ -15,18 +15,16 @@ build/rtl/ourif_ctrl_cosim.vvp: $(CTRL_RTL)
 build/rtl/ctrl_cosim.spice build/rtl/ctrl_order.svh &: scripts/ctrl_ports.py
 	python3 scripts/ctrl_ports.py --cosim build/rtl/ctrl_cosim.spice --order build/rtl/ctrl_order.svh
 
-# SYNTHESIS
+# GATE-LEVEL VIEW
+# The gate netlist is the flow's, so the power bench and the gate testbenches
+# run what was placed and routed.
 synth: build/synth/ctrl_gates.spice
-
-build/synth/ourif_ctrl.json build/synth/ourif_ctrl.v &: rtl/ourif_ctrl.sv flow/synth.tcl
-	@mkdir -p build/synth
-	TMPDIR=/tmp PDK_ROOT=$(PDK_ROOT) yosys -q -l build/synth/yosys.log -c flow/synth.tcl
 
 build/synth/ctrl_gates.spice: build/synth/ourif_ctrl.json scripts/gates2spice.py scripts/ctrl_ports.py
 	python3 scripts/gates2spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
 # TESTBENCHES
-# Every bench runs on the RTL and on the zero-delay gate netlist.
+# Every bench runs on the RTL and on the zero-delay gate netlist from the flow.
 ctrl-logs: $(CTRL_LOGS)
 
 ctrl-test: ctrl-logs

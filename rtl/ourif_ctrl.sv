@@ -43,9 +43,10 @@ module ourif_ctrl (
 
   // RISING-EDGE COUNTER
 
-  logic [3:0] count;                    // clock within the frame
-  logic       frame;                    // 0: A samples, B converts
-  logic       run;                      // set by the first edge after reset
+  logic [3:0]  count;                   // clock within the frame
+  logic        frame;                   // 0: A samples, B converts
+  logic        run;                     // set by the first edge after reset
+  logic [15:0] slot;
 
   // The count holds at zero until run is set, so the first rising edge after
   // reset starts clock 0 of frame 0 and no select is driven before it.
@@ -61,81 +62,75 @@ module ourif_ctrl (
     end
   end
 
-  // FALLING-EDGE COPY
+  assign slot = run ? 16'd1 << count : 16'd0;
 
-  logic [3:0] hold_count;
+  // FALLING-EDGE COPY
+  // The copy keeps the clock as two one-hot quarters, so that a HOLD select
+  // decodes its slot in one gate within the select margin.
+
+  logic [3:0] hold_low;                 // one-hot count[1:0]
+  logic [3:0] hold_high;                // one-hot count[3:2], zero before run
+  logic       hold_open;                // test-mode HOLD, clocks 0 to 14
   logic       hold_frame;
-  logic       hold_run;
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      hold_count <= 4'd0;
+      hold_low   <= 4'd0;
+      hold_high  <= 4'd0;
+      hold_open  <= 1'b0;
       hold_frame <= 1'b0;
-      hold_run   <= 1'b0;
     end else begin
-      hold_count <= count;
+      hold_low   <= 4'd1 << count[1:0];
+      hold_high  <= run ? 4'd1 << count[3:2] : 4'd0;
+      hold_open  <= run && count != 4'd15;
       hold_frame <= frame;
-      hold_run   <= run;
     end
   end
 
   // CLOCK GATES
-  // Only the counters run on the free clock, to save power. Each enable is
-  // latched while clk is low, so a gated clock cannot glitch.
+  // Only registers that wait most of the frame run on gated clocks, to save
+  // power. A gated tree is about 0.2 ns longer at the fast corner, so the
+  // registers behind the sample and share selects stay on the free clock.
 
-  logic frame_gate, sar_gate, out_gate;
   logic frame_clk, sar_clk, out_clk;
 
-  always_latch begin
-    if (!clk) begin
-      frame_gate <= count == 4'd14 || !run;
-      sar_gate   <= count >= 4'd3 && count <= 4'd8;
-      out_gate   <= count == 4'd9 || count == 4'd10;
-    end
-  end
+  ourif_clock_gate frame_gate (
+    .clk(clk), .enable(count == 4'd14 || !run), .gated_clk(frame_clk));
+  ourif_clock_gate sar_gate (
+    .clk(clk), .enable(count >= 4'd3 && count <= 4'd8 || count == 4'd11), .gated_clk(sar_clk));
+  ourif_clock_gate out_gate (
+    .clk(clk), .enable(count == 4'd9 || count == 4'd10), .gated_clk(out_clk));
 
-  assign frame_clk = clk & frame_gate;
-  assign sar_clk   = clk & sar_gate;
-  assign out_clk   = clk & out_gate;
+  // MODE LATCHES
+  // At each latching edge one flip-flop alone samples TEST, the mode register
+  // of the CDAC that samples next, and the settle count takes the modes once
+  // registered. Two flip-flops sampling TEST on one edge could
+  // resolve apart when TEST moves close to it. The first edge after reset
+  // latches A's mode, so a tester holding TEST high gets test-mode samples
+  // from frame 0.
 
-  // MODE LATCHES AND SETTLING
-  // The first edge after reset latches A's mode, so a tester holding TEST high
-  // gets test-mode samples from frame 0. Test-mode codes do not use CH and are
-  // valid at once; filter-mode codes wait for five codes after reset or after
-  // a change into filter mode, while CH settles.
+  logic mode_a, mode_b;
+  logic hold_mode_a, hold_mode_b;
+  logic sampling_mode, converting_mode;
 
-  logic       mode_a, mode_b;
-  logic       hold_mode_a, hold_mode_b;
-  logic [2:0] settle;                   // frames left without filter-mode dvalid
-  logic       last_mode;
-  logic       converting_mode;
-
-  assign last_mode = frame ? mode_b : mode_a;
-  assign converting_mode = frame ? mode_a : mode_b;
-
-  always_ff @(posedge frame_clk or negedge rst_n) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       mode_a <= 1'b0;
       mode_b <= 1'b0;
-      settle <= 3'd6;
-    end else if (!run) begin
-      mode_a <= test;
-    end else begin
-      if (frame)
+    end else if (count == 4'd14 || !run) begin
+      if (frame || !run)
         mode_a <= test;
       else
         mode_b <= test;
-
-      if (!test && last_mode)
-        settle <= 3'd6;
-      else if (settle != 3'd0)
-        settle <= settle - 3'd1;
     end
   end
 
-  // The HOLD decode takes the modes from this copy because mode_a and mode_b
-  // move on a rising edge.
-  always_ff @(negedge frame_clk or negedge rst_n) begin
+  assign sampling_mode = frame ? mode_b : mode_a;
+  assign converting_mode = frame ? mode_a : mode_b;
+
+  // The HOLD decode takes the modes from this copy because the mode
+  // registers move on a rising edge.
+  always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       hold_mode_a <= 1'b0;
       hold_mode_b <= 1'b0;
@@ -145,17 +140,46 @@ module ourif_ctrl (
     end
   end
 
-  // SAR BITS
+  // SETTLING
+  // Test-mode codes do not use CH and are valid at once. Filter-mode codes
+  // wait for five codes after reset or after a change into filter mode, while
+  // CH settles. The change is taken from the registered modes, one frame after
+  // it was latched, so the count restarts at 1.
 
-  logic [5:0] bits;                     // bits[k-1] holds d_k
+  logic [2:0] settled;                  // frames since CH went stale, up to 6
+
+  always_ff @(posedge frame_clk or negedge rst_n) begin
+    if (!rst_n)
+      settled <= 3'd0;
+    else if (run) begin
+      if (converting_mode && !sampling_mode)
+        settled <= 3'd1;
+      else if (settled != 3'd6)
+        settled <= settled + 3'd1;
+    end
+  end
+
+  // SAR DECISIONS
+  // raise[k] holds decision k+1 and lower[k] its complement, from the edge
+  // that registers it to the edge that starts clock 12, and both are low
+  // outside that span. Each driver line is then one gate from a register.
+
+  logic [5:0] raise, lower;
 
   always_ff @(posedge sar_clk or negedge rst_n) begin
-    if (!rst_n)
-      bits <= 6'd0;
-    else
+    if (!rst_n) begin
+      raise <= 6'd0;
+      lower <= 6'd0;
+    end else if (count == 4'd11) begin
+      raise <= 6'd0;
+      lower <= 6'd0;
+    end else begin
       for (int k = 0; k < 6; k++)
-        if (count == 4'(k + 3))
-          bits[k] <= dec;
+        if (count == 4'(k + 3)) begin
+          raise[k] <= dec;
+          lower[k] <= !dec;
+        end
+    end
   end
 
   // OUTPUT REGISTER
@@ -166,20 +190,19 @@ module ourif_ctrl (
       dvalid <= 1'b0;
     end else begin
       if (count == 4'd9)
-        dout <= {bits[0], bits[1], bits[2], bits[3], bits[4], bits[5], dec};
-      dvalid <= count == 4'd9 && (converting_mode || settle == 3'd0);
+        dout <= {raise[0], raise[1], raise[2], raise[3], raise[4], raise[5], dec};
+      dvalid <= count == 4'd9 && (converting_mode || settled == 3'd6);
     end
   end
 
   // EN DECODE
 
-  logic [15:0] slot;
   logic        sample_a, sample_b, convert_a, convert_b;
-  logic [15:0] sample_filter, sample_test;
+  logic [15:1] sample_filter;
+  logic [15:0] sample_test;
   logic [2:0]  share_slots;
   logic [3:0]  share_a, share_b;
 
-  assign slot      = run ? 16'd1 << count : 16'd0;
   assign sample_a  = ~frame;
   assign sample_b  = frame;
   assign share_slots = {|slot[14:12], |slot[10:8], |slot[6:4]};
@@ -189,12 +212,27 @@ module ourif_ctrl (
   // Test mode tracks the whole frame, because all 64 units settle through the
   // source and the top switch in series, and ends on the slot-15 edge.
   assign sample_test   = {16{|slot}};
-  assign sample_filter = slot | {slot[14:0], 1'b0};
+  assign sample_filter = slot[15:1] | slot[14:0];
+
+  // The filter-mode EN of slot 0 spans the frame boundary (clock 15 of the
+  // frame before and clock 0), so it comes from a register loaded a clock
+  // ahead rather than from a decode of both clocks.
+  logic first_a, first_b;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      first_a <= 1'b0;
+      first_b <= 1'b0;
+    end else begin
+      first_a <= !run || frame && count[3:1] == 3'b111;
+      first_b <= run && !frame && count[3:1] == 3'b111;
+    end
+  end
 
   assign as_en = mode_a ? (sample_a ? sample_test : 16'd0)
-                        : (sample_a ? sample_filter : {15'd0, slot[15]});
+                        : {sample_a ? sample_filter[15:1] : 15'd0, first_a};
   assign bs_en = mode_b ? (sample_b ? sample_test : 16'd0)
-                        : (sample_b ? sample_filter : {15'd0, slot[15]});
+                        : {sample_b ? sample_filter[15:1] : 15'd0, first_b};
 
   assign share_a = {convert_a & (|slot[2:0]), {3{sample_a}} & share_slots};
   assign share_b = {convert_b & (|slot[2:0]), {3{sample_b}} & share_slots};
@@ -205,20 +243,22 @@ module ourif_ctrl (
   // DRIVER DECODE
 
   logic       drive_a, drive_b;
-  logic [5:0] decided, raise, lower;
   logic [5:0] low_h_p, low_h_n;         // H sides pulled to VSS
 
   // The code stays driven while the top plate returns to VREF in clock 11.
   // Clocks 12 and 13 park every bottom node at the initial state, and the
   // drivers let go a clock before slot 0 tracks, so each slot joins the input
-  // from a level that does not depend on the last code.
-  assign drive_a = convert_a & (|slot[13:3]);
-  assign drive_b = convert_b & (|slot[13:3]);
-
-  assign decided = {|slot[11:9], |slot[11:8], |slot[11:7], |slot[11:6],
-                    |slot[11:5], |slot[11:4]};
-  assign raise = decided & bits;
-  assign lower = decided & ~bits;
+  // from a level that does not depend on the last code. The drive registers
+  // load a clock ahead, so they hold for clocks 3 to 13.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      drive_a <= 1'b0;
+      drive_b <= 1'b0;
+    end else begin
+      drive_a <= frame & count >= 4'd2 & count <= 4'd12;
+      drive_b <= ~frame & count >= 4'd2 & count <= 4'd12;
+    end
+  end
 
   // Group 5 only moves the L sides, so its H sides stay at VREF.
   assign low_h_p = {1'b0, lower[4:0]};
@@ -250,11 +290,14 @@ module ourif_ctrl (
   logic [2:0]  hold_share_slots;
   logic [3:0]  hold_share_a, hold_share_b;
 
-  assign hold_slot     = hold_run ? 16'd1 << hold_count : 16'd0;
+  always_comb
+    for (int j = 0; j < 16; j++)
+      hold_slot[j] = hold_high[j / 4] & hold_low[j % 4];
+
   assign hold_sample_a = ~hold_frame;
   assign hold_sample_b = hold_frame;
 
-  assign hold_test = {16{|hold_slot[14:0]}};
+  assign hold_test = {16{hold_open}};
   assign hold_filter = {hold_slot[14:0], 1'b0};
 
   assign as_hold = hold_mode_a ? (hold_sample_a ? hold_test : 16'd0)

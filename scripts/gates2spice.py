@@ -33,6 +33,8 @@ def wrap(fields, width=100):
 
 def convert(netlist, pins, subckt):
     module = netlist["modules"]["ourif_ctrl"]
+    directions = {name: {pin: port["direction"] for pin, port in cell.get("ports", {}).items()}
+                  for name, cell in netlist["modules"].items()}
 
     # PORT BITS
     port_bit = {}
@@ -80,6 +82,10 @@ def convert(netlist, pins, subckt):
                 nodes.append(pin)
                 continue
             bits = cell["connections"].get(pin)
+            # The tree builder's dummy loads leave their outputs open.
+            if bits is None and directions.get(kind, {}).get(pin) == "output":
+                nodes.append(f"open{index}_{pin}")
+                continue
             if bits is None:
                 raise SystemExit(f"gates2spice: {name} ({kind}) leaves {pin} open")
             if isinstance(bits[0], str):

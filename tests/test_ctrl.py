@@ -1,3 +1,4 @@
+import json
 import re
 import subprocess
 from pathlib import Path
@@ -41,3 +42,62 @@ def test_cosim_netlist_port_order():
     assert ports[:4] == ["CLK", "RST_N", "TEST", "DEC"]
     assert ports[4] == "AS_EN0" and ports[-3:] == ["DVALID", "VDD", "VSS"]
     assert len(ports) == 4 + 188 + 2
+
+
+# In the gate netlist TEST may reach the two mode registers alone, which load
+# on alternate latching edges, so that an edge near the latching edge cannot
+# split the mode from the settle count.
+SEQUENTIAL = ("sg13g2_df", "sg13g2_dl", "sg13g2_sdf", "sg13g2_lgcp")
+
+
+def registers_fed_by(module, port):
+    loads = {}
+    for name, cell in module["cells"].items():
+        for pin, bits in cell["connections"].items():
+            if cell["port_directions"][pin] == "input":
+                for bit in bits:
+                    loads.setdefault(bit, []).append(name)
+    reached, seen = set(), set()
+    frontier = list(module["ports"][port]["bits"])
+    while frontier:
+        bit = frontier.pop()
+        if bit in seen:
+            continue
+        seen.add(bit)
+        for name in loads.get(bit, []):
+            cell = module["cells"][name]
+            if cell["type"].startswith(SEQUENTIAL):
+                reached.add(name)
+                continue
+            for pin, bits in cell["connections"].items():
+                if cell["port_directions"][pin] == "output":
+                    frontier.extend(bits)
+    return reached
+
+
+def test_test_pin_reaches_the_mode_registers_alone():
+    subprocess.run(["make", "-s", "build/synth/ourif_ctrl.json"], cwd=ROOT, check=True,
+                   capture_output=True)
+    netlist = json.loads((ROOT / "build/synth/ourif_ctrl.json").read_text())
+    module = netlist["modules"]["ourif_ctrl"]
+    reached = registers_fed_by(module, "test")
+    assert sorted(name.split("$")[0] for name in reached) == ["mode_a", "mode_b"], reached
+    assert len(registers_fed_by(module, "dec")) > 2
+
+
+def test_registers_of_a_known_fanout():
+    def cell(kind, inputs, outputs):
+        pins = {**{pin: "input" for pin in inputs}, **{pin: "output" for pin in outputs}}
+        return {"type": kind, "port_directions": pins, "connections": {**inputs, **outputs}}
+
+    module = {
+        "ports": {"a": {"bits": [2]}},
+        "cells": {
+            "g": cell("sg13g2_inv_1", {"A": [2]}, {"Y": [3]}),
+            "f1": cell("sg13g2_dfrbpq_1", {"D": [3]}, {"Q": [4]}),
+            "f2": cell("sg13g2_dfrbpq_1", {"D": [4]}, {"Q": [5]}),
+        },
+    }
+    assert registers_fed_by(module, "a") == {"f1"}
+    module["cells"]["f2"]["connections"]["D"] = [3]
+    assert registers_fed_by(module, "a") == {"f1", "f2"}

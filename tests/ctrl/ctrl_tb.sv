@@ -303,7 +303,8 @@ module ctrl_tb;
     repeat (count) @(posedge clk);
   endtask
 
-  // Move test a little after a rising edge so that it never races a latch edge.
+  // Move test at an offset after the rising edge that starts a given clock.
+  // An offset of 12.4 ns lands 0.1 ns before the next rising edge.
   task automatic set_test_at(input int frame, input int clock_in_frame, input bit value,
                              input realtime offset);
     while (clock_index != frame * 16 + clock_in_frame)
@@ -349,7 +350,14 @@ module ctrl_tb;
     set_test_at(6, 5, 1'b0, 2.0);
     set_test_at(12, 11, 1'b1, 2.0);
     set_test_at(14, 2, 1'b0, 2.0);
-    wait_clocks(8 * 16);
+
+    // TEST edges 0.1 ns from the latching edge, and one test-mode frame
+    // between filter-mode stretches, which restarts the settle count
+    set_test_at(17, 14, 1'b1, 12.4);
+    set_test_at(19, 15, 1'b0, 0.1);
+    set_test_at(22, 14, 1'b1, 12.4);
+    set_test_at(23, 14, 1'b0, 12.4);
+    wait_clocks(9 * 16);
 
     $display("checks = %0d", checks);
     $display("valid_codes = %0d", valid_codes);
