@@ -11,7 +11,7 @@ module ourif_model_tb;
 
   // STIMULUS AND DUT
 
-  logic clk = 1'b0, rst_n = 1'b0, test = 1'b0;
+  logic clk = 1'b0, rst_n = 1'b1, test = 1'b0;
   logic dec;
   real  vinp, vinn;
 
@@ -114,8 +114,11 @@ module ourif_model_tb;
 
   // CLOCK AND RESET
 
+  // Without X values (Verilator) reset must start high and fall at 1 ps to
+  // give the asynchronous reset an edge to act on.
   initial begin
-    #(RESET_RISE) rst_n = 1'b1;
+    #0.001 rst_n = 1'b0;
+    #(RESET_RISE - 0.001) rst_n = 1'b1;
   end
 
   initial begin

@@ -374,6 +374,21 @@ comparator_decision           comparator   +1 and -1 mV on the top plates at 0.9
 frontend_offset               frontend     the same front end in a conversion, bisected to a
                                            0.125 LSB bracket, 20 mismatch samples
 logic_reset                   logic_reset  the controller's reset test in Icarus, RTL and gates
+attenuation_9_11mhz,          model        block simulations of the corner, then the model: a
+attenuation_4_6mhz,                        quadrature pair of 0.9 V tones at 0.1 MHz steps through
+sndr_test_mode                             each band, five mismatch seeds; 512 test-mode codes of
+                                           a 0.95 V tone, 53 cycles in the record
+model_agreement               agree        filter mode from reset, eight DC levels (-36.5, -8.5,
+                                           +8.5, +44.5, -20.5, +30.5, -52.5, +56.5 LSB) changed
+                                           1.5 ns after the CLK rise of clocks 75, 98, 122, 143,
+                                           166, 180 and 225; codes of frames 5 to 16 against the
+                                           model's on the same input, with the corner's block
+                                           parameters and no noise or mismatch
+logic_bench                   logic_bench  the controller around the model with ideal parameters,
+                                           inputs stepped every third clock, codes against the
+                                           ideal H(z) and DVALID against the documented frame
+flow_route, flow_setup_*,     flow         the routed controller retimed alone at the slow, fast
+flow_hold_*, ph1d_margin_*                 and typical Liberty corners with a 5% derate
 ============================= ============ ========================================================
 
 The long sweeps are configured in sweeps/ourif.toml and run with make
@@ -381,3 +396,57 @@ sweep-offset and make sweep-reject, because their 72 whole-core runs need
 far more CPU than CI has. The codes are compared with the ideal H(z) applied to the input at the actual
 sampling edges (the falling edges of PH1D in the same run), so every
 whole-core figure is independent of the bench's frame alignment.
+
+Real-number model
+-----------------
+
+The model (rtl/ourif_model.sv) follows the charge of both halves through
+every switch event, driven by the controller RTL with the bench timing of the
+decks. In each half the unknowns are the two top plates and CH, together with
+whatever bank nodes are joined to it. A bottom node is linked to the input, to
+CH, to a driver or to nothing, as G = EN and (PH1D or HOLD) and the driver
+lines say, with PH1D taken as CLK delayed by D. At every event the openings
+are applied first and the closings second, and the charge equations are
+solved again, so each sample is the input at the opening of its gate and each
+share conserves charge over the bank's nodes, their parasitics and CH.
+
+- A sampling gate leaves its channel charge on the node. The held level is
+  the input plus a gain term and an offset, both read from a 4-unit node
+  that samples three levels while its neighbour joins, as in the frame.
+- A share leaves the measured residual of its bank-to-CH difference on the
+  nodes, and the share-gate charge on CH and on the nodes, read at two share
+  levels so that the part which follows the level is kept.
+- A released top plate keeps its charge, so the banks are joined by the
+  conversion, and the drivers then move it through the unit capacitances
+  against the top-plate and comparator capacitances.
+- The comparator decides as PH2 rises, on the N half minus the P half, less
+  its offset, plus a Gaussian noise draw, and DEC holds until the next
+  decision.
+- Every unit gets its own Gaussian draw of the kit's cap_cmim mismatch (1%
+  divided by the square root of the unit area in um^2, 0.25% for the drawn
+  unit), from a fixed seed, and each CDAC keeps its own draw.
+- kT/C noise is added at every sampling and share edge.
+
+The model bench (``model``) takes the parameters from block simulations at
+the same corner: every bottom-node, CH, top-plate and comparator capacitance
+by AC analysis of one half with the extracted array and its slot cells, the
+share residual and share-gate charge from one bank sharing into CH twice, the
+sampling gate's charge from one slot, D from the
+non-overlap cell, the nominal comparator offset from the front-end bisection,
+and three noise figures from .noise. ngspice has no periodic noise analysis,
+so the noise figures are estimates. The comparator's is the input pair and
+tail at the evaluation bias, weighted by the integration window. The kT/C
+figures are the sampling and share networks as they stand just before their
+switches open, integrated to 1e13 Hz.
+
+The attenuation rows are judged on the held differential at compare 1,
+before quantisation, because a 7-bit code cannot resolve 33 dB. For each
+frequency a pair of runs in quadrature gives the largest output that any
+input phase gives, over every settled frame of both CDACs, at 0.1 MHz steps
+through each band and five mismatch seeds. The SNDR row takes 512 test-mode
+codes of a 0.95 V tone with 53 cycles in the record (coherent, no window),
+with mismatch and noise on.
+
+The model leaves out the input RC, the top switch's charge, the coupling
+between twin units, the top-plate leakage and the comparator's decision
+time.

@@ -466,3 +466,94 @@ and B alone give 0.47 and 0.55 LSB; the row takes the signed worst of the
 two in every sample, which widens the spread. The eight ss_cold samples give
 -0.500 LSB, and eight ff_hot samples -0.757 LSB. The front-end bench, over its
 own 20 samples, reads 0.53 LSB at tt, close to the whole core's figure.
+
+Bank totals with the own-bank coupling
+--------------------------------------
+
+The first model bench read each node's parasitic with every other node held
+at AC ground, and its bank totals gave C_H,total / C_bank,total of about 1.57
+instead of 2. A bank's buses are drawn side by side on purpose, so much of a
+node's parasitic is coupling to the nodes of its own bank, and that coupling
+carries no charge while the bank's nodes are joined to CH. The bench now
+subtracts each node's coupling to its own bank, and the ratio reads 2.01 to
+2.05 at tt, close to the ratio bench (signoff sim, model bench, tt).
+
+Front-end operating point without mismatch
+------------------------------------------
+
+The model bench bisects the front end without mismatch. At ss_cold the
+operating point failed with a time step too small, because the SR latch sat
+exactly balanced. The deck that the model bench composes now gives the latch
+a starting state with a nodeset (DEC low, DECB at VDD), as the comparator
+bench does with its initial conditions.
+
+Model drivers kept their old level
+----------------------------------
+
+In the first model a driven node kept its old level when its driver changed
+direction, so every code came out as 0 or 127. The known-answer test of the
+model against the ideal H(z) caught it, and the driver level is now taken at
+every switch event.
+
+Model against transistors on the staircase
+------------------------------------------
+
+The first agreement runs missed the specification's 0.5 LSB rms at every
+corner: 1.29 LSB at tt (signoff sim, agree bench), and 1.26 and 1.78 LSB at
+ss_cold and ff_hot in hand runs of the same deck and model. The differences
+grew with the level and always put the transistor codes further from mid
+scale, by 2 codes at +/-50 LSB (3 at ff_hot). A line through the codes
+against the ideal H(z) gave a gain of 1.032 to 1.046 for the transistors and
+0.994 for the model. The model had left out the channel charge of the
+sampling gate, whose share on the node grows with the input (+1.3% of the
+input at tt, read from a 4-unit node at three levels with the joining
+neighbour's kick), and the part of the share-gate charge that follows the
+share level. Both now come from block simulations of the corner.
+
+Share-gate charge read after the bank tracked again
+---------------------------------------------------
+
+When the share deck got a second share, the bank's sampling gate turned on
+again at 62 ns while the charge left by the first share was still read at
+63 ns, so the model took 0.38 V of input as share-gate charge and the
+agreement rms rose to 55 LSB. Both shares are now read 3 ns after their gates
+open, before anything else moves.
+
+Fast-corner derate in the flow
+------------------------------
+
+With both Liberty corners in one OpenROAD session, OpenSTA takes an
+instance's derate from its own (slow) Liberty cell, so a derate on the fast
+library's cells did nothing. The flow holds the outputs to 2.3 times the fast
+bounds, and the flow bench times each corner alone, with its own derate.
+
+Delay buffers in the clock tree
+-------------------------------
+
+Clock-tree synthesis put two delay buffers ahead of the free-running
+registers to balance them against the gated trees, which cost 0.27 ns at the
+slow corner. The tree is now built with no insertion delay and no delay-buffer
+derate.
+
+Clock gates stopped the tree builder
+------------------------------------
+
+A dont_touch on the integrated clock gates stopped clock-tree synthesis with
+ODB-0370. The mark is lifted for the clock-tree step and set again after it.
+
+Controller reset under Verilator
+--------------------------------
+
+The model's harness started RST_N low. Verilator has no X, so the
+asynchronous reset saw no edge and never acted, and a one-hot counter that
+reset to 0001 never started. Every controller register now resets to zero,
+and the harness starts RST_N high and pulls it low at 1 ps, so the reset acts
+in every simulator.
+
+Routed select delays move between runs
+--------------------------------------
+
+The fast-corner select margin of unchanged logic moved by about 0.015 ns from
+one flow run to the next, and a comment-only RTL edit took it from +0.008 to
+-0.007 ns. The margin at the fast corner is therefore small against the
+spread of the flow itself.

@@ -9,8 +9,10 @@ of architecture (findings 14 to 25). A reading of the first whole-core
 netlists, benches and scripts, with benches rerun, gave findings 26 to 35.
 The bottom-node parking and the gated comparator clock that fix two of them
 were reviewed as a change of architecture by a reader who had only the
-specification and the changed plan (findings 36 to 40). No limit of the
-specification was eased.
+specification and the changed plan (findings 36 to 40). A reading of the
+controller's RTL and testbenches, with the synthesised netlist timed in
+OpenSTA (ideal clocks, 10 fF loads, 5% derate), gave findings 41 to 45. No
+limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -362,3 +364,57 @@ specification was eased.
      - No change. It is one code a mode change, under 1 LSB, and the old
        scheme did the same.
      - gain (its ramps cross a change into filter mode)
+   * - 41
+     - In the synthesised controller the worst EN line moved 2.63 ns after the
+       rising edge at the slow corner, against a PH1D rise about 1.9 ns after
+       it, so a falling EN reopened a slot that had just sampled. At typical
+       the margin was 0.16 ns against 0.5 ns, and that netlist fed the power
+       bench. The frame flip-flop drove 55 loads with no delay target.
+     - major
+     - Every select and driver output is held to D - 0.5 ns from the CLK
+       port at both Liberty corners of the flow, with D from the phase_margin
+       bench at the same supply and temperature. The select registers stay on
+       the free clock, decisions are kept as raise and lower registers, and
+       the drive and slot-0 enables are registered. The flow's netlist feeds
+       the power bench and the gate-level testbenches.
+     - flow bench: flow_setup_slow, flow_setup_fast, ph1d_margin_slow and
+       ph1d_margin_fast; power
+   * - 42
+     - The cosimulated controller moves its outputs 0.42 ns after each edge,
+       while the routed driver lines take about 1.0 ns at typical and 1.6 ns
+       at the slow corner, so every whole-core bench gives each SAR step more
+       settling than the real controller.
+     - minor
+     - The flow bench prints the routed select delays at each corner, and one
+       whole-core run took them into its bridges (design notes).
+     - gain at ss_cold with the slow delays in the bridges
+   * - 43
+     - TEST was sampled by five flip-flops at once. At the slow corner a TEST
+       edge inside a 0.3 ns window latched filter mode without reloading the
+       settle count, so five stale filter codes carried DVALID.
+     - major
+     - At each latching edge one register takes TEST, the mode register of
+       the CDAC that samples next, and the settle count takes the change from
+       the mode registers.
+     - the controller testbench, with TEST edges 0.1 ns from the latching
+       edge on RTL and gates; a test that TEST reaches the mode registers
+       alone in the gate netlist
+   * - 44
+     - The clock gates were latches that Yosys inferred, glitch-free by only
+       0.15 ns of hold at the fast corner before any clock tree, and the flow
+       mapped them to another latch cell than the benches used.
+     - minor
+     - The kit's integrated clock gate (sg13g2_lgcp_1) in ourif_clock_gate,
+       a latch and an AND gate in simulation, kept through the flow although
+       the platform leaves it out of mapping.
+     - gate-level controller testbench on the routed netlist; the flow's
+       gating checks
+   * - 45
+     - The architecture notes said that both mode latches follow TEST during
+       reset, while the RTL cleared both, and justified five suppressed codes
+       with an argument that needs four.
+     - minor
+     - The notes now describe the RTL. Five codes stay suppressed, the fifth
+       as margin.
+     - the controller testbench and logic_bench, whose expectations follow
+       the notes

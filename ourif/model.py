@@ -26,7 +26,8 @@ AHEAD = 5e-12                           # stimulus point ahead of the sampling e
 
 REQUIRED = (["d_s", "select_delay_s", "vref_v", "vcm_v", "c_comparator_f", "c_history_f", "ct_a_f", "ct_b_f",
              "share_residual", "share_charge_history_c", "share_charge_node_c", "share_charge_history_slope_c",
-             "share_charge_node_slope_c", "sample_gain", "sample_offset_v", "offset_v",
+             "share_charge_node_slope_c", "share_lent_c", "share_lent_slope_c", "sample_gain", "sample_offset_v",
+             "offset_v",
              "comparator_noise_v", "ktc", "ktc_sample_v", "ktc_share_history_v", "ktc_share_node_v",
              "mismatch", "unit_area_um2"]
             + [f"{kind}_{cdac}{node}_f" for kind in ("c", "cp") for cdac in "ab" for node in range(NODES)])
@@ -72,6 +73,7 @@ def ideal_parameters(vref=1.0, vcm=0.6, delay=1.5e-9, unit=25e-15):
                   "c_comparator_f": 0.0, "c_history_f": 32 * unit, "ct_a_f": 0.0, "ct_b_f": 0.0,
                   "share_residual": 0.0, "share_charge_history_c": 0.0, "share_charge_node_c": 0.0,
                   "share_charge_history_slope_c": 0.0, "share_charge_node_slope_c": 0.0,
+                  "share_lent_c": 0.0, "share_lent_slope_c": 0.0,
                   "sample_gain": 0.0, "sample_offset_v": 0.0, "offset_v": 0.0, "comparator_noise_v": 0.0, "ktc": 0, "ktc_sample_v": 0.0,
                   "ktc_share_history_v": 0.0, "ktc_share_node_v": 0.0, "mismatch": 0,
                   "unit_area_um2": UNIT_AREA_UM2}
@@ -392,6 +394,7 @@ def share_deck(header, netlist, vdd, vref, vcm):
               "meas tran bank_before find v(as0) at=26.5n", "meas tran history_before find v(chb) at=26.5n",
               "meas tran bank_end find v(as0) at=58n", "meas tran history_end find v(chb) at=58n",
               "meas tran bank_after find v(as0) at=61n", "meas tran history_after find v(chb) at=61n",
+              "meas tran bank_before2 find v(as0) at=86.5n", "meas tran history_before2 find v(chb) at=86.5n",
               "meas tran bank_end2 find v(as0) at=118n", "meas tran history_end2 find v(chb) at=118n",
               "meas tran bank_after2 find v(as0) at=121n", "meas tran history_after2 find v(chb) at=121n",
               f"meas tran delay_fall trig v(ck) val={vdd / 2} fall=2 targ v(xclk.ph1d) val={vdd / 2} fall=2",
@@ -410,6 +413,7 @@ def share_deck(header, netlist, vdd, vref, vcm):
 
 SAMPLE_LEVELS = (0.2, 0.6, 1.0)         # input levels of the sampling-gate deck, V
 SAMPLE_PERIOD = 40e-9
+SAMPLE_CLOCK_HIGH = 17.7e-9             # CLK falls at 18.3 ns, so PH1D falls near 20 ns
 
 
 def sample_deck(header, netlist, vdd, vref, vcm):
@@ -421,22 +425,27 @@ def sample_deck(header, netlist, vdd, vref, vcm):
     lines += [f'.include "{os.path.join(ROOT, "benches/frontend.spice")}"', f"Vcmp cmp 0 {COMPARATOR_BIAS}",
               "Vtb tb 0 0", "Vchb chb 0 0"]
 
-    # Slot 0 of A tracks each level for 19 ns and opens on a 0.1 ns edge, as
-    # from a phase gate, with the top plate held at VREF. Slot 1, parked at
-    # VREF, joins 6.25 ns before that edge as in the frame, so its kick on the
-    # top plate is part of what the node holds.
+    # Slot 0 of A tracks each level from the PH1D rise and opens at the PH1D
+    # fall near 20 ns, with the top plate held at VREF. Its gates come from a
+    # phase gate on PH1D of the non-overlap cell, with the other half's slot
+    # cell as the rest of their load. Ideal edges read about 0.1% less gain,
+    # because GB leads G by some tens of ps and the PMOS no longer cancels the
+    # NMOS charge. Slot 1, parked at VREF, joins 6.25 ns before that edge as in
+    # the frame, so its kick on the top plate is part of what the node holds.
     def edges(pairs):
         return " ".join(f"{at:.4g} {level:.4g}" for at, level in pairs)
 
-    sample, join, park, source = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 1.0)], [(0.0, SAMPLE_LEVELS[0])]
+    join, park, source = [(0.0, 0.0)], [(0.0, 1.0)], [(0.0, SAMPLE_LEVELS[0])]
     for index, level in enumerate(SAMPLE_LEVELS):
         start = index * SAMPLE_PERIOD
-        sample += [(start + 0.9e-9, 0), (start + 1e-9, 1), (start + 20e-9, 1), (start + 20.1e-9, 0)]
         park += [(start + 0.9e-9, 1), (start + 1e-9, 0), (start + 3e-9, 0), (start + 3.1e-9, 1)]
         join += [(start + 13.65e-9, 0), (start + 13.75e-9, 1), (start + 30e-9, 1), (start + 30.1e-9, 0)]
         source += [(start + 0.4e-9, source[-1][1]), (start + 0.5e-9, level)]
-    lines += [f"Vsg sg 0 pwl({edges((at, vdd * on) for at, on in sample)})",
-              f"Vsgb sgb 0 pwl({edges((at, vdd * (1 - on)) for at, on in sample)})",
+    lines += [f"Vck ck_source 0 pulse(0 {vdd} 0.5n 100p 100p {SAMPLE_CLOCK_HIGH:.4g} {SAMPLE_PERIOD:.4g})",
+              "Rck ck_source ck 50",
+              "XNO ck ph1d ph2 supply 0 lo lo nonoverlap", "XPH ph1d 0 cparasitic C=1.1p",
+              "XGATE supply lo ph1d sg sgb supply 0 phase_gate",
+              f"Vother other 0 {vcm}", "XOTHER other other other sg sgb lo hi hi lo reference supply 0 slot_cell_4u",
               f"Vjoin join 0 pwl({edges((at, vdd * on) for at, on in join)})",
               f"Vjoinb join_b 0 pwl({edges((at, vdd * (1 - on)) for at, on in join)})",
               f"Vpark park_b 0 pwl({edges((at, vdd * on) for at, on in park)})",
@@ -445,7 +454,7 @@ def sample_deck(header, netlist, vdd, vref, vcm):
     lines += [".option method=gear reltol=1e-4", ".control", "set num_threads=1",
               f"tran 0.1n {len(SAMPLE_LEVELS) * SAMPLE_PERIOD:.4g} 0 0.2n"]
     for index in range(len(SAMPLE_LEVELS)):
-        lines += [f"meas tran held{index} find v(as0) at={index * SAMPLE_PERIOD + 25e-9:.4g}",
+        lines += [f"meas tran held{index} find v(as0) at={index * SAMPLE_PERIOD + 26e-9:.4g}",
                   f'echo "sample_held{index}_v = $&held{index}"']
     lines += [".endc"]
     return "\n".join(lines + [".end"]) + "\n"
@@ -576,7 +585,8 @@ def corner_parameters(folder):
          + ["total_ta_f", "total_tb_f", "total_chb_f", "total_ta_iso_f"], "capacitance.sp")
     need(noises, ["integration_s", "ktc_sample_v", "ktc_share_history_v", "ktc_share_node_v"], "noise.sp")
     need(shares, ["share_residual", "history_step_v", "bank_step_v", "share_level_v", "history_step2_v",
-                  "bank_step2_v", "share_level2_v", "d_s"], "share.sp")
+                  "bank_step2_v", "share_level2_v", "d_s", "bank_before", "history_before", "history_end",
+                  "bank_before2", "history_before2", "history_end2"], "share.sp")
     need(samples, [f"sample_held{index}_v" for index in range(len(SAMPLE_LEVELS))], "sample.sp")
 
     parameters = {"d_s": shares["d_s"], "select_delay_s": SELECT_DELAY, "vref_v": vref, "vcm_v": vcm,
@@ -601,6 +611,12 @@ def corner_parameters(folder):
     (parameters["share_charge_history_slope_c"], parameters["share_charge_history_c"]), \
         (parameters["share_charge_node_slope_c"], parameters["share_charge_node_c"]) = \
         charge_line(levels, history_charge), charge_line(levels, node_charge)
+    bank_cap = sum(parameters[f"c_a{index}_f"] + parameters[f"cp_a{index}_f"]
+                   for index in range(NODES) if BANK_OF[index] == 0)
+    parameters["share_lent_slope_c"], parameters["share_lent_c"] = lent_line(
+        parameters["c_history_f"], bank_cap,
+        [(shares["history_before"], shares["bank_before"], shares["history_end"]),
+         (shares["history_before2"], shares["bank_before2"], shares["history_end2"])], vcm)
     parameters["sample_gain"], parameters["sample_offset_v"] = sampling_line(
         SAMPLE_LEVELS, [samples[f"sample_held{index}_v"] for index in range(len(SAMPLE_LEVELS))], vcm)
     parameters["ktc_sample_v"] = noises["ktc_sample_v"]
@@ -621,6 +637,24 @@ def charge_line(levels, charges):
         raise ModelError("the two share levels are too close for a slope")
     slope = (charges[1] - charges[0]) / (levels[1] - levels[0])
     return slope, charges[0] - slope * levels[0]
+
+
+def lent_line(history_cap, bank_cap, shares, vcm, gates=4):
+    """Charge per share gate that the shared net gives up while the gates are on, as a charge line.
+
+    shares holds (CH before, bank before, level at the end) of each share. The
+    level that the capacitances alone would give, less the level read, is
+    that charge over the net's capacitance.
+    """
+    if history_cap <= 0 or bank_cap <= 0:
+        raise ModelError("the share needs positive capacitances")
+    net = history_cap + bank_cap
+    levels, charges = [], []
+    for history, bank, end in shares:
+        shared = (history_cap * history + bank_cap * bank) / net
+        levels.append(end - vcm)
+        charges.append(net * (shared - end) / gates)
+    return charge_line(levels, charges)
 
 
 def sampling_line(inputs, held, vcm):
@@ -742,6 +776,8 @@ def main():
         report("share_residual", parameters["share_residual"])
         report("share_charge_history_fc", 1e15 * parameters["share_charge_history_c"])
         report("share_charge_history_slope_fc_per_v", 1e15 * parameters["share_charge_history_slope_c"])
+        report("share_lent_fc", 1e15 * parameters["share_lent_c"])
+        report("share_lent_slope_fc_per_v", 1e15 * parameters["share_lent_slope_c"])
         report("sample_gain_pct", 100 * parameters["sample_gain"])
         report("sample_offset_mv", 1e3 * parameters["sample_offset_v"])
         report("offset_mv", 1e3 * parameters["offset_v"])

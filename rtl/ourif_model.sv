@@ -70,6 +70,8 @@ module ourif_model (
   real share_charge_node;
   real share_slope_history;             // per volt of share level
   real share_slope_node;
+  real share_lent;                      // per 4-unit share gate, taken from the shared net
+  real share_lent_slope;
   real sample_gain;                     // sampling gate's charge, per volt of input
   real sample_offset;
   real sample_sigma;                    // kT/C of a 4-unit node
@@ -168,6 +170,8 @@ module ourif_model (
     share_charge_node    = lookup("share_charge_node_c");
     share_slope_history  = lookup("share_charge_history_slope_c");
     share_slope_node     = lookup("share_charge_node_slope_c");
+    share_lent           = lookup("share_lent_c");
+    share_lent_slope     = lookup("share_lent_slope_c");
     sample_gain          = lookup("sample_gain");
     sample_offset        = lookup("sample_offset_v");
     offset               = lookup("offset_v");
@@ -399,7 +403,7 @@ module ourif_model (
   task automatic step(int h, real input_v);
     int  next [2][NODES];
     real drive [2][NODES];
-    real history_delta, units, noise, lag, level_shift;
+    real history_delta, units, noise, lag, level_shift, lent, net_cap;
     bit  shared;
 
     for (int x = 0; x < 2; x++)
@@ -407,6 +411,32 @@ module ourif_model (
         next[x][i] = wanted_link(h, x, i, drive[x][i]);
 
     resolve(h, input_v);
+
+    // Charge held by the closing share gates
+    // The shared net gives up charge to each share gate's channel while the gate
+    // is on, and the steps below hand it back as the gate opens. It is taken
+    // from the net here, at the rate that the share deck's share levels show,
+    // so that the two steps do not add charge to the net.
+    lent = 0.0;
+    net_cap = history_cap[h];
+    level_shift = history_v[h] - vcm;
+    for (int x = 0; x < 2; x++) begin
+      for (int i = 0; i < NODES; i++) begin
+        if (link[h][x][i] != SHARE)
+          continue;
+        net_cap += unit_cap[h][x][i] + node_parasitic[h][x][i];
+        if (next[x][i] != SHARE)
+          lent += real'(UNITS[i]) / 4.0
+                  * (share_lent + share_lent_slope * level_shift);
+      end
+    end
+    if (lent != 0.0) begin
+      history_v[h] -= lent / net_cap;
+      for (int x = 0; x < 2; x++)
+        for (int i = 0; i < NODES; i++)
+          if (link[h][x][i] == SHARE)
+            node_v[h][x][i] = history_v[h];
+    end
 
     // Openings first: sampling edges, share ends, drivers off, tops released
     history_delta = 0.0;

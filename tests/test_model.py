@@ -104,6 +104,43 @@ def test_comparator_noise_refuses_a_garbled_spectrum(tmp_path):
         model.comparator_noise(tmp_path / "noise.txt", 1e-10)
 
 
+# SHARE-GATE CHARGE
+def share_end(history, bank, charge, slope, history_cap=1e-12, bank_cap=0.5e-12, vcm=0.6):
+    """Share level of a net whose four gates hold charge + slope (v - vcm) while on."""
+    net = history_cap + bank_cap
+    shared = (history_cap * history + bank_cap * bank) / net
+    return (shared - 4 * (charge - slope * vcm) / net) / (1 + 4 * slope / net)
+
+
+def test_lent_line_reads_a_known_charge():
+    shares = [(0.35, 1.1, share_end(0.35, 1.1, -0.2e-15, 1.5e-15)),
+              (0.6, 1.1, share_end(0.6, 1.1, -0.2e-15, 1.5e-15))]
+    slope, charge = model.lent_line(1e-12, 0.5e-12, shares, 0.6)
+    assert slope == pytest.approx(1.5e-15, rel=1e-6)
+    assert charge == pytest.approx(-0.2e-15, rel=1e-6)
+    assert model.lent_line(1e-12, 0.5e-12, shares[::-1], 0.6) == pytest.approx((slope, charge), rel=1e-9)
+
+
+def test_lent_line_keeps_the_sign():
+    shares = [(0.35, 1.1, share_end(0.35, 1.1, 0.3e-15, -1e-15)),
+              (0.6, 1.1, share_end(0.6, 1.1, 0.3e-15, -1e-15))]
+    slope, charge = model.lent_line(1e-12, 0.5e-12, shares, 0.6)
+    assert slope == pytest.approx(-1e-15, rel=1e-6)
+    assert charge == pytest.approx(0.3e-15, rel=1e-6)
+
+
+def test_lent_line_of_a_plain_share_is_zero():
+    shares = [(0.35, 1.1, 0.6), (0.6, 1.1, (1e-12 * 0.6 + 0.5e-12 * 1.1) / 1.5e-12)]
+    assert model.lent_line(1e-12, 0.5e-12, shares, 0.6) == pytest.approx((0.0, 0.0), abs=1e-24)
+
+
+def test_lent_line_refuses_bad_shares():
+    with pytest.raises(model.ModelError):
+        model.lent_line(0.0, 0.5e-12, [(0.35, 1.1, 0.6), (0.6, 1.1, 0.77)], 0.6)
+    with pytest.raises(model.ModelError):
+        model.lent_line(1e-12, 0.5e-12, [(0.35, 1.1, 0.6), (0.6, 0.62, 0.61)], 0.6)
+
+
 # FILES
 def test_parameter_file_round_trip(tmp_path):
     parameters = model.ideal_parameters()
