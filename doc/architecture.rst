@@ -179,17 +179,22 @@ typical tt, 1.20 V, 27 C   1.70 / 1.70 ns 1.20 / 1.20 ns
 fast    ff, 1.32 V, -40 C  1.20 / 1.15 ns 0.70 / 0.65 ns
 ======= ================== ============== ==================
 
-The fast corner binds. Registers that wait most of a frame run on gated
-clocks: the settle count, the SAR decisions and the output register. Each
-gate is the kit's integrated clock gate (sg13g2_lgcp_1), whose latch is open
-while CLK is low, so a gated clock cannot glitch. The RTL simulates it as a
-latch and an AND gate, and the flow keeps the cell although its platform
-leaves it out of mapping. A gated tree adds about 0.2 ns at the fast corner,
-so the registers behind the sample and share selects stay on the free clock
-(the counter and its falling-edge copy, the mode registers and their copies,
-and the drive registers). The SAR decisions are held as a raise and a lower
-register for each group, which clear at the rising edge of clock 12, so each
-driver line is one gate from a register.
+The fast corner binds. Every register that moves in only some clocks runs
+behind one of seven clock gates: the settle count and mode registers, the
+slot-0 EN registers, the drive registers, three pairs of SAR decisions and
+the output register. Only the counter and its falling-edge copy stay on the
+free clock. Each gate is the kit's integrated clock gate (sg13g2_lgcp_1),
+whose latch is open while CLK is low, so a gated clock cannot glitch. The RTL
+simulates it as a latch and an AND gate, and the flow keeps the cell although
+its platform leaves it out of mapping. After the tree is built, the flow
+removes the root buffer and the buffers behind each gate, so a gated register
+is about 0.1 ns later than a free one at the fast corner. The SAR decisions
+are held as a raise and a lower register for each group, which clear at the
+rising edge of clock 12, so each driver line is one gate from a register. A
+mode register moves only at the rising edge that starts clock 15, where every
+HOLD line that it selects is low in both modes, so the HOLD decode reads it
+directly and the flow carries a false path, with that reason, from the mode
+registers to the HOLD ports.
 
 The top and iso enables are HOLD-type lines (they change after the falling
 edge). The HOLD-type lines are decoded from a copy of the counter retimed on

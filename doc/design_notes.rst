@@ -557,3 +557,92 @@ The fast-corner select margin of unchanged logic moved by about 0.015 ns from
 one flow run to the next, and a comment-only RTL edit took it from +0.008 to
 -0.007 ns. The margin at the fast corner is therefore small against the
 spread of the flow itself.
+
+Share-gate charge created by the model
+--------------------------------------
+
+The model added the charge that a share gate hands back to CH and to its node
+as it opens, but never took that charge from the shared net while the gate
+was on. Each share therefore created charge in proportion to its level,
+about 10 fC/V a bank at tt, which acted as positive feedback on the history.
+The share deck's levels sit -0.90 and +0.10 fC off a pure capacitive share at
+0.60 and 0.77 V, close to the -1.20 and +0.46 fC handed back. The model now
+takes that line from the net before the gates open, and its gain against the
+ideal H(z) on the agreement staircase fell from 1.026 to 1.015 at tt.
+
+Ideal gate edges in the sampling-gate deck
+------------------------------------------
+
+With simultaneous 0.1 ns edges on both devices, the PMOS and NMOS charges of
+the sampling gate partly cancelled. The real phase gate raises GB 35 ps
+before G falls, so the NMOS opens last and the gain term reads 0.1 to 0.17%
+higher (1.42, 1.00 and 1.86% at tt, ss_cold and ff_hot). The deck now drives
+slot 0 from a phase gate on the non-overlap cell's PH1D.
+
+A comment read as a Verilator directive
+---------------------------------------
+
+A comment in the model's harness that began with the word Verilator was read
+as a directive (BADVLTPRAGMA) and stopped the model's build. The comment was
+reworded.
+
+Agreement still missed
+----------------------
+
+With the sampling-gate charge, the share-gate charge at two levels and the
+charge that the share gates hold, the model still misses the 0.5 LSB rms of
+the agreement row: 0.65, 1.00 and 1.12 LSB at tt, ss_cold and ff_hot (the
+agree bench's model side rerun on the stored transistor codes of each
+corner). A line through the 12 codes against the ideal H(z) gives a gain of
+1.032, 1.033 and 1.046 for the transistors and 1.015, 1.004 and 1.015 for the
+model, so the transistor codes sit 1 to 1.5 codes further out at +/-50 LSB.
+These terms were measured and found too small or of the wrong sign: top-plate
+leakage at ff_hot (2.6 mV in 100 ns at 1.36 V, toward mid scale), floating
+bottom-node leakage at ff_hot (0.3 to 1.5 mV in 200 ns, toward mid scale),
+coupling of each bottom node to CHB (0.12 to 0.36 fF) and of the A nodes to
+the B top plate (1.7 fF in all). The block decks rerun at the whole-core
+tolerance (reltol = 5e-3) moved by 13 uV, so the tolerance does not explain
+it either. As a diagnosis only, a CH 3% smaller in the model gave 0.29 LSB
+at tt: new samples count for more in the transistors than the charge
+equations give, and the cause is not yet found. Comparator kickback and the
+top switch's charge were not simulated.
+
+Mode registers timed against the wrong edge
+-------------------------------------------
+
+Once the HOLD decode read the mode registers directly, the flow timed their
+paths to the HOLD ports against the falling edge half a clock earlier, at
+-6.4 ns. Repair spent its effort there and the EN paths lost 0.1 ns. A mode
+register moves only where every HOLD line that it selects is low in both
+modes, so the path cannot move a HOLD line, and a false path with that reason
+now covers it.
+
+Clock trees behind the gates too deep
+-------------------------------------
+
+The tree builder put a root and two leaf buffers behind each clock gate, even
+one that clocks two flip-flops, and a root buffer on CLK. That cost about
+0.19 ns at the fast corner, so gated select registers missed their bound by
+0.26 ns. The flow now removes those buffers after the tree is built and
+estimates the parasitics again before timing repair (without that step repair
+stopped with EST-0104). The fast margin went from -0.009 to +0.072 ns, and the
+controller's power by the OpenSTA estimate fell by about 30 uW.
+
+Controller power with a real clock tree
+---------------------------------------
+
+The power row was 268.6 uW with the Yosys netlist, whose clock pins were
+driven by the bench's clock source (outside the row) and whose select lines
+missed their PH1D bound. With the flow's netlist the clock tree, the repair
+buffers and the registers that keep the selects within D - 0.5 ns at the fast
+corner are on VDD. OpenSTA (typical Liberty, activity of a four-frame gate
+simulation, no wire parasitics) put the controller at 145 uW for the old
+netlist, 282.5 uW for the first routed one, and 229.2 uW after four attempts
+at gating: mode, first and drive registers gated (258.5 uW, bounds missed),
+with a false path from the mode registers to the HOLD ports and fewer gate
+buffers (263.7 uW), without the CLK root buffer and the SAR gate's buffers
+(234.2 uW), and with the SAR gate split into three (229.2 uW, every bound
+met). The free-running counter, its falling-edge copy and the select decode
+with its buffering take about 150 uW of that. A cheaper controller needs
+more room between the selects and PH1D, that is a longer D, which changes
+the non-overlap cell and goes through a review of the architecture first.

@@ -61,3 +61,9 @@ set_output_delay -max [expr {$clk_period - $hold_bound}] -clock clk -clock_fall 
 set_output_delay -min 0 -clock clk -clock_fall $hold_ports
 set_output_delay -max [expr {$clk_period / 2}] -clock clk $code_ports
 set_output_delay -min 0 -clock clk $code_ports
+
+# MODE TO HOLD
+# A mode register moves on the rising edge that starts clock 15, where every
+# HOLD line it selects is low in both modes, so its paths to the HOLD ports
+# carry no transition.
+set_false_path -from [get_cells {mode_a* mode_b*}] -to $hold_ports

@@ -88,16 +88,24 @@ module ourif_ctrl (
   end
 
   // CLOCK GATES
-  // Only registers that wait most of the frame run on gated clocks, to save
-  // power. A gated tree is about 0.2 ns longer at the fast corner, so the
-  // registers behind the sample and share selects stay on the free clock.
+  // Every register that moves in only some clocks of the frame runs on a gated
+  // clock. The counter and its falling-edge copy stay on the free clock.
 
-  logic frame_clk, sar_clk, out_clk;
+  logic frame_clk, first_clk, drive_clk, out_clk;
+  logic sar_low_clk, sar_mid_clk, sar_high_clk;  // decisions 1-2, 3-4, 5-6
 
   ourif_clock_gate frame_gate (
     .clk(clk), .enable(count == 4'd14 || !run), .gated_clk(frame_clk));
-  ourif_clock_gate sar_gate (
-    .clk(clk), .enable(count >= 4'd3 && count <= 4'd8 || count == 4'd11), .gated_clk(sar_clk));
+  ourif_clock_gate first_gate (
+    .clk(clk), .enable(count == 4'd14 || count == 4'd0), .gated_clk(first_clk));
+  ourif_clock_gate drive_gate (
+    .clk(clk), .enable(count == 4'd2 || count == 4'd13), .gated_clk(drive_clk));
+  ourif_clock_gate sar_low_gate (
+    .clk(clk), .enable(count == 4'd3 || count == 4'd4 || count == 4'd11), .gated_clk(sar_low_clk));
+  ourif_clock_gate sar_mid_gate (
+    .clk(clk), .enable(count == 4'd5 || count == 4'd6 || count == 4'd11), .gated_clk(sar_mid_clk));
+  ourif_clock_gate sar_high_gate (
+    .clk(clk), .enable(count == 4'd7 || count == 4'd8 || count == 4'd11), .gated_clk(sar_high_clk));
   ourif_clock_gate out_gate (
     .clk(clk), .enable(count == 4'd9 || count == 4'd10), .gated_clk(out_clk));
 
@@ -110,14 +118,13 @@ module ourif_ctrl (
   // from frame 0.
 
   logic mode_a, mode_b;
-  logic hold_mode_a, hold_mode_b;
   logic sampling_mode, converting_mode;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge frame_clk or negedge rst_n) begin
     if (!rst_n) begin
       mode_a <= 1'b0;
       mode_b <= 1'b0;
-    end else if (count == 4'd14 || !run) begin
+    end else begin
       if (frame || !run)
         mode_a <= test;
       else
@@ -127,18 +134,6 @@ module ourif_ctrl (
 
   assign sampling_mode = frame ? mode_b : mode_a;
   assign converting_mode = frame ? mode_a : mode_b;
-
-  // The HOLD decode takes the modes from this copy because the mode
-  // registers move on a rising edge.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      hold_mode_a <= 1'b0;
-      hold_mode_b <= 1'b0;
-    end else begin
-      hold_mode_a <= mode_a;
-      hold_mode_b <= mode_b;
-    end
-  end
 
   // SETTLING
   // Test-mode codes do not use CH and are valid at once. Filter-mode codes
@@ -165,21 +160,31 @@ module ourif_ctrl (
   // outside that span. Each driver line is then one gate from a register.
 
   logic [5:0] raise, lower;
+  logic [2:0] sar_clk;
 
-  always_ff @(posedge sar_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      raise <= 6'd0;
-      lower <= 6'd0;
-    end else if (count == 4'd11) begin
-      raise <= 6'd0;
-      lower <= 6'd0;
-    end else begin
-      for (int k = 0; k < 6; k++)
-        if (count == 4'(k + 3)) begin
-          raise[k] <= dec;
-          lower[k] <= !dec;
-        end
+  assign sar_clk = {sar_high_clk, sar_mid_clk, sar_low_clk};
+
+  for (genvar pair = 0; pair < 3; pair++) begin : decisions
+    logic [1:0] pair_raise, pair_lower;
+
+    always_ff @(posedge sar_clk[pair] or negedge rst_n) begin
+      if (!rst_n) begin
+        pair_raise <= 2'd0;
+        pair_lower <= 2'd0;
+      end else if (count == 4'd11) begin
+        pair_raise <= 2'd0;
+        pair_lower <= 2'd0;
+      end else begin
+        for (int k = 0; k < 2; k++)
+          if (count == 4'(2 * pair + k + 3)) begin
+            pair_raise[k] <= dec;
+            pair_lower[k] <= !dec;
+          end
+      end
     end
+
+    assign raise[2 * pair +: 2] = pair_raise;
+    assign lower[2 * pair +: 2] = pair_lower;
   end
 
   // OUTPUT REGISTER
@@ -219,7 +224,7 @@ module ourif_ctrl (
   // ahead rather than from a decode of both clocks.
   logic first_a, first_b;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge first_clk or negedge rst_n) begin
     if (!rst_n) begin
       first_a <= 1'b0;
       first_b <= 1'b0;
@@ -250,7 +255,7 @@ module ourif_ctrl (
   // drivers let go a clock before slot 0 tracks, so each slot joins the input
   // from a level that does not depend on the last code. The drive registers
   // load a clock ahead, so they hold for clocks 3 to 13.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge drive_clk or negedge rst_n) begin
     if (!rst_n) begin
       drive_a <= 1'b0;
       drive_b <= 1'b0;
@@ -300,17 +305,20 @@ module ourif_ctrl (
   assign hold_test = {16{hold_open}};
   assign hold_filter = {hold_slot[14:0], 1'b0};
 
-  assign as_hold = hold_mode_a ? (hold_sample_a ? hold_test : 16'd0)
+  // A mode register moves at the rising edge that starts clock 15, while
+  // every HOLD line it selects is low in both modes, so the HOLD decode takes
+  // it without a falling-edge copy.
+  assign as_hold = mode_a ? (hold_sample_a ? hold_test : 16'd0)
                                : (hold_sample_a ? hold_filter : {15'd0, hold_slot[15]});
-  assign bs_hold = hold_mode_b ? (hold_sample_b ? hold_test : 16'd0)
+  assign bs_hold = mode_b ? (hold_sample_b ? hold_test : 16'd0)
                                : (hold_sample_b ? hold_filter : {15'd0, hold_slot[15]});
 
   assign hold_share_slots = {|hold_slot[13:12], |hold_slot[9:8], |hold_slot[5:4]};
   assign hold_share_a = {hold_sample_b & (|hold_slot[1:0]), {3{hold_sample_a}} & hold_share_slots};
   assign hold_share_b = {hold_sample_a & (|hold_slot[1:0]), {3{hold_sample_b}} & hold_share_slots};
 
-  assign ah_hold = hold_mode_a ? 4'd0 : hold_share_a;
-  assign bh_hold = hold_mode_b ? 4'd0 : hold_share_b;
+  assign ah_hold = mode_a ? 4'd0 : hold_share_a;
+  assign bh_hold = mode_b ? 4'd0 : hold_share_b;
 
   assign top_a = ~(hold_sample_b & (|hold_slot[10:2]));
   assign top_b = ~(hold_sample_a & (|hold_slot[10:2]));

@@ -121,11 +121,11 @@ Two commands, from a fresh clone:
 | Command | What it does |
 |---|---|
 | `bash .ci/run` | installs the packages, builds netlists, RTL and gates from source, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
-| `make test` | runs the tests alone (measurement scripts with known answers, the controller's self-checking and reset testbenches on RTL and gates) |
+| `make test` | runs the tests alone (measurement and model scripts with known answers, the model against the ideal H(z), the controller's self-checking and reset testbenches on RTL and routed gates, the logic bench with its planted slips) |
 
-The project needs these tools, which come with the machine image: the PDK in `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with its Icarus shim, xschem, Magic, Icarus Verilog, Yosys and `signoff`, and KLayout's Python module (`$PYTHON_EXE`) for the layout image. `signoff` is the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason.
+The project needs these tools, which come with the machine image: the PDK in `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with its Icarus shim, xschem, Magic, Icarus Verilog, Verilator, Yosys, OpenROAD with the stock flow scripts in `$FLOW_HOME` (platform ihp-sg13g2) and `signoff`, and KLayout's Python module (`$PYTHON_EXE`) for the layout image. matplotlib, in `requirements.txt`, draws the datasheet's plots. `signoff` is the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason.
 
-`make all` builds the leaf netlists (`build/netlist`), the array's GDS (`build/gds`), the cosimulation controller (`build/rtl`) and the gate-level controller (`build/synth`). While designing, one bench runs at one corner with `signoff sim signoff/ourif.toml BENCH --corner tt`.
+`make all` builds the leaf netlists (`build/netlist`), the array's GDS (`build/gds`), the cosimulation controller (`build/rtl`), the controller through the stock OpenROAD flow (`build/flow`, about 5 minutes on 3 cores), its routed netlist as gates (`build/synth`) and the real-number model under Verilator (`build/model`). `make datasheet-plots RUNS=... LABEL=...` draws the datasheet's plots from the run folders of a sign-off run. While designing, one bench runs at one corner with `signoff sim signoff/ourif.toml BENCH --corner tt`.
 
 ## CI time
 
@@ -163,10 +163,11 @@ With the decks at 5e-3 the twelve rejection runs would take about 30 CPU-minutes
 | `xschem/` | leaf cells as xschem schematics |
 | `layout/` | the Magic script that draws `cdac_array` |
 | `spice/` | `cdac_half`, `phase_gen`, `ourif_core` |
-| `rtl/` | `ourif_ctrl` and its d_cosim wrapper |
-| `benches/` | ngspice decks, the shared fixture and the controller include |
-| `ourif/` | measurement scripts: code records, ideal H(z), slopes, rejection, front-end bisection |
-| `scripts/`, `flow/`, `mk/` | controller port list, synthesis, gate-to-SPICE writer, layout image, crossings table, make rules |
+| `rtl/` | `ourif_ctrl` with its clock gate and d_cosim wrapper, and the real-number model `ourif_model` |
+| `benches/` | ngspice decks, the shared fixture, the controller include and the model's harness |
+| `ourif/` | measurement scripts: code records, ideal H(z), slopes, rejection, front-end bisection, the model bench, the agreement bench, the logic bench, the model's response |
+| `flow/` | the controller's settings and SDC for the stock OpenROAD flow |
+| `scripts/`, `mk/` | controller port list, gate-to-SPICE writer, flow timing, layout image, datasheet plots, crossings table, make rules |
 | `tests/` | pytest tests, controller testbenches, planted faults |
 | `config/` | the block part and the whole-core part of the configuration, included by `signoff/ourif.toml`, the sweeps and the crossings |
 | `signoff/` | configurations, locked limits, pending list |
