@@ -24,9 +24,12 @@ test:
 
 # LONG SWEEPS
 # Whole-core sweeps that need more CPU than CI has; their figures are recorded in the README.
-.PHONY: sweep-offset sweep-reject
+.PHONY: sweep-offset sweep-reject sweep-power
 sweep-offset: all
 	signoff sim sweeps/ourif.toml offset
+
+sweep-power: all
+	signoff sim sweeps/ourif.toml power --corner tt
 
 sweep-reject: all
 	signoff sim sweeps/ourif.toml reject5m

@@ -342,7 +342,7 @@ Benches and rows
 Every whole-core bench is a plain deck over the core with the extracted
 array, with the RTL controller run by d_cosim (Icarus) through bridges with
 0.35 ns delays and
-0.1 ns edges, except the power bench, which runs the synthesised controller as
+0.1 ns edges, except the power bench, which runs the routed controller as
 kit standard cells at transistor level. The block benches run one block or
 the front end with bench selects. Inputs come through 1 kohm per side,
 CLK through 50 ohm with 100 ps edges, VREF through 10 ohm and VDD through
@@ -364,8 +364,8 @@ offset, offset_stretch        offset       test mode, a tester sets A's level in
                                            simulated; long sweep
 function_typical              tone         1.25 MHz at 0.9 of full scale in filter mode, six codes;
                                            prints the range of CMPP and CMPN
-power                         power        the same tone, synthesised controller, two frames,
-                                           averaged over the second
+power                         power        the same tone, the routed controller as kit cells, two
+                                           frames, averaged over the second; long sweep
 fullscale_leakage             fullscale    test mode at +60.5 and -60.5 LSB, ff_hot at 1.14 V
 neighbour_kick                kick         one half, slot 1 joining 6.25 ns before slot 0's edge
 history_ratio_low, _high      ratio        AC capacitance of the CH bus and of each bank
@@ -397,8 +397,10 @@ flow_hold_*, ph1d_margin_*                 and typical Liberty corners with a 5%
 ============================= ============ ========================================================
 
 The long sweeps are configured in sweeps/ourif.toml and run with make
-sweep-offset and make sweep-reject, because their 72 whole-core runs need
-far more CPU than CI has. The codes are compared with the ideal H(z) applied to the input at the actual
+sweep-offset, make sweep-reject and make sweep-power, because their 73
+whole-core runs need far more CPU than CI has, and the power deck, with the
+routed controller at transistor level, runs longer than CI's other runs
+together on its own core. The codes are compared with the ideal H(z) applied to the input at the actual
 sampling edges (the falling edges of PH1D in the same run), so every
 whole-core figure is independent of the bench's frame alignment.
 

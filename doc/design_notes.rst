@@ -646,3 +646,16 @@ met). The free-running counter, its falling-edge copy and the select decode
 with its buffering take about 150 uW of that. A cheaper controller needs
 more room between the selects and PH1D, that is a longer D, which changes
 the non-overlap cell and goes through a review of the architecture first.
+
+Routed select delays in the bridges
+-----------------------------------
+
+The cosimulated controller moves its outputs about 0.4 ns after each edge,
+while the routed driver lines take up to 1.65 ns at the slow Liberty corner.
+The gain bench was run once at ss_cold with the d_cosim delay raised from
+0.1 ns to 1.35 ns, so that every output crosses mid-rail about 1.65 ns after
+its edge (signoff sim on a copy of commit 7a4a3ba, 40.5 CPU-minutes). It read
+gain_match +1.748%, function_corners 1.604 LSB and test_offset_nominal
++0.078 LSB, the figures of the deck with 0.4 ns bridges (+1.75%, 1.60 LSB,
++0.08 LSB), so the SAR steps settle with the routed controller's slowest
+delays too. The decks keep 0.4 ns.

@@ -700,6 +700,23 @@ def held_frames(parameters, signal, folder, name, seed, frames=TONE_FRAMES):
     return split
 
 
+def dc_lines(parameters, folder, seed):
+    """DC gain and offset of each CDAC's held differential, from -AMPLITUDE and +AMPLITUDE."""
+    low = held_frames(parameters, lambda t: -AMPLITUDE, folder, f"dc_low_{seed}", seed)
+    high = held_frames(parameters, lambda t: AMPLITUDE, folder, f"dc_high_{seed}", seed)
+    return {cdac: dc_line(-AMPLITUDE, low[cdac].mean(), AMPLITUDE, high[cdac].mean()) for cdac in "AB"}
+
+
+def tone_attenuation_db(parameters, frequency, lines, folder, seed):
+    """Attenuation of each CDAC at the worst input phase, from a quadrature pair of tones."""
+    cosine = held_frames(parameters, lambda t: AMPLITUDE * math.cos(2 * math.pi * frequency * t),
+                         folder, "cosine", seed)
+    sine = held_frames(parameters, lambda t: AMPLITUDE * math.sin(2 * math.pi * frequency * t),
+                       folder, "sine", seed)
+    return {cdac: quadrature_attenuation_db(AMPLITUDE, *lines[cdac], cosine[cdac], sine[cdac])
+            for cdac in "AB"}
+
+
 def attenuation_figures(parameters, folder):
     """Worst attenuation in each band over the seeds, on the held differential before quantisation.
 
@@ -709,20 +726,12 @@ def attenuation_figures(parameters, folder):
     quiet = dict(parameters, ktc=0)
     worst = {}
     for seed in SEEDS:
-        low = held_frames(quiet, lambda t: -AMPLITUDE, folder, f"dc_low_{seed}", seed)
-        high = held_frames(quiet, lambda t: AMPLITUDE, folder, f"dc_high_{seed}", seed)
-        lines = {cdac: dc_line(-AMPLITUDE, low[cdac].mean(), AMPLITUDE, high[cdac].mean()) for cdac in "AB"}
+        lines = dc_lines(quiet, folder, seed)
         for figure, (start, stop) in BANDS.items():
             results = []
             for frequency in np.arange(start, stop + BAND_STEP / 2, BAND_STEP):
-                cosine = held_frames(quiet, lambda t: AMPLITUDE * math.cos(2 * math.pi * frequency * t),
-                                     folder, "cosine", seed)
-                sine = held_frames(quiet, lambda t: AMPLITUDE * math.sin(2 * math.pi * frequency * t),
-                                   folder, "sine", seed)
-                for cdac in "AB":
-                    gain, offset = lines[cdac]
-                    results.append((frequency, quadrature_attenuation_db(AMPLITUDE, gain, offset,
-                                                                         cosine[cdac], sine[cdac])))
+                results += [(frequency, value) for value in
+                            tone_attenuation_db(quiet, frequency, lines, folder, seed).values()]
             found = worst_attenuation(results)
             if figure not in worst or found[1] < worst[figure][1]:
                 worst[figure] = found

@@ -1,11 +1,9 @@
 import argparse
-import math
 import os
 
 import numpy as np
 
-from .model import (AMPLITUDE, SEEDS, ModelError, dc_line, held_frames, quadrature_attenuation_db,
-                    read_parameters)
+from .model import SEEDS, ModelError, dc_lines, read_parameters, tone_attenuation_db
 
 STEP = 0.25e6
 HIGHEST = 40e6
@@ -16,20 +14,10 @@ def response(parameters, folder, frequencies, seeds=SEEDS):
     quiet = dict(parameters, ktc=0)
     columns = {}
     for seed in seeds:
-        low = held_frames(quiet, lambda t: -AMPLITUDE, folder, "dc_low", seed)
-        high = held_frames(quiet, lambda t: AMPLITUDE, folder, "dc_high", seed)
-        lines = {cdac: dc_line(-AMPLITUDE, low[cdac].mean(), AMPLITUDE, high[cdac].mean()) for cdac in "AB"}
-        for cdac in "AB":
-            columns[f"seed{seed}_{cdac.lower()}"] = []
+        lines = dc_lines(quiet, folder, seed)
         for frequency in frequencies:
-            cosine = held_frames(quiet, lambda t: AMPLITUDE * math.cos(2 * math.pi * frequency * t),
-                                 folder, "cosine", seed)
-            sine = held_frames(quiet, lambda t: AMPLITUDE * math.sin(2 * math.pi * frequency * t),
-                               folder, "sine", seed)
-            for cdac in "AB":
-                gain, offset = lines[cdac]
-                columns[f"seed{seed}_{cdac.lower()}"].append(
-                    -quadrature_attenuation_db(AMPLITUDE, gain, offset, cosine[cdac], sine[cdac]))
+            for cdac, value in tone_attenuation_db(quiet, frequency, lines, folder, seed).items():
+                columns.setdefault(f"seed{seed}_{cdac.lower()}", []).append(-value)
     return columns
 
 

@@ -25,48 +25,28 @@ The design is described in [doc/architecture.rst](doc/architecture.rst), its rev
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME (`signoff run` on `signoff/ourif.toml` and `signoff/cdac_array.toml`), of commit a4772b4 (4393 s, with four runs of the offset sweep sharing the machine), except where a row says otherwise. The whole-core and block benches simulate the leaf schematics with the PDK's junction areas and estimated local wire loads, and the extracted netlist of the drawn array. The model rows have no figure yet. Everything that is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the same tables with its plots. Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME (`signoff run` on `signoff/ourif.toml` and `signoff/cdac_array.toml`) of commit 4d71343, the CI run below, except where a row names a sweep. That commit still ran the power deck inside CI; the commit after it moves that deck into the power sweep and changes documents, the pending list and the model's attenuation loop (a refactor). Transistor figures simulate the leaf schematics with the PDK's junction areas and estimated local wire loads, and the extracted netlist of the drawn array. Model figures run the real-number model with the parameters of block simulations of the same corner in the same run. Everything that is not met or not run is listed, with its reason, in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| function_typical | at most 3 LSB rms | 1.01 LSB (codes 90, 35, 37, 92, 90, 35, those of a reltol = 1e-4 reference run) | | | tone |
-| gain_match | within 3% | +1.83% | +1.75% | +1.96% | gain |
-| function_corners | at most 5 LSB | 1.60 LSB | 1.60 LSB | 2.08 LSB | gain |
-| power | at most 300 uW | 268.6 uW | | | power, controller as kit cells, with 100 pF of bench supply decoupling |
-| rejection_5mhz | at least 24 dB | 30.1 dB (36.1 dB at phases 90 and 135) | 30.1 dB | 30.1 dB (36.1 dB at phases 90 and 135) | reject5m, not in CI: `make sweep-reject` on commit 45ca312 (extracted array); the bench reads at most 36.1 dB, where no code moves, and 30.1 dB where one code moved; that sweep ran the deck at reltol = 2e-3, and at 5e-3, as the deck runs now, ff_hot at phase 0 gave the same codes |
-| offset | at most 1 LSB | -0.62 LSB (\|mean\| + 3 sigma of 20 samples, met) | -0.50 LSB over 8 of the 20 samples (the sweep was stopped there) | -0.76 LSB over 8 samples | offset, not in CI: sweep on commit 087e3c0, samples below |
-| offset_stretch | at most 0.5 LSB (stretch) | -0.62 LSB, missed | -0.50 LSB over 8 samples | -0.76 LSB over 8 samples | offset (sweep) |
-| attenuation_9_11mhz, attenuation_4_6mhz, sndr_test_mode, model_agreement | | model not built | | | |
-| logic_reset | 0 unknown outputs | 0 | | | Icarus, RTL and gates |
-| logic_bench, flow rows | | not built | | | |
+| rejection_5mhz | at least 24 dB | 30.1 dB | 30.1 dB | 30.1 dB | transistors, extracted array, worst of four phases; reject5m sweep on commit 45ca312, before the controller's restructure, not in CI |
+| gain_match | within 3% | +1.83% | +1.75% | +1.96% | transistors, gain bench, CI run |
+| function_corners | at most 5 LSB | 1.60 LSB | 1.60 LSB | 2.08 LSB | transistors, gain bench, CI run |
+| offset | at most 1 LSB | 0.62 LSB | 0.50 LSB (8 samples) | 0.76 LSB (8 samples) | transistors, offset sweep on commit 087e3c0, before the controller's restructure, not in CI |
+| offset_stretch | at most 0.5 LSB (stretch) | 0.62 LSB, missed | 0.50 LSB (8 samples) | 0.76 LSB (8 samples), missed | the same sweep |
+| power | at most 300 uW | not measured, expected near 350 uW | | | transistors with the routed controller; power sweep outside CI, see below |
+| function_typical | at most 3 LSB | 1.01 LSB | | | transistors, tone bench, CI run |
+| attenuation_9_11mhz | at least 31 dB | 34.18 dB | 34.27 dB | 34.08 dB | model, extracted ratios, five mismatch seeds, CI run |
+| attenuation_4_6mhz | at least 21 dB | 22.62 dB | 22.63 dB | 22.62 dB | model, CI run |
+| sndr_test_mode | at least 40 dB | 43.72 dB | 43.66 dB | 43.51 dB | model, 512 coherent codes, CI run |
+| model_agreement | at most 0.5 LSB | 0.65 LSB, missed | 1.00 LSB, missed | 1.12 LSB, missed | model against transistors, agree bench, CI run |
+| logic_bench | 0 failures | 0 of 127 checks | | | controller around the ideal model, CI run |
+| logic_reset | 0 unknown outputs | 0 | | | Icarus, RTL and routed gates, CI run |
+| flow_route | 0 violations | 0 | | | stock OpenROAD flow, CI run |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | +0.401 ns, +0.313 ns | | | routed, slow Liberty (ss, 1.08 V, 125 C), 5% derate |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | +0.028 ns, +0.131 ns | | | routed, fast Liberty (ff, 1.32 V, -40 C), 5% derate |
 
-Offset samples in LSB, test mode on the whole core, each bisected to a 0.125 LSB bracket whose both codes were simulated (`signoff sim sweeps/ourif.toml offset --corner tt -j 4`, the same with `--corner ss_cold`, and `--corner ff_hot --samples 8 -j 8`, commit 087e3c0, gear at reltol = 2e-3, extracted array). Every run took 8.5 frames and about 27 CPU-minutes. The ss_cold sweep was stopped after its eighth sample to leave the machine to CI, and ff_hot was run for 8 samples in the time that was left.
-
-| Sample | tt, A | tt, B | ss_cold, A | ss_cold, B | ff_hot, A | ff_hot, B |
-|---|---|---|---|---|---|---|
-| 1 | +0.3125 | +0.3125 | +0.1875 | +0.1875 | +0.3125 | +0.3125 |
-| 2 | +0.0625 | -0.1875 | -0.0625 | -0.0625 | +0.1875 | -0.0625 |
-| 3 | -0.0625 | -0.1875 | -0.1875 | -0.1875 | -0.0625 | -0.0625 |
-| 4 | -0.1875 | -0.0625 | -0.1875 | -0.0625 | -0.1875 | -0.0625 |
-| 5 | -0.0625 | -0.1875 | -0.0625 | -0.0625 | -0.1875 | -0.1875 |
-| 6 | -0.0625 | -0.1875 | -0.0625 | -0.1875 | -0.0625 | -0.3125 |
-| 7 | +0.0625 | +0.0625 | +0.0625 | +0.0625 | +0.0625 | -0.0625 |
-| 8 | -0.1875 | -0.3125 | -0.1875 | -0.1875 | -0.3125 | -0.3125 |
-| 9 | -0.0625 | -0.0625 | not run | not run | not run | not run |
-| 10 | +0.1875 | +0.0625 | not run | not run | not run | not run |
-| 11 | -0.0625 | -0.0625 | not run | not run | not run | not run |
-| 12 | +0.1875 | +0.1875 | not run | not run | not run | not run |
-| 13 | -0.0625 | -0.0625 | not run | not run | not run | not run |
-| 14 | +0.1875 | +0.1875 | not run | not run | not run | not run |
-| 15 | -0.0625 | -0.1875 | not run | not run | not run | not run |
-| 16 | +0.0625 | -0.1875 | not run | not run | not run | not run |
-| 17 | -0.3125 | -0.0625 | not run | not run | not run | not run |
-| 18 | -0.0625 | -0.0625 | not run | not run | not run | not run |
-| 19 | +0.0625 | +0.1875 | not run | not run | not run | not run |
-| 20 | -0.1875 | -0.1875 | not run | not run | not run | not run |
-| \|mean\| + 3 sigma of the signed worst of A and B | -0.620 | | -0.500 (8 samples) | | -0.757 (8 samples) | |
-
-Rows of the project's own:
+Rows of the project's own, all from the CI run:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -79,11 +59,17 @@ Rows of the project's own:
 | neighbour_kick | at most 0.1 LSB | 0.011 LSB | 0.013 LSB | 0.006 LSB | kick |
 | comparator_decision | at most 2 ns | 1.37 ns | 1.74 ns | 1.28 ns | comparator |
 | comparator_input_kick | at most 100 mV above VDD | 49 mV | 56 mV | 1 mV | comparator |
-| frontend_offset | at most 1 LSB, \|mean\| + 3 sigma of 20 samples | 0.53 LSB (CI of 4264d9e; the bench is unchanged) | 0.43 LSB (same) | 0.64 LSB | frontend |
+| frontend_offset | at most 1 LSB, \|mean\| + 3 sigma of 20 samples | 0.53 LSB | 0.43 LSB | 0.64 LSB | frontend |
 | test_offset_nominal | within 0.5 LSB | +0.30 LSB | +0.08 LSB | +0.40 LSB | gain |
-| fullscale_leakage | at most 1.5 LSB | | | 1.0 LSB at 1.14 V | fullscale |
+| fullscale_leakage | at most 1.5 LSB | | | FULLSCALE at 1.14 V | fullscale |
+| ph1d_margin_slow | at least 0 ns | +0.509 ns | | | flow, against D - 0.5 ns, D = 2.62 ns |
+| ph1d_margin_fast | at least 0 ns | +0.028 ns | | | flow, against D - 0.5 ns, D = 1.20 ns |
+
+The model bench also prints its block parameters (CI run): D of 1.73, 1.85 and 1.69 ns, an extracted C_H,total / C_bank,total of 2.007 to 2.048, a sampling-gate gain term of +1.42%, +1.00% and +1.86%, a nominal comparator offset of -0.06, +0.06 and +0.06 LSB, comparator noise of 139, 114 and 162 uV and kT/C at the output of 22, 20 and 41 uV at tt, ss_cold and ff_hot. Both noise figures are estimates from .noise, because ngspice has no periodic noise analysis.
 
 The block rows were also run once at nine crossed corners (slow and fast MOS at the other temperature and supply, skewed MOS, passives against transistors) with `make crossings`, outside CI, on commit 45ca312 (wider share gates, re-centred trim). Every row holds there; the results and the comparator change that they led to are in [doc/crossings.rst](doc/crossings.rst).
+
+Offset samples in LSB, test mode on the whole core, each bisected to a 0.125 LSB bracket whose both codes were simulated (`signoff sim sweeps/ourif.toml offset --corner tt -j 4`, the same with `--corner ss_cold`, and `--corner ff_hot --samples 8 -j 8`, commit 087e3c0, gear at reltol = 2e-3, extracted array), are in `doc/data/offset_samples.csv`. Every run took 8.5 frames and about 27 CPU-minutes. The ss_cold sweep was stopped after its eighth sample, and ff_hot was run for 8 samples. |mean| + 3 sigma of the signed worst of A and B is -0.620 LSB at tt, -0.500 LSB over the 8 ss_cold samples and -0.757 LSB over the 8 ff_hot samples.
 
 ## Drawn array
 
@@ -95,14 +81,14 @@ The image is made by `scripts/layout_png.py` from the built GDS (`make layout-pn
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| history_ratio (worst deviation of C_H,total / C_bank,total from 2) | at most 3% | 1.53% | 2.55% | 0.86% | extracted array in its half |
-| history_ratio_mismatch (20 fixed-seed samples, every sample) | at most 3% | 1.48% to 1.67% | | | same, tt only |
+| history_ratio (worst deviation of C_H,total / C_bank,total from 2) | at most 3% | 0.72% | 1.57% | 1.47% | extracted array in its half |
+| history_ratio_mismatch (20 fixed-seed samples, every sample) | at most 3% | 0.63% to 0.80% | | | same, tt only |
 | twin_coupling (to the other CDAC's nodes and top plate, over the node) | at most 0.3% | 0.107% | 0.101% | 0.115% | extracted array alone |
 | twin_coupling_unit | at most 78 aF | 54.4 aF | 54.4 aF | 54.4 aF | extracted array alone |
 
 DRC finds no error, LVS matches, and the planted layout fault (a TopMetal1 strap cut short, `tests/faults/top_strap_cut.patch`) fails LVS. A second layout fault, the via from the trim to the CHB spine left out (`tests/faults/trim_tab_open.patch`), is caught by history_ratio_low in the whole-core configuration.
 
-The units bench prints the table that the real-number model will take: every node's capacitance, each bank's and CH's total with every other port held, and their ratio. At tt the extracted array alone gives (`signoff run signoff/cdac_array.toml`, extracted layout):
+The units bench prints every node's capacitance, each bank's and CH's total with every other port held, and their ratio. The model bench measures its own capacitances of the extracted array in its half with the slot cells, at each corner. At tt the extracted array alone gives (clean-clone CI run of commit 4d71343, `signoff run signoff/cdac_array.toml`, extracted layout):
 
 | Quantity | Figure |
 |---|---|
