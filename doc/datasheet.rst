@@ -75,8 +75,10 @@ offset                  at most 1 LSB          0.62 LSB     0.50 LSB     0.76 LS
 offset_stretch          at most 0.5 LSB        0.62 LSB,    0.50 LSB     0.76 LSB,    the same sweep; printed, gates
                         (stretch)              missed       (8 samples)  missed       nothing
 power                   at most 300 uW         not measured                           transistors with the routed
-                                               (expected                              controller; power sweep, outside CI
-                                               near 350 uW)                           (see below)
+                                               (time step                             controller, CI run: time step too
+                                               too small),                            small at 297.5 ns of 410; now the
+                                               expected                               power sweep outside CI
+                                               near 350 uW
 function_typical        at most 3 LSB          1.01 LSB                               transistors, tone bench, CI run
 attenuation_9_11mhz     at least 31 dB         34.18 dB     34.27 dB     34.08 dB     model, extracted ratios, five
                                                                                       mismatch seeds, CI run
@@ -115,7 +117,7 @@ comparator_input_kick   at most 100 mV         49 mV        56 mV        1 mV   
 frontend_offset         at most 1 LSB          0.53 LSB     0.43 LSB     0.64 LSB     transistors, front end, 20 samples,
                                                                                       \|mean\| + 3 sigma
 test_offset_nominal     within 0.5 LSB         +0.30 LSB    +0.08 LSB    +0.40 LSB    transistors, gain bench
-fullscale_leakage       at most 1.5 LSB                                  FULLSCALE    transistors, ff_hot at 1.14 V
+fullscale_leakage       at most 1.5 LSB                                  1.0 LSB      transistors, ff_hot at 1.14 V
 ph1d_margin_slow        at least 0 ns          +0.509 ns                              routed, slow Liberty, against
                                                                                       D - 0.5 ns (D = 2.62 ns)
 ph1d_margin_fast        at least 0 ns          +0.028 ns                              routed, fast Liberty, against
@@ -144,9 +146,10 @@ kT/C at the output (estimate, .noise)   22 uV        20 uV        41 uV
 
 Not met or not run in CI, each with its reason in signoff/pending:
 model_agreement (the model misses a gain of 1.7% to 3.1% that the
-transistors show), power (the routed controller's deck is a sweep, and the
-row is expected near 350 uW), rejection_5mhz and offset (sweeps whose last
-runs predate the controller's restructure).
+transistors show), power (the deck with the routed controller stops on a
+time step too small at its supply node, is now a sweep, and the row is
+expected near 350 uW), rejection_5mhz and offset (sweeps whose last runs
+predate the controller's restructure).
 
 Figures
 -------

@@ -659,3 +659,16 @@ gain_match +1.748%, function_corners 1.604 LSB and test_offset_nominal
 +0.078 LSB, the figures of the deck with 0.4 ns bridges (+1.75%, 1.60 LSB,
 +0.08 LSB), so the SAR steps settle with the routed controller's slowest
 delays too. The decks keep 0.4 ns.
+
+Power deck with the routed controller
+-------------------------------------
+
+With the flow's netlist (about 4,200 transistors against 3,172 before) the
+power deck stopped again with a time step too small at the supply node:
+at 310 ns of 410 with the first routed netlist (trapezoidal, 100 pF, 62
+CPU-minutes), at 297.5 ns with the present one in the clean-clone CI run of
+4d71343, and at 32 ns with gear integration. Its run also became the longest
+of CI, so the deck is now the sweep make sweep-power and the row stays open.
+With 1 nF of bench decoupling instead of 100 pF the present netlist stopped
+at 385 ns (signoff sim on a copy of 4d71343, trapezoidal at 1e-3), so more
+decoupling alone does not mend it.

@@ -25,7 +25,7 @@ The design is described in [doc/architecture.rst](doc/architecture.rst), its rev
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the same tables with its plots. Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME (`signoff run` on `signoff/ourif.toml` and `signoff/cdac_array.toml`) of commit 4d71343, the CI run below, except where a row names a sweep. That commit still ran the power deck inside CI; the commit after it moves that deck into the power sweep and changes documents, the pending list and the model's attenuation loop (a refactor). Transistor figures simulate the leaf schematics with the PDK's junction areas and estimated local wire loads, and the extracted netlist of the drawn array. Model figures run the real-number model with the parameters of block simulations of the same corner in the same run. Everything that is not met or not run is listed, with its reason, in `signoff/pending`, which CI prints.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the same tables with its plots. Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME (`signoff run` on `signoff/ourif.toml` and `signoff/cdac_array.toml`) of commit 4d71343, the CI run below, except where a row names a sweep. That commit still ran the power deck inside CI. The commits after it move that deck into the power sweep, add the fault driver_width_typo beside the missed share_gate_minimum, and change documents, the pending list and the model's attenuation loop (a refactor whose figures at tt equal the CI run's). Transistor figures simulate the leaf schematics with the PDK's junction areas and estimated local wire loads, and the extracted netlist of the drawn array. Model figures run the real-number model with the parameters of block simulations of the same corner in the same run. Everything that is not met or not run is listed, with its reason, in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the same tables wit
 | function_corners | at most 5 LSB | 1.60 LSB | 1.60 LSB | 2.08 LSB | transistors, gain bench, CI run |
 | offset | at most 1 LSB | 0.62 LSB | 0.50 LSB (8 samples) | 0.76 LSB (8 samples) | transistors, offset sweep on commit 087e3c0, before the controller's restructure, not in CI |
 | offset_stretch | at most 0.5 LSB (stretch) | 0.62 LSB, missed | 0.50 LSB (8 samples) | 0.76 LSB (8 samples), missed | the same sweep |
-| power | at most 300 uW | not measured, expected near 350 uW | | | transistors with the routed controller; power sweep outside CI, see below |
+| power | at most 300 uW | not measured: time step too small at 297.5 ns of 410; expected near 350 uW | | | transistors with the routed controller, CI run; now the power sweep outside CI, see below |
 | function_typical | at most 3 LSB | 1.01 LSB | | | transistors, tone bench, CI run |
 | attenuation_9_11mhz | at least 31 dB | 34.18 dB | 34.27 dB | 34.08 dB | model, extracted ratios, five mismatch seeds, CI run |
 | attenuation_4_6mhz | at least 21 dB | 22.62 dB | 22.63 dB | 22.62 dB | model, CI run |
@@ -61,7 +61,7 @@ Rows of the project's own, all from the CI run:
 | comparator_input_kick | at most 100 mV above VDD | 49 mV | 56 mV | 1 mV | comparator |
 | frontend_offset | at most 1 LSB, \|mean\| + 3 sigma of 20 samples | 0.53 LSB | 0.43 LSB | 0.64 LSB | frontend |
 | test_offset_nominal | within 0.5 LSB | +0.30 LSB | +0.08 LSB | +0.40 LSB | gain |
-| fullscale_leakage | at most 1.5 LSB | | | FULLSCALE at 1.14 V | fullscale |
+| fullscale_leakage | at most 1.5 LSB | | | 1.0 LSB at 1.14 V | fullscale |
 | ph1d_margin_slow | at least 0 ns | +0.509 ns | | | flow, against D - 0.5 ns, D = 2.62 ns |
 | ph1d_margin_fast | at least 0 ns | +0.028 ns | | | flow, against D - 0.5 ns, D = 1.20 ns |
 
@@ -70,6 +70,19 @@ The model bench also prints its block parameters (CI run): D of 1.73, 1.85 and 1
 The block rows were also run once at nine crossed corners (slow and fast MOS at the other temperature and supply, skewed MOS, passives against transistors) with `make crossings`, outside CI, on commit 45ca312 (wider share gates, re-centred trim). Every row holds there; the results and the comparator change that they led to are in [doc/crossings.rst](doc/crossings.rst).
 
 Offset samples in LSB, test mode on the whole core, each bisected to a 0.125 LSB bracket whose both codes were simulated (`signoff sim sweeps/ourif.toml offset --corner tt -j 4`, the same with `--corner ss_cold`, and `--corner ff_hot --samples 8 -j 8`, commit 087e3c0, gear at reltol = 2e-3, extracted array), are in `doc/data/offset_samples.csv`. Every run took 8.5 frames and about 27 CPU-minutes. The ss_cold sweep was stopped after its eighth sample, and ff_hot was run for 8 samples. |mean| + 3 sigma of the signed worst of A and B is -0.620 LSB at tt, -0.500 LSB over the 8 ss_cold samples and -0.757 LSB over the 8 ff_hot samples.
+
+Planted faults, each a patch that `signoff run` applies to a copy:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| share_gate_phase | the 4-unit share gate's PMOS takes HG instead of HGB | share_residual |
+| driver_width_typo | the 4-unit slot cell's pull-down driver typed 60u wide instead of 0.6u | attenuation_4_6mhz, a model row (19.0, 19.2 and 18.6 dB at tt, ss_cold and ff_hot, signoff sim on a copy) |
+| share_gate_minimum | the 4-unit share gate left at the symbol's 0.15/0.13 um | missed, listed in `signoff/pending` |
+| trim_tab_open | the via from the trim to the CHB spine left out (layout) | history_ratio_low |
+| top_strap_cut | a TopMetal1 strap cut short (layout) | LVS of signoff/cdac_array.toml |
+| test_hold_late | the test-mode HOLD select one clock late (logic) | the controller testbench |
+
+The logic bench also catches four slips planted by the tests (a select one clock late, A and B iso switches swapped, two output bits swapped, DVALID one frame early).
 
 ## Drawn array
 
@@ -115,32 +128,36 @@ The project needs these tools, which come with the machine image: the PDK in `$P
 
 ## CI time
 
-The machine has 8 cores (`nproc` gives 8), and `signoff run` spreads the runs over them. Every whole-core run is a transient of the full core (about 900 PSP transistors, the extracted array, the controller through 192 bridges) with gear integration at reltol = 5e-3; the power deck, whose controller is kit cells, uses trapezoidal integration at 1e-3. The table gives each run's CPU time in the clean-clone run of commit a4772b4, read from `ps` every 20 s while it ran. Every run is one ngspice thread. Four runs of the offset sweep shared the machine for the whole run, so its wall time (4393 s, 73 minutes) is longer than CI alone takes.
+The machine has 8 cores (`nproc` gives 8), and `signoff run` spreads the runs over them. Every whole-core run is a transient of the full core (about 900 PSP transistors, the extracted array, the controller through 192 bridges) with gear integration at reltol = 5e-3. The table gives each run's CPU time in the clean-clone run of commit 4d71343, read from `ps` every 20 s while it ran. Every run is one ngspice thread. Two trials of the power deck (sweep-power) shared the machine for the first hour of that run.
 
-| Bench | Runs in CI | CPU a run |
+| Stage or bench | Runs in CI | CPU a run |
 |---|---|---|
-| power | 1 | 58.5 min |
-| gain | 3 | 44.1 to 48.6 min |
-| tone | 1 | 30.2 min |
-| fullscale | 1 | 19.8 min |
-| frontend | 60 samples (one search each) | 0.3 to 0.8 min, 29.9 min in all |
-| kick | 3 | 2.8 to 3.6 min |
-| phase_margin | 3 | 0.6 to 0.8 min |
-| ratio, share, comparator, logic_reset | 3, 3, 3, 1 | under 0.3 min |
-| faults (share bench, ratio bench with the layout rebuilt, controller testbench) | 3 | 36 s in all |
-| signoff/cdac_array.toml whole (DRC, LVS, extraction, benches, fault) | 1 | about 40 s |
+| `make all` (netlists, layout, controller through the flow on 3 cores, model under Verilator) | 1 | about 7 min wall, 5.8 CPU-min in OpenROAD |
+| `make test` | 156 tests | 144 s wall |
+| agree | 3 | 37.0 to 40.3 min, the model's block runs under 1.5 min of it |
+| gain | 3 | 36.7 to 40.0 min |
+| tone | 1 | 25.3 min |
+| fullscale | 1 | 16.8 min |
+| frontend | 60 samples (one search each) | under 0.5 min, 21.3 min in all |
+| kick | 3 | 2.2 to 3.3 min |
+| model | 3 | 1.0 to 1.5 min of block runs, 0.8 min of model runs in all |
+| phase_margin | 3 | 0.6 to 0.7 min |
+| ratio, share, comparator, flow, logic_bench, logic_reset | 3, 3, 3, 1, 1, 1 | under 0.3 min |
+| faults (share bench, model bench, ratio bench with the layout rebuilt, controller testbench) | 4 | 340 s wall in all |
+| signoff/cdac_array.toml whole (DRC, LVS, extraction, benches, fault) | 1 | about 1 min |
 
-The runs add up to about 290 CPU-minutes. The power run is the longest, so CI alone should take a little over an hour; that was not measured on an idle machine. It is above the specification's 30-minute aim.
+Without the power deck, which the commit after 4d71343 moves to a sweep, the runs add up to about 330 CPU-minutes, and the longest single runs are the agree and gain runs at about 40 minutes. The run of 4d71343, with its power deck inside CI, took 4,745 s (79 minutes) and exited 1, because the fault share_gate_minimum was not caught (now a listed miss, with a new fault beside it); its power deck stopped on a time step too small after 55.2 CPU-minutes. The commit after it was not run through a whole clean-clone CI. The 30-minute aim of the specification is not reachable with whole-core transients of this cost.
 
-Two sweeps of the specification's rows and the crossed corners run outside CI:
+Three sweeps of the specification's rows and the crossed corners run outside CI:
 
 | Sweep | Command | Runs | CPU a run | In all | Last run |
 |---|---|---|---|---|---|
 | 5 MHz rejection | `make sweep-reject` | 12 (4 phases, 3 corners) | 42 to 48 min at 2e-3 | 8.0 CPU-hours, 92 min on 6 cores | commit 45ca312, all 12 runs met the row |
 | offset | `make sweep-offset` | 60 (20 samples, 3 corners) | 27 min (8.5 frames of bisection) | about 27 CPU-hours | tt, all 20 samples, ss_cold and ff_hot, 8 samples each, on commit 087e3c0 |
+| power | `make sweep-power` | 1 (tt) | over 60 min | | commit 4d71343: stopped on a time step too small at the supply node (297.5 ns with 100 pF, 385 ns with 1 nF, 32 ns with gear) |
 | crossed corners | `make crossings` | 45 block runs | 2 s to 3 min | 2,492 CPU-s | commit 45ca312, every row met |
 
-With the decks at 5e-3 the twelve rejection runs would take about 30 CPU-minutes each, the tone deck's cost, since both are 11.8 frames long: about 650 CPU-minutes with the CI rows, where 75 minutes on 8 cores give 600, so the rejection runs stay in the sweep. Each rejection run spends 6.6 of its 11.8 frames waiting for DVALID while CH settles after reset; CH is not preset at reset, and a preset is the next lever on every whole-core bench. The levers tried, each in the design notes: looser tolerances (gear at 5e-3: 28% fewer iterations and the reference codes, adopted; 1e-2 stopped on time steps), trapezoidal integration (30% fewer iterations, but a time step too small at ff_hot; damped with xmu = 0.4 the gain deck still stopped at ff_hot), Verilator in place of Icarus (the same time points), the split of the controller's delay between its bridges (under 2%), and a gain bench that starts in filter mode (11% shorter, but a time step too small at ss_cold and test_offset_nominal over its limit at ff_hot). Earlier: trtol, itl4, abstol and vntol (no change), a digital clock into the controller (no change) and KLU (5%). A reference run of the tone deck at tt with gear and reltol = 1e-4 (uic from an operating point at 2e-3, 6,160 CPU-s) gave the same six codes as the CI deck at 2e-3 and at 5e-3.
+With the decks at 5e-3 the twelve rejection runs would take about 25 to 30 CPU-minutes each, the tone deck's cost, since both are 11.8 frames long: about 650 CPU-minutes with the CI rows, where 75 minutes on 8 cores give 600, so the rejection runs stay in the sweep. Each rejection run spends 6.6 of its 11.8 frames waiting for DVALID while CH settles after reset, and the agree runs spend 5 of their 17.7 frames the same way; CH is not preset at reset, and a preset is the next lever on every whole-core bench. The levers tried, each in the design notes: looser tolerances (gear at 5e-3: 28% fewer iterations and the reference codes, adopted; 1e-2 stopped on time steps), trapezoidal integration (30% fewer iterations, but a time step too small at ff_hot; damped with xmu = 0.4 the gain deck still stopped at ff_hot), Verilator in place of Icarus (the same time points), the split of the controller's delay between its bridges (under 2%), and a gain bench that starts in filter mode (11% shorter, but a time step too small at ss_cold and test_offset_nominal over its limit at ff_hot). Earlier: trtol, itl4, abstol and vntol (no change), a digital clock into the controller (no change) and KLU (5%). A reference run of the tone deck at tt with gear and reltol = 1e-4 (uic from an operating point at 2e-3, 6,160 CPU-s) gave the same six codes as the CI deck at 2e-3 and at 5e-3.
 
 ## Layout of the repository
 
