@@ -672,3 +672,18 @@ of CI, so the deck is now the sweep make sweep-power and the row stays open.
 With 1 nF of bench decoupling instead of 100 pF the present netlist stopped
 at 385 ns (signoff sim on a copy of 4d71343, trapezoidal at 1e-3), so more
 decoupling alone does not mend it.
+
+Unsized share gate no longer caught by the model
+------------------------------------------------
+
+The fault share_gate_minimum (the 4-unit share gate left at 0.15/0.13 um)
+took the model's 4 to 6 MHz attenuation at ss_cold to 19.80 dB while the
+model had only the residual of the share (signoff sim on a copy of 7a4a3ba).
+After the model took the share-gate charge at two levels and the charge that
+the gates hold, the clean-clone CI run of 4d71343 read 23.46 dB with the
+same fault, a rise, and the fault was not caught. Those charges come from
+the share deck, whose share does not settle with this gate, so the model's
+treatment of an unsettled share is now in question. The fault stays in as a
+listed miss, and a slip that moves the model's capacitances (the pull-down
+driver typed 60u wide, 19.0 to 19.2 dB at the three corners) was added
+beside it.
