@@ -348,53 +348,53 @@ the front end with bench selects. Inputs come through 1 kohm per side,
 CLK through 50 ohm with 100 ps edges, VREF through 10 ohm and VDD through
 1 ohm.
 
-============================= ============ ========================================================
-Row                           Bench        Stimulus
-============================= ============ ========================================================
-rejection_5mhz                reject5m     DC reference (codes of frames 5 and 6), then a
-                                           full-scale 5 MHz tone from frame 7 at phase 0, 45, 90
-                                           or 135 degrees (codes of frames 9 and 10); long sweep
-gain_match, function_corners  gain         test mode from reset, then filter mode, each a ramp
-                                           from -43.75 to +43.75 LSB at 17.5 LSB a frame (a
-                                           half-integer step, so quantisation errors alternate)
-offset, offset_stretch        offset       test mode, a tester sets A's level in even frames and
-                                           B's in odd frames; the code at zero input names the
-                                           1 LSB bin of the step, three halvings reach 0.125 LSB,
-                                           and an end of the bracket no code has confirmed is
-                                           simulated; long sweep
-function_typical              tone         1.25 MHz at 0.9 of full scale in filter mode, six codes;
-                                           prints the range of CMPP and CMPN
-power                         power        the same tone, the routed controller as kit cells, two
-                                           frames, averaged over the second; long sweep
-fullscale_leakage             fullscale    test mode at +60.5 and -60.5 LSB, ff_hot at 1.14 V
-neighbour_kick                kick         one half, slot 1 joining 6.25 ns before slot 0's edge
-history_ratio_low, _high      ratio        AC capacitance of the CH bus and of each bank
-share_residual                share        one bank into CH at five CH levels, two of them ending
-                                           near 0.6 V
-select_margin_en, _hold,      phase_margin phase_gen with bench selects TQ after each edge
+=============================== ============ ========================================================
+Row                             Bench        Stimulus
+=============================== ============ ========================================================
+rejection_5mhz                  reject5m     DC reference (codes of frames 5 and 6), then a
+                                             full-scale 5 MHz tone from frame 7 at phase 0, 45, 90
+                                             or 135 degrees (codes of frames 9 and 10); long sweep
+gain_match, function_corners    gain         test mode from reset, then filter mode, each a ramp
+                                             from -43.75 to +43.75 LSB at 17.5 LSB a frame (a
+                                             half-integer step, so quantisation errors alternate)
+offset, offset_stretch          offset       test mode, a tester sets A's level in even frames and
+                                             B's in odd frames; the code at zero input names the
+                                             1 LSB bin of the step, three halvings reach 0.125 LSB,
+                                             and an end of the bracket no code has confirmed is
+                                             simulated; long sweep
+function_typical                tone         1.25 MHz at 0.9 of full scale in filter mode, six codes;
+                                             prints the range of CMPP and CMPN
+power                           power        the same tone, the routed controller as kit cells, two
+                                             frames, averaged over the second; long sweep
+fullscale_leakage               fullscale    test mode at +60.5 and -60.5 LSB, ff_hot at 1.14 V
+neighbour_kick                  kick         one half, slot 1 joining 6.25 ns before slot 0's edge
+history_ratio_low, _high        ratio        AC capacitance of the CH bus and of each bank
+share_residual                  share        one bank into CH at five CH levels, two of them ending
+                                             near 0.6 V
+select_margin_en, _hold,        phase_margin phase_gen with bench selects TQ after each edge
 top_before_share, phase_glitch
-comparator_decision           comparator   +1 and -1 mV on the top plates at 0.9 V common mode,
-                                           through the iso switches with the idle CDAC's open one
-                                           beside them, PH2 from the non-overlap cell
-frontend_offset               frontend     the same front end in a conversion, bisected to a
-                                           0.125 LSB bracket, 20 mismatch samples
-logic_reset                   logic_reset  the controller's reset test in Icarus, RTL and gates
-attenuation_9_11mhz,          model        block simulations of the corner, then the model: a
-attenuation_4_6mhz,                        quadrature pair of 0.9 V tones at 0.1 MHz steps through
-sndr_test_mode                             each band, five mismatch seeds; 512 test-mode codes of
-                                           a 0.95 V tone, 53 cycles in the record
-model_agreement               agree        filter mode from reset, eight DC levels (-36.5, -8.5,
-                                           +8.5, +44.5, -20.5, +30.5, -52.5, +56.5 LSB) changed
-                                           1.5 ns after the CLK rise of clocks 75, 98, 122, 143,
-                                           166, 180 and 225; codes of frames 5 to 16 against the
-                                           model's on the same input, with the corner's block
-                                           parameters and no noise or mismatch
-logic_bench                   logic_bench  the controller around the model with ideal parameters,
-                                           inputs stepped every third clock, codes against the
-                                           ideal H(z) and DVALID against the documented frame
-flow_route, flow_setup_*,     flow         the routed controller retimed alone at the slow, fast
-flow_hold_*, ph1d_margin_*                 and typical Liberty corners with a 5% derate
-============================= ============ ========================================================
+comparator_decision             comparator   +1 and -1 mV on the top plates at 0.9 V common mode,
+                                             through the iso switches with the idle CDAC's open one
+                                             beside them, PH2 from the non-overlap cell
+frontend_offset                 frontend     the same front end in a conversion, bisected to a
+                                             0.125 LSB bracket, 20 mismatch samples
+logic_reset                     logic_reset  the controller's reset test in Icarus, RTL and gates
+attenuation_9_11mhz,            model        block simulations of the corner, then the model: a
+attenuation_4_6mhz,                          quadrature pair of 0.9 V tones at 0.1 MHz steps through
+sndr_test_mode                               each band, five mismatch seeds; 512 test-mode codes of
+                                             a 0.95 V tone, 53 cycles in the record
+model_agreement                 agree        filter mode from reset, eight DC levels (-36.5, -8.5,
+                                             +8.5, +44.5, -20.5, +30.5, -52.5, +56.5 LSB) changed
+                                             1.5 ns after the CLK rise of clocks 75, 98, 122, 143,
+                                             166, 180 and 225; codes of frames 5 to 16 against the
+                                             model's on the same input, with the corner's block
+                                             parameters and no noise or mismatch
+logic_bench                     logic_bench  the controller around the model with ideal parameters,
+                                             inputs stepped every third clock, codes against the
+                                             ideal H(z) and DVALID against the documented frame
+flow_route, flow_setup_*,       flow         the routed controller retimed alone at the slow, fast
+flow_hold_*, ph1d_margin_*                   and typical Liberty corners with a 5% derate
+=============================== ============ ========================================================
 
 The long sweeps are configured in sweeps/ourif.toml and run with make
 sweep-offset, make sweep-reject and make sweep-power, because their 73

@@ -218,7 +218,7 @@ every bit.
 Comparator offset from the latch NMOS
 -------------------------------------
 
-The front-end offset at ff_hot came out at 1.03 LSB (|mean| + 3 sigma of 20
+The front-end offset at ff_hot came out at 1.03 LSB (\|mean\| + 3 sigma of 20
 samples, sigma 4.8 mV at the comparator), over the 1 LSB limit. With the
 comparator's mismatch switched off, the iso and top switches, the array and
 the non-overlap cell left 0.30 LSB, so the comparator carried most of it.
@@ -460,7 +460,7 @@ Offset sweep above the budget at tt
 -----------------------------------
 
 The tt corner of the offset sweep (20 samples, commit 087e3c0) reads
-|mean| + 3 sigma = -0.620 LSB: the 1 LSB row is met, the 0.5 LSB stretch is
+\|mean\| + 3 sigma = -0.620 LSB: the 1 LSB row is met, the 0.5 LSB stretch is
 missed, and the figure is 0.06 LSB above the plan's budget of 0.56 LSB. A
 and B alone give 0.47 and 0.55 LSB; the row takes the signed worst of the
 two in every sample, which widens the spread. The eight ss_cold samples give
