@@ -157,7 +157,7 @@ Three sweeps of the specification's rows and the crossed corners run outside CI:
 | power | `make sweep-power` | 1 (tt) | over 60 min | | commit 4d71343: stopped on a time step too small at the supply node (297.5 ns with 100 pF, 385 ns with 1 nF, 32 ns with gear) |
 | crossed corners | `make crossings` | 45 block runs | 2 s to 3 min | 2,492 CPU-s | commit 45ca312, every row met |
 
-With the decks at 5e-3 the twelve rejection runs would take about 25 to 30 CPU-minutes each, the tone deck's cost, since both are 11.8 frames long: about 650 CPU-minutes with the CI rows, where 75 minutes on 8 cores give 600, so the rejection runs stay in the sweep. Each rejection run spends 6.6 of its 11.8 frames waiting for DVALID while CH settles after reset, and the agree runs spend 5 of their 17.7 frames the same way; CH is not preset at reset, and a preset is the next lever on every whole-core bench. The levers tried, each in the design notes: looser tolerances (gear at 5e-3: 28% fewer iterations and the reference codes, adopted; 1e-2 stopped on time steps), trapezoidal integration (30% fewer iterations, but a time step too small at ff_hot; damped with xmu = 0.4 the gain deck still stopped at ff_hot), Verilator in place of Icarus (the same time points), the split of the controller's delay between its bridges (under 2%), and a gain bench that starts in filter mode (11% shorter, but a time step too small at ss_cold and test_offset_nominal over its limit at ff_hot). Earlier: trtol, itl4, abstol and vntol (no change), a digital clock into the controller (no change) and KLU (5%). A reference run of the tone deck at tt with gear and reltol = 1e-4 (uic from an operating point at 2e-3, 6,160 CPU-s) gave the same six codes as the CI deck at 2e-3 and at 5e-3.
+With the decks at 5e-3 the twelve rejection runs would take about 25 to 30 CPU-minutes each, the tone deck's cost, since both are 11.8 frames long: about 690 CPU-minutes with the CI rows, where 75 minutes on 8 cores give 600, so the rejection runs stay in the sweep. Each rejection run spends 6.6 of its 11.8 frames waiting for DVALID while CH settles after reset, and the agree runs spend 5 of their 17.7 frames the same way; CH is not preset at reset, and a preset is the next lever on every whole-core bench. The levers tried, each in the design notes: looser tolerances (gear at 5e-3: 28% fewer iterations and the reference codes, adopted; 1e-2 stopped on time steps), trapezoidal integration (30% fewer iterations, but a time step too small at ff_hot; damped with xmu = 0.4 the gain deck still stopped at ff_hot), Verilator in place of Icarus (the same time points), the split of the controller's delay between its bridges (under 2%), and a gain bench that starts in filter mode (11% shorter, but a time step too small at ss_cold and test_offset_nominal over its limit at ff_hot). Earlier: trtol, itl4, abstol and vntol (no change), a digital clock into the controller (no change) and KLU (5%). A reference run of the tone deck at tt with gear and reltol = 1e-4 (uic from an operating point at 2e-3, 6,160 CPU-s) gave the same six codes as the CI deck at 2e-3 and at 5e-3.
 
 ## Layout of the repository
 
