@@ -8,6 +8,10 @@
 * at the end of a long subcircuit call into the parameter of that name.
 VSUPPLY vdd_source 0 {vdd}
 RSUPPLY vdd_source supply 1
+* The controller takes VDD through its own ammeter, so that the power bench
+* reads it apart, and straight from the source, because the routed controller
+* behind the 1 ohm stopped the power transient on time steps at clock edges.
+VLOGIC vdd_source logic 0
 VREFERENCE vref_source 0 {vref}
 RREFERENCE vref_source reference 10
 
@@ -40,7 +44,7 @@ XCTRL clk rst_n test dec
 + bn_dph5 bn_dnh0 bn_dnh1 bn_dnh2 bn_dnh3 bn_dnh4 bn_dnh5 bn_dpl0 bn_dpl1 bn_dpl2 bn_dpl3
 + bn_dpl4 bn_dpl5 bn_dnl0 bn_dnl1 bn_dnl2 bn_dnl3 bn_dnl4 bn_dnl5
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dvalid
-+ supply 0 ourif_ctrl
++ logic 0 ourif_ctrl
 
 * CORE
 XCORE inp inn reference clk dec

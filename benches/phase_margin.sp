@@ -174,12 +174,14 @@ let hold_margin_ns = 1e9*min(hold_rise, hold_fall)
 let top_margin_ns = 1e9*top
 let ph2_gap_ns = 1e9*gap
 let ph1d_delay_ns = 1e9*delay_rise
+let ph1d_fall_ns = 1e9*delay_fall
 let glitch_v = max(vsup - g0_on, max(g0_after, max(g1_before, max(g1_after, max(g2_all, max(ph2_idle, ph2_after))))))
 echo "en_margin_ns = $&en_margin_ns"
 echo "hold_margin_ns = $&hold_margin_ns"
 echo "top_margin_ns = $&top_margin_ns"
 echo "ph2_gap_ns = $&ph2_gap_ns"
 echo "ph1d_delay_ns = $&ph1d_delay_ns"
+echo "ph1d_fall_ns = $&ph1d_fall_ns"
 echo "glitch_v = $&glitch_v"
 
 * MISSING EVENTS

@@ -1,6 +1,7 @@
 .control
 save v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
 + v(xcore.xphase.ph1d) v(inp_src) v(inn_src) v(test) v(xcore.cmpp) v(xcore.cmpn)
++ i(vsupply) i(vreference)
 run
 set wr_singlescale
 set wr_vecnames

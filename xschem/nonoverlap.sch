@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 420 -30 2 0 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 0 2 0 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MND1
-l=1.3u
+l=1.34u
 w=0.3u
 ng=1
 m=1
@@ -48,9 +48,9 @@ C {devices/lab_pin.sym} 820 -30 2 0 {name=l9 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 820 30 2 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 0 2 0 {name=l12 sig_type=std_logic lab=VSS}
-T {two long-gate stages set most of the PH1D delay} 760 50 0 0 0.15 0.15 {}
+T {two long-gate stages set most of the PH1D delay. At 1.34 um, D stays at or above the D that bounds the controller's outputs at both Liberty corners} 760 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPD1
-l=1.3u
+l=1.34u
 w=1.2u
 ng=1
 m=1
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 20 170 2 0 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 200 2 0 {name=l16 sig_type=std_logic lab=VDD}
 T {wide PMOS balances rise and fall, to keep the duty cycle} -40 250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MND2
-l=1.3u
+l=1.34u
 w=0.3u
 ng=1
 m=1
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 380 200 0 0 {name=l18 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 420 230 2 0 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 200 2 0 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MPD2
-l=1.3u
+l=1.34u
 w=1.2u
 ng=1
 m=1
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 420 370 2 0 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 400 2 0 {name=l32 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MNB1
 l=0.13u
-w=4.0u
+w=3.0u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 820 400 2 0 {name=l36 sig_type=std_logic lab=VSS}
 T {drives the output stage from the short last delay stage} 760 450 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPB1
 l=0.13u
-w=8.0u
+w=6.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -137,8 +137,8 @@ C {devices/lab_pin.sym} 20 570 2 0 {name=l39 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 600 2 0 {name=l40 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MNB2
 l=0.13u
-w=24.0u
-ng=12
+w=16.0u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -147,11 +147,11 @@ C {devices/lab_pin.sym} 420 570 2 0 {name=l41 sig_type=std_logic lab=PH1D}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l42 sig_type=std_logic lab=ph1db}
 C {devices/lab_pin.sym} 420 630 2 0 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 600 2 0 {name=l44 sig_type=std_logic lab=VSS}
-T {drives 44 PH inputs and the bus, about 0.9 pF, in about 130 ps} 360 650 0 0 0.15 0.15 {}
+T {drives 40 PH inputs and the bus, about 0.45 pF, in about 110 ps} 360 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MPB2
 l=0.13u
-w=48.0u
-ng=24
+w=32.0u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

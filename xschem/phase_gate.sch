@@ -23,10 +23,10 @@ C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=GB}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l3 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=VSS}
-T {OAI21 pull-down, 3u stacks give a GB fall near 120 ps on 45 fF} -40 50 0 0 0.15 0.15 {}
+T {OAI21 pull-down, GB falls in about 180 ps on 45 fF. MNP is half of MNE because PH1D switches it every clock} -40 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNP
 l=0.13u
-w=3.0u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -72,11 +72,11 @@ C {devices/lab_pin.sym} 420 230 2 0 {name=l17 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l18 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 420 170 2 0 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 200 2 0 {name=l20 sig_type=std_logic lab=VDD}
-T {8u stack for a GB rise near 140 ps. HOLD is placed at VDD so y stays charged and the PH fall (the sampling edge) is fast} 360 250 0 0 0.15 0.15 {}
+T {HOLD is placed at VDD so y stays charged and the PH fall (the sampling edge) is fast. MPP is 3u, not 8u, because PH1D charges all 40 PH inputs every clock. GB still rises in about 220 ps} 360 250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MPP
 l=0.13u
-w=8.0u
-ng=4
+w=3.0u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
