@@ -148,7 +148,7 @@ Clock phases and select timing
 ------------------------------
 
 Every sampling edge is the falling edge of one delayed clock, PH1D, which is
-CLK delayed by D on both edges (about 1.5 ns at tt). Every sampling and share
+CLK delayed by D on both edges (about 1.7 ns at tt). Every sampling and share
 gate is driven by a phase gate
 
   G = EN and (PH1D or HOLD)
@@ -174,10 +174,16 @@ delay is needed, because half a clock plus TQ always exceeds D.
 ======= ================== ============== ==================
 Corner  Process and PVT    D rise / fall  Bound EN / HOLD
 ======= ================== ============== ==================
-slow    ss, 1.08 V, 125 C  2.62 / 2.82 ns 2.12 / 2.32 ns
-typical tt, 1.20 V, 27 C   1.70 / 1.70 ns 1.20 / 1.20 ns
-fast    ff, 1.32 V, -40 C  1.20 / 1.15 ns 0.70 / 0.65 ns
+slow    ss, 1.08 V, 125 C  2.65 / 2.83 ns 2.12 / 2.32 ns
+typical tt, 1.20 V, 27 C   1.72 / 1.71 ns 1.20 / 1.20 ns
+fast    ff, 1.32 V, -40 C  1.22 / 1.16 ns 0.70 / 0.65 ns
 ======= ================== ============== ==================
+
+The bounds come from the D of the earlier non-overlap cell (2.62 / 2.82 ns
+slow, 1.20 / 1.15 ns fast). The present cell, with smaller PH inputs on the
+phase gates and longer delay stages, is 0.003 to 0.035 ns slower at both
+Liberty corners (signoff sim sweeps/liberty.toml phase_margin), so the
+bounds hold with that much more margin.
 
 The fast corner binds. Every register that moves in only some clocks runs
 behind one of seven clock gates: the settle count and mode registers, the
@@ -364,8 +370,11 @@ offset, offset_stretch          offset       test mode, a tester sets A's level 
                                              simulated; long sweep
 function_typical                tone         1.25 MHz at 0.9 of full scale in filter mode, six codes;
                                              prints the range of CMPP and CMPN
-power                           power        the same tone, the routed controller as kit cells, two
-                                             frames, averaged over the second; long sweep
+power                           power        the same tone, the routed controller as kit cells on its
+                                             own ammeter, two frames, averaged over the second;
+                                             long sweep
+core_power                      tone         VDD and VREF power of the core over one frame at tt,
+                                             with the selects from the bridges
 fullscale_leakage               fullscale    test mode at +60.5 and -60.5 LSB, ff_hot at 1.14 V
 neighbour_kick                  kick         one half, slot 1 joining 6.25 ns before slot 0's edge
 history_ratio_low, _high        ratio        AC capacitance of the CH bus and of each bank

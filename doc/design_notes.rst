@@ -687,3 +687,56 @@ treatment of an unsettled share is now in question. The fault stays in as a
 listed miss, and a slip that moves the model's capacitances (the pull-down
 driver typed 60u wide, 19.0 to 19.2 dB at the three corners) was added
 beside it.
+
+Power deck with the controller on its own ammeter
+-------------------------------------------------
+
+The stops of the power deck all fell at or just after a CLK edge, and the
+node named moved between trials: with VDD tied straight to the source for
+both the core and the controller the run stopped at 385.0 ns on the
+reference node (reltol = 1e-3) and at 385.9 ns on CLK (5e-3), and a deck
+that ran the routed controller beside the core, driving fixed loads while
+the bridges drove the core, stopped at 135 ns on CLK (gear at 5e-3). With the
+controller fed from the source through its own 0 V ammeter and the core
+behind its 1 ohm without decoupling, the deck ran through at reltol = 1e-3
+with trapezoidal integration in 4,479 CPU-seconds (signoff sim
+sweeps/ourif.toml power on a copy of 73576a3). The fixture now feeds the
+controller that way in every bench; the bridged controller draws nothing
+from it.
+
+Power over the limit from the PH1D net
+--------------------------------------
+
+That run measured the whole circuit at 340.2 uW at tt against at most 300:
+158.3 uW in the routed controller, 165.8 uW for the core from VDD and 16.2 uW
+from VREF. PH1D charges the PH inputs of all 40 sampling and share phase
+gates every clock, a 3 um NMOS and an 8 um PMOS each, with its bus and its
+24/48 um buffer, about 0.9 pF or 100 uW. The sampling edge does not need
+that drive, so MNP is now 1.5 um and MPP 3 um, and the buffer 16/32 um with a
+3/6 um driver. The core with the bridged controller then fell from 176.9 to
+127.7 uW (the power deck with the RTL controller, gear at 5e-3). GB rises in
+218 ps instead of 138 ps at the sampling edge at tt. A step further, MNP at
+1 um, left G0 0.19 V below VDD at ss_cold when the phase_margin bench reads
+it and missed phase_glitch, so it was not taken. The lighter net made PH1D
+up to 0.04 ns faster, below the D behind the controller's output bounds, so
+the two long delay stages went from 1.3 to 1.34 um. D is now 2.65 / 2.83 ns
+at the slow Liberty corner and 1.22 / 1.16 ns at the fast one, 0.003 to 0.035
+ns above the bounds' D (signoff sim sweeps/liberty.toml phase_margin).
+At the nine crossed corners the phase_margin rows still hold (signoff sim
+sweeps/crossings.toml phase_margin), phase_glitch at most 29.5 mV, at ss_hot.
+
+Gain deck stopped after the phase-gate resize
+---------------------------------------------
+
+In the clean-clone CI run of 95fbc68 the gain deck (gear, reltol = 5e-3)
+stopped on a time step too small at tt (244.6 ns) and ss_cold (532.4 ns),
+both during a test-mode comparator decision, about 1 ns after PH2 rose.
+With the earlier phase gates the same deck at tt ran past that point, and
+with the new ones at reltol = 4e-3 it ran past both (first 0.6 us of the
+CI run's decks, ngspice), but the ss_cold part alone took 47 CPU-minutes.
+A whole run at 4e-3 ended at tt in about 50 CPU-minutes with gain_match
++1.83%, function_corners 1.60 LSB and test_offset_nominal +0.30 LSB, the
+figures from before the resize (signoff sim on a copy of 95fbc68). Its
+ss_cold and ff_hot runs had not ended after 51 CPU-minutes, so the deck stays
+at 5e-3 rather than risk CI's time, and the three gain rows stay open with
+their ff_hot figures and the earlier ones.

@@ -418,3 +418,13 @@ limit of the specification was eased.
        as margin.
      - the controller testbench and logic_bench, whose expectations follow
        the notes
+   * - 46
+     - With the routed controller the whole circuit drew 340.2 uW at tt
+       against at most 300. PH1D charged the PH inputs of 40 phase gates and
+       a 24/48 um buffer every clock, about 0.9 pF or 100 uW.
+     - major
+     - Smaller PH inputs on the phase gates (1.5 um NMOS, 3 um PMOS) and a
+       16/32 um PH1D buffer, with the delay stages lengthened so that D stays
+       above the controller's bounds.
+     - power sweep; core_power on the tone bench at tt; phase_margin at every
+       corner and at the Liberty PVT

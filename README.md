@@ -25,47 +25,48 @@ The design is described in [doc/architecture.rst](doc/architecture.rst), its rev
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the same tables with its plots. Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME (`signoff run` on `signoff/ourif.toml` and `signoff/cdac_array.toml`) of commit 4d71343, the CI run below, except where a row names a sweep. That commit still ran the power deck inside CI. The commits after it move that deck into the power sweep, add the fault driver_width_typo beside the missed share_gate_minimum, and change documents, the pending list and the model's attenuation loop (a refactor whose figures at tt equal the CI run's). Transistor figures simulate the leaf schematics with the PDK's junction areas and estimated local wire loads, and the extracted netlist of the drawn array. Model figures run the real-number model with the parameters of block simulations of the same corner in the same run. Everything that is not met or not run is listed, with its reason, in `signoff/pending`, which CI prints.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the same tables with its plots. Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME (`signoff run` on `signoff/ourif.toml` and `signoff/cdac_array.toml`) of commit 95fbc68, the CI run below, except where a row names a sweep or another run. In that run the gain deck stopped on a time step too small at tt and ss_cold, so its three rows have figures at ff_hot only and stand in `signoff/pending` with the earlier figures. Transistor figures simulate the leaf schematics with the PDK's junction areas and estimated local wire loads, and the extracted netlist of the drawn array. Model figures run the real-number model with the parameters of block simulations of the same corner in the same run. Everything that is not met or not run is listed, with its reason, in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | rejection_5mhz | at least 24 dB | 30.1 dB | 30.1 dB | 30.1 dB | transistors, extracted array, worst of four phases; reject5m sweep on commit 45ca312, before the controller's restructure, not in CI |
-| gain_match | within 3% | +1.83% | +1.75% | +1.96% | transistors, gain bench, CI run |
-| function_corners | at most 5 LSB | 1.60 LSB | 1.60 LSB | 2.08 LSB | transistors, gain bench, CI run |
+| gain_match | within 3% | not measured (+1.83% at reltol = 4e-3, signoff sim) | not measured (+1.75% before the resize) | +1.96% | transistors, gain bench, CI run; the deck stopped at tt and ss_cold; in parentheses a run at 4e-3 and the CI run of 4d71343 |
+| function_corners | at most 5 LSB | not measured (1.60 LSB at 4e-3) | not measured (1.60 LSB before the resize) | 2.08 LSB | the same |
 | offset | at most 1 LSB | 0.62 LSB | 0.50 LSB (8 samples) | 0.76 LSB (8 samples) | transistors, offset sweep on commit 087e3c0, before the controller's restructure, not in CI |
 | offset_stretch | at most 0.5 LSB (stretch) | 0.62 LSB, missed | 0.50 LSB (8 samples) | 0.76 LSB (8 samples), missed | the same sweep |
-| power | at most 300 uW | not measured: time step too small at 297.5 ns of 410; expected near 350 uW | | | transistors with the routed controller, CI run; now the power sweep outside CI, see below |
+| power | at most 300 uW | 289.8 uW | | | transistors with the routed controller on its own ammeter: 158.2 uW controller, 115.4 uW core from VDD, 16.2 uW from VREF; power sweep on the circuit of commit 95fbc68, outside CI |
 | function_typical | at most 3 LSB | 1.01 LSB | | | transistors, tone bench, CI run |
 | attenuation_9_11mhz | at least 31 dB | 34.18 dB | 34.27 dB | 34.08 dB | model, extracted ratios, five mismatch seeds, CI run |
 | attenuation_4_6mhz | at least 21 dB | 22.62 dB | 22.63 dB | 22.62 dB | model, CI run |
-| sndr_test_mode | at least 40 dB | 43.72 dB | 43.66 dB | 43.51 dB | model, 512 coherent codes, CI run |
-| model_agreement | at most 0.5 LSB | 0.65 LSB, missed | 1.00 LSB, missed | 1.12 LSB, missed | model against transistors, agree bench, CI run |
+| sndr_test_mode | at least 40 dB | 43.70 dB | 43.67 dB | 43.51 dB | model, 512 coherent codes, CI run |
+| model_agreement | at most 0.5 LSB | 0.71 LSB, missed | 0.65 LSB, missed | 1.12 LSB, missed | model against transistors, agree bench, CI run |
 | logic_bench | 0 failures | 0 of 127 checks | | | controller around the ideal model, CI run |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus, RTL and routed gates, CI run |
 | flow_route | 0 violations | 0 | | | stock OpenROAD flow, CI run |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | +0.401 ns, +0.313 ns | | | routed, slow Liberty (ss, 1.08 V, 125 C), 5% derate |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | +0.028 ns, +0.131 ns | | | routed, fast Liberty (ff, 1.32 V, -40 C), 5% derate |
 
-Rows of the project's own, all from the CI run:
+Rows of the project's own, from the CI run except where named:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | history_ratio_low, history_ratio_high | 1.94 to 2.06 | 1.9856 to 2.0115 | 2.0080 to 2.0315 | 1.9706 to 1.9986 | ratio |
 | share_residual | at most 1e-3 | 7.5e-8 | 1.0e-4 | 2.6e-6 | share |
-| select_margin_en | at least 0.5 ns | 1.30 ns | 1.36 ns | 1.25 ns | phase_margin |
-| select_margin_hold | at least 0.5 ns | 1.25 ns | 1.35 ns | 1.22 ns | phase_margin |
-| top_before_share | at least 0.5 ns | 1.34 ns | 1.49 ns | 1.28 ns | phase_margin |
-| phase_glitch | at most 0.1 V | 0.8 mV | 0.8 mV | 1.0 mV | phase_margin |
+| select_margin_en | at least 0.5 ns | 1.32 ns | 1.37 ns | 1.28 ns | phase_margin |
+| select_margin_hold | at least 0.5 ns | 1.25 ns | 1.33 ns | 1.23 ns | phase_margin |
+| top_before_share | at least 0.5 ns | 1.40 ns | 1.57 ns | 1.33 ns | phase_margin |
+| phase_glitch | at most 0.1 V | 0.4 mV | 9.4 mV | 0.5 mV | phase_margin |
 | neighbour_kick | at most 0.1 LSB | 0.011 LSB | 0.013 LSB | 0.006 LSB | kick |
-| comparator_decision | at most 2 ns | 1.37 ns | 1.74 ns | 1.28 ns | comparator |
+| comparator_decision | at most 2 ns | 1.36 ns | 1.75 ns | 1.29 ns | comparator |
 | comparator_input_kick | at most 100 mV above VDD | 49 mV | 56 mV | 1 mV | comparator |
 | frontend_offset | at most 1 LSB, \|mean\| + 3 sigma of 20 samples | 0.53 LSB | 0.43 LSB | 0.64 LSB | frontend |
-| test_offset_nominal | within 0.5 LSB | +0.30 LSB | +0.08 LSB | +0.40 LSB | gain |
+| test_offset_nominal | within 0.5 LSB | not measured (+0.30 LSB at 4e-3) | not measured (+0.08 LSB before the resize) | +0.41 LSB | gain; stopped at tt and ss_cold |
 | fullscale_leakage | at most 1.5 LSB | | | 1.0 LSB at 1.14 V | fullscale |
-| ph1d_margin_slow | at least 0 ns | +0.509 ns | | | flow, against D - 0.5 ns, D = 2.62 ns |
-| ph1d_margin_fast | at least 0 ns | +0.028 ns | | | flow, against D - 0.5 ns, D = 1.20 ns |
+| ph1d_margin_slow | at least 0 ns | +0.509 ns | | | flow, against D - 0.5 ns with the bounds' D of 2.62 ns (2.65 ns in the present cell) |
+| ph1d_margin_fast | at least 0 ns | +0.028 ns | | | flow, against D - 0.5 ns with the bounds' D of 1.20 ns (1.22 ns in the present cell) |
+| core_power | at most 140 uW | 128.8 uW | | | tone, selects from the bridges; guards the core's part of the power row |
 
-The model bench also prints its block parameters (CI run): D of 1.73, 1.85 and 1.69 ns, an extracted C_H,total / C_bank,total of 2.007 to 2.048, a sampling-gate gain term of +1.42%, +1.00% and +1.86%, a nominal comparator offset of -0.06, +0.06 and +0.06 LSB, comparator noise of 139, 114 and 162 uV and kT/C at the output of 22, 20 and 41 uV at tt, ss_cold and ff_hot. Both noise figures are estimates from .noise, because ngspice has no periodic noise analysis.
+The model bench also prints its block parameters (CI run): D of 1.78, 1.90 and 1.75 ns, an extracted C_H,total / C_bank,total of 2.007 to 2.048, a sampling-gate gain term of +1.45%, +1.05% and +1.88%, a nominal comparator offset of -0.06 LSB at each corner, comparator noise of 139, 114 and 162 uV and kT/C at the output of 22, 20 and 41 uV at tt, ss_cold and ff_hot. Both noise figures are estimates from .noise, because ngspice has no periodic noise analysis.
 
 The block rows were also run once at nine crossed corners (slow and fast MOS at the other temperature and supply, skewed MOS, passives against transistors) with `make crossings`, outside CI, on commit 45ca312 (wider share gates, re-centred trim). Every row holds there; the results and the comparator change that they led to are in [doc/crossings.rst](doc/crossings.rst).
 
@@ -101,7 +102,7 @@ The image is made by `scripts/layout_png.py` from the built GDS (`make layout-pn
 
 DRC finds no error, LVS matches, and the planted layout fault (a TopMetal1 strap cut short, `tests/faults/top_strap_cut.patch`) fails LVS. A second layout fault, the via from the trim to the CHB spine left out (`tests/faults/trim_tab_open.patch`), is caught by history_ratio_low in the whole-core configuration.
 
-The units bench prints every node's capacitance, each bank's and CH's total with every other port held, and their ratio. The model bench measures its own capacitances of the extracted array in its half with the slot cells, at each corner. At tt the extracted array alone gives (clean-clone CI run of commit 4d71343, `signoff run signoff/cdac_array.toml`, extracted layout):
+The units bench prints every node's capacitance, each bank's and CH's total with every other port held, and their ratio. The model bench measures its own capacitances of the extracted array in its half with the slot cells, at each corner. At tt the extracted array alone gives (clean-clone CI run of commit 95fbc68, `signoff run signoff/cdac_array.toml`, extracted layout):
 
 | Quantity | Figure |
 |---|---|
@@ -128,25 +129,26 @@ The project needs these tools, which come with the machine image: the PDK in `$P
 
 ## CI time
 
-The machine has 8 cores (`nproc` gives 8), and `signoff run` spreads the runs over them. Every whole-core run is a transient of the full core (about 900 PSP transistors, the extracted array, the controller through 192 bridges) with gear integration at reltol = 5e-3. The table gives each run's CPU time in the clean-clone run of commit 4d71343, read from `ps` every 20 s while it ran. Every run is one ngspice thread. Two trials of the power deck (sweep-power) shared the machine for the first hour of that run.
+The machine has 8 cores (`nproc` gives 8), and `signoff run` spreads the runs over them. Every whole-core run is a transient of the full core (about 900 PSP transistors, the extracted array, the controller through 192 bridges) with gear integration at reltol = 5e-3. The table gives each run's CPU time in the clean-clone run of commit 95fbc68, read from `ps` every 20 s while it ran. Every run is one ngspice thread. The power sweep (about 70 CPU-minutes) and a tone run shared the machine during the first half hour of that CI run.
 
 | Stage or bench | Runs in CI | CPU a run |
 |---|---|---|
-| `make all` (netlists, layout, controller through the flow on 3 cores, model under Verilator) | 1 | about 7 min wall, 5.8 CPU-min in OpenROAD |
-| `make test` | 156 tests | 144 s wall |
-| agree | 3 | 37.0 to 40.3 min, the model's block runs under 1.5 min of it |
-| gain | 3 | 36.7 to 40.0 min |
-| tone | 1 | 25.3 min |
-| fullscale | 1 | 16.8 min |
-| frontend | 60 samples (one search each) | under 0.5 min, 21.3 min in all |
-| kick | 3 | 2.2 to 3.3 min |
-| model | 3 | 1.0 to 1.5 min of block runs, 0.8 min of model runs in all |
-| phase_margin | 3 | 0.6 to 0.7 min |
-| ratio, share, comparator, flow, logic_bench, logic_reset | 3, 3, 3, 1, 1, 1 | under 0.3 min |
-| faults (share bench, model bench, ratio bench with the layout rebuilt, controller testbench) | 4 | 340 s wall in all |
+| `make all` (netlists, layout, controller through the flow on 3 cores, model under Verilator) | 1 | about 7 min wall, 6.8 CPU-min in OpenROAD |
+| `make test` | 156 tests | 128 s wall |
+| agree | 3 | 39.2 to 42.0 min, the model's block runs under 2 min of it |
+| gain | 3 | 42.4 min at ff_hot; 3.0 and 10.1 min until the stop at tt and ss_cold |
+| tone | 1 | 26.7 min |
+| fullscale | 1 | 15.6 min |
+| frontend | 60 samples (one search each) | under 0.5 min, 14.8 min in all |
+| kick | 3 | 2.7 to 3.3 min |
+| model | 3 | 2.8 to 3.1 min, block runs and model runs |
+| phase_margin | 3 | 0.7 to 0.9 min |
+| flow (retiming at three Liberty corners) | 1 | about 5 CPU-min in OpenROAD |
+| ratio, share, comparator, logic_bench, logic_reset | 3, 3, 3, 1, 1 | under 0.3 min |
+| faults (share bench, model bench, ratio bench with the layout rebuilt, controller testbench) | 5 | 328 s wall in all |
 | signoff/cdac_array.toml whole (DRC, LVS, extraction, benches, fault) | 1 | about 1 min |
 
-Without the power deck, which the commit after 4d71343 moves to a sweep, the runs add up to about 330 CPU-minutes, and the longest single runs are the agree and gain runs at about 40 minutes. The run of 4d71343, with its power deck inside CI, took 4,745 s (79 minutes) and exited 1, because the fault share_gate_minimum was not caught (now a listed miss, with a new fault beside it); its power deck stopped on a time step too small after 55.2 CPU-minutes. The commit after it was not run through a whole clean-clone CI. The 30-minute aim of the specification is not reachable with whole-core transients of this cost.
+The runs add up to about 275 CPU-minutes with the two gain runs that stopped early, about 345 with three whole gain runs, and the longest single runs are the agree and gain runs at about 42 minutes. The CI run of 95fbc68 took 3,865 s (64 minutes) and exited 1, only because the gain deck stopped on a time step too small at tt (244.6 ns) and ss_cold (532.4 ns), so function_corners and test_offset_nominal had no value there; every other failing item was on the pending list. The commit after it changes only the pending list, the documents and their plots, and adds the configuration of the Liberty PVT outside CI. The 30-minute aim of the specification is not reachable with whole-core transients of this cost.
 
 Three sweeps of the specification's rows and the crossed corners run outside CI:
 
@@ -154,7 +156,7 @@ Three sweeps of the specification's rows and the crossed corners run outside CI:
 |---|---|---|---|---|---|
 | 5 MHz rejection | `make sweep-reject` | 12 (4 phases, 3 corners) | 42 to 48 min at 2e-3 | 8.0 CPU-hours, 92 min on 6 cores | commit 45ca312, all 12 runs met the row |
 | offset | `make sweep-offset` | 60 (20 samples, 3 corners) | 27 min (8.5 frames of bisection) | about 27 CPU-hours | tt, all 20 samples, ss_cold and ff_hot, 8 samples each, on commit 087e3c0 |
-| power | `make sweep-power` | 1 (tt) | over 60 min | | commit 4d71343: stopped on a time step too small at the supply node (297.5 ns with 100 pF, 385 ns with 1 nF, 32 ns with gear) |
+| power | `make sweep-power` | 1 (tt) | 69.3 min (4,161 CPU-s) | 77 min wall beside CI | circuit and decks of commit 95fbc68: 289.8 uW, met |
 | crossed corners | `make crossings` | 45 block runs | 2 s to 3 min | 2,492 CPU-s | commit 45ca312, every row met |
 
 With the decks at 5e-3 the twelve rejection runs would take about 25 to 30 CPU-minutes each, the tone deck's cost, since both are 11.8 frames long: about 690 CPU-minutes with the CI rows, where 75 minutes on 8 cores give 600, so the rejection runs stay in the sweep. Each rejection run spends 6.6 of its 11.8 frames waiting for DVALID while CH settles after reset, and the agree runs spend 5 of their 17.7 frames the same way; CH is not preset at reset, and a preset is the next lever on every whole-core bench. The levers tried, each in the design notes: looser tolerances (gear at 5e-3: 28% fewer iterations and the reference codes, adopted; 1e-2 stopped on time steps), trapezoidal integration (30% fewer iterations, but a time step too small at ff_hot; damped with xmu = 0.4 the gain deck still stopped at ff_hot), Verilator in place of Icarus (the same time points), the split of the controller's delay between its bridges (under 2%), and a gain bench that starts in filter mode (11% shorter, but a time step too small at ss_cold and test_offset_nominal over its limit at ff_hot). Earlier: trtol, itl4, abstol and vntol (no change), a digital clock into the controller (no change) and KLU (5%). A reference run of the tone deck at tt with gear and reltol = 1e-4 (uic from an operating point at 2e-3, 6,160 CPU-s) gave the same six codes as the CI deck at 2e-3 and at 5e-3.
@@ -174,4 +176,4 @@ With the decks at 5e-3 the twelve rejection runs would take about 25 to 30 CPU-m
 | `tests/` | pytest tests, controller testbenches, planted faults |
 | `config/` | the block part and the whole-core part of the configuration, included by `signoff/ourif.toml`, the sweeps and the crossings |
 | `signoff/` | configurations, locked limits, pending list |
-| `sweeps/` | the long whole-core sweeps and the crossed corners, outside CI |
+| `sweeps/` | the long whole-core sweeps, the crossed corners and the Liberty PVT of the flow, outside CI |
