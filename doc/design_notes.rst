@@ -734,9 +734,10 @@ both during a test-mode comparator decision, about 1 ns after PH2 rose.
 With the earlier phase gates the same deck at tt ran past that point, and
 with the new ones at reltol = 4e-3 it ran past both (first 0.6 us of the
 CI run's decks, ngspice), but the ss_cold part alone took 47 CPU-minutes.
-A whole run at 4e-3 ended at tt in about 50 CPU-minutes with gain_match
-+1.83%, function_corners 1.60 LSB and test_offset_nominal +0.30 LSB, the
-figures from before the resize (signoff sim on a copy of 95fbc68). Its
-ss_cold and ff_hot runs had not ended after 51 CPU-minutes, so the deck stays
-at 5e-3 rather than risk CI's time, and the three gain rows stay open with
-their ff_hot figures and the earlier ones.
+Whole runs at 4e-3 and at 3e-3 gave gain_match +1.83%, function_corners
+1.60 LSB and test_offset_nominal +0.30 LSB at tt, and +1.96%, 2.08 LSB and
++0.41 LSB at ff_hot, the figures from before the resize, in about 50
+CPU-minutes a run (signoff sim on copies of 95fbc68). At ss_cold neither had
+ended after 70 CPU-minutes, so the deck stays at 5e-3 rather than risk CI's
+time, and the three gain rows stay open with their ff_hot figures and the
+earlier ones.
