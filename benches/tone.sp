@@ -15,7 +15,6 @@ VTEST test 0 0
 * 1e-2 stopped on a time step too small.
 .options method=gear reltol=5e-3 rshunt=1e12
 .tran 2n 2.36u
-
 .include $ROOT/benches/record.spice
 
 * CORE POWER
