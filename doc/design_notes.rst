@@ -741,3 +741,26 @@ CPU-minutes a run (signoff sim on copies of 95fbc68). At ss_cold neither had
 ended after 70 CPU-minutes, so the deck stays at 5e-3 rather than risk CI's
 time, and the three gain rows stay open with their ff_hot figures and the
 earlier ones.
+
+The stop was then traced in the CI run's tt deck, which stops at the same
+point when run alone (183 CPU-s). itl4 = 40 stopped at the same time point.
+All three stops fell 3.2 to 3.6 ns after CLK fell, about 1 ns into a
+comparator decision whose differential input was about 0.1 mV, and each
+ended with a time step of 2.5e-21 s, a step of delmin divided by 8, so
+Newton failed at every step size from the last accepted point. After the
+stop every node voltage was NaN, and with ngdebug set ngspice also reported
+NaN nodes in the first operating-point iterations, which gmin stepping
+recovered. Any rounding-level change moves the stop: at tt, abstol =
+1e-11, vntol = 1e-5, chgtol = 1e-16 or a 1 ns maximum step each ran past
+it, and stopping the run at 244.2 ns and resuming did too, so the failing
+evaluation could not be isolated; the PSP instances, which ngspice loads
+through OSDI, are not listed by its show command. The comparator alone,
+with 101 decisions from 0 to +/-1 mV, ran through. Whole gain runs
+(signoff sim of all three corners on copies of 19666db, about 44
+CPU-minutes a run with 8 runs on 8 cores): abstol = 1e-11 and vntol = 1e-5
+each ran every corner with the same codes, +1.83%, +1.61% and +1.96%,
+1.60, 1.60 and 2.08 LSB, +0.30, +0.08 and +0.41 LSB at tt, ss_cold and
+ff_hot; abstol = 1e-11 with vntol = 5e-5 stopped at tt at 1.045 us, again
+3.6 ns after CLK fell. The gain deck now runs at vntol = 1e-5, 10 uV
+against reltol's 3 mV on the top plates. The cause, a NaN in a device
+evaluation near a slow decision, stays a hazard of every whole-core deck.

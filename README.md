@@ -25,13 +25,13 @@ The design is described in [doc/architecture.rst](doc/architecture.rst), its rev
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the same tables with its plots. Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME (`signoff run` on `signoff/ourif.toml` and `signoff/cdac_array.toml`) of commit 95fbc68, the CI run below, except where a row names a sweep or another run. In that run the gain deck stopped on a time step too small at tt and ss_cold, so its three rows have figures at ff_hot only and stand in `signoff/pending` with the earlier figures. Transistor figures simulate the leaf schematics with the PDK's junction areas and estimated local wire loads, and the extracted netlist of the drawn array. Model figures run the real-number model with the parameters of block simulations of the same corner in the same run. Everything that is not met or not run is listed, with its reason, in `signoff/pending`, which CI prints.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the same tables with its plots. Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME (`signoff run` on `signoff/ourif.toml` and `signoff/cdac_array.toml`) of commit 95fbc68, the CI run below, except where a row names a sweep or another run. In that run the gain deck stopped on a time step too small at tt and ss_cold; its three rows come from the gain deck with vntol = 10 uV, which ran at every corner (`signoff sim signoff/ourif.toml gain`, all three corners, on a copy of commit 19666db). Transistor figures simulate the leaf schematics with the PDK's junction areas and estimated local wire loads, and the extracted netlist of the drawn array. Model figures run the real-number model with the parameters of block simulations of the same corner in the same run. Everything that is not met or not run is listed, with its reason, in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | rejection_5mhz | at least 24 dB | 30.1 dB | 30.1 dB | 30.1 dB | transistors, extracted array, worst of four phases; reject5m sweep on commit 45ca312, before the controller's restructure, not in CI |
-| gain_match | within 3% | not measured (+1.83% at reltol = 4e-3, signoff sim) | not measured (+1.75% before the resize) | +1.96% | transistors, gain bench, CI run; the deck stopped at tt and ss_cold; in parentheses a run at 4e-3 and the CI run of 4d71343 |
-| function_corners | at most 5 LSB | not measured (1.60 LSB at 4e-3) | not measured (1.60 LSB before the resize) | 2.08 LSB | the same |
+| gain_match | within 3% | +1.83% | +1.61% | +1.96% | transistors, gain bench at vntol = 10 uV, signoff sim of all three corners |
+| function_corners | at most 5 LSB | 1.60 LSB | 1.60 LSB | 2.08 LSB | the same |
 | offset | at most 1 LSB | 0.62 LSB | 0.50 LSB (8 samples) | 0.76 LSB (8 samples) | transistors, offset sweep on commit 087e3c0, before the controller's restructure, not in CI |
 | offset_stretch | at most 0.5 LSB (stretch) | 0.62 LSB, missed | 0.50 LSB (8 samples) | 0.76 LSB (8 samples), missed | the same sweep |
 | power | at most 300 uW | 289.8 uW | | | transistors with the routed controller on its own ammeter: 158.2 uW controller, 115.4 uW core from VDD, 16.2 uW from VREF; power sweep on the circuit of commit 95fbc68, outside CI |
@@ -60,7 +60,7 @@ Rows of the project's own, from the CI run except where named:
 | comparator_decision | at most 2 ns | 1.36 ns | 1.75 ns | 1.29 ns | comparator |
 | comparator_input_kick | at most 100 mV above VDD | 49 mV | 56 mV | 1 mV | comparator |
 | frontend_offset | at most 1 LSB, \|mean\| + 3 sigma of 20 samples | 0.53 LSB | 0.43 LSB | 0.64 LSB | frontend |
-| test_offset_nominal | within 0.5 LSB | not measured (+0.30 LSB at 4e-3) | not measured (+0.08 LSB before the resize) | +0.41 LSB | gain; stopped at tt and ss_cold |
+| test_offset_nominal | within 0.5 LSB | +0.30 LSB | +0.08 LSB | +0.41 LSB | gain, at vntol = 10 uV, signoff sim |
 | fullscale_leakage | at most 1.5 LSB | | | 1.0 LSB at 1.14 V | fullscale |
 | ph1d_margin_slow | at least 0 ns | +0.509 ns | | | flow, against D - 0.5 ns with the bounds' D of 2.62 ns (2.65 ns in the present cell) |
 | ph1d_margin_fast | at least 0 ns | +0.028 ns | | | flow, against D - 0.5 ns with the bounds' D of 1.20 ns (1.22 ns in the present cell) |
