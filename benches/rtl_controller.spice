@@ -1,2 +1,2 @@
 .include $ROOT/build/rtl/ctrl_cosim.spice
-.model ourif_ctrl_vvp d_cosim simulation="ivlng" delay=0.1n sim_args=["$ROOT/build/rtl/ourif_ctrl_cosim.vvp"]
+.model ourif_ctrl_rtl d_cosim simulation="$ROOT/build/rtl/ourif_ctrl_cosim.so" delay=0.1n

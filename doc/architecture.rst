@@ -346,7 +346,7 @@ Benches and rows
 ----------------
 
 Every whole-core bench is a plain deck over the core with the extracted
-array, with the RTL controller run by d_cosim (Icarus) through bridges with
+array, with the RTL controller run by d_cosim (a Verilator library) through bridges with
 0.35 ns delays and
 0.1 ns edges, except the power bench, which runs the routed controller as
 kit standard cells at transistor level. The block benches run one block or

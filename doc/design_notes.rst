@@ -764,3 +764,25 @@ ff_hot; abstol = 1e-11 with vntol = 5e-5 stopped at tt at 1.045 us, again
 3.6 ns after CLK fell. The gain deck now runs at vntol = 1e-5, 10 uV
 against reltol's 3 mV on the top plates. The cause, a NaN in a device
 evaluation near a slow decision, stays a hazard of every whole-core deck.
+
+Cosimulation hung in the Icarus shim
+------------------------------------
+
+In the clean-clone CI run of 8438b48, made in a temporary folder whose name
+had capitals, the agree runs at ss_cold and ff_hot stopped after 63 and 4
+CPU-seconds and were still waiting 20 minutes later, each with both of its
+threads asleep on a futex, and the run at tt failed after 22 minutes. All
+three logs begin with the Icarus shim's "Unable to open input file" for the
+.vvp path in lower case: the agree bench writes its own deck, ngspice
+lowercases the path in d_cosim's sim_args, and the shim, which runs vvp in
+a second thread and hands control over with condition variables, then
+either ran on without a controller (tt) or left both threads waiting. The
+decks that signoff writes were not hit, because signoff links the .vvp into
+each run folder under a lowercase name. The controller is now built as a
+Verilator library (the steps of ngspice's vlnggen script, in mk/ctrl.mk),
+whose path in d_cosim's simulation parameter keeps its case (the tone deck
+in a folder with capitals loaded it and its outputs switched) and whose
+shim runs in ngspice's own thread. The gain deck at tt with the library gave
+the same time points and codes as with Icarus, up to its stop at 244.6 ns
+with the old tolerances (ngspice on the CI run's deck). The two hung runs
+were stopped by hand so that the CI run could end.

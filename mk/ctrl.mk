@@ -6,11 +6,31 @@ CTRL_LOGS := $(foreach view,rtl gates,$(foreach bench,ctrl_tb ctrl_reset_tb,buil
 .PHONY: rtl synth ctrl-test ctrl-reset ctrl-logs
 
 # RTL AND COSIMULATION
-rtl: build/rtl/ourif_ctrl_cosim.vvp build/rtl/ctrl_cosim.spice
+# d_cosim loads the controller as a Verilator library, built as ngspice's
+# vlnggen script builds one: Verilator's port list feeds the shim's headers,
+# then the shim is compiled with the model. Hazard: ngspice lowercases the
+# .vvp path that the Icarus shim takes from sim_args, and where that path had
+# capitals the shim's second thread never started and ngspice hung. The
+# library's path is kept as written, and it runs in ngspice's own thread.
+NGSPICE_SHIM ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts/src
+VLNG := build/rtl/vlng
+VLNG_FLAGS := -Wno-COMBDLY --top-module ourif_ctrl_cosim --Mdir $(VLNG) --prefix Vlng
 
-build/rtl/ourif_ctrl_cosim.vvp: $(CTRL_RTL)
-	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -s ourif_ctrl_cosim -o $@ $(CTRL_RTL)
+rtl: build/rtl/ourif_ctrl_cosim.so build/rtl/ctrl_cosim.spice
+
+build/rtl/ourif_ctrl_cosim.so: $(CTRL_RTL)
+	rm -rf $(VLNG) && mkdir -p $(VLNG)
+	verilator $(VLNG_FLAGS) --cc $(CTRL_RTL) > $(VLNG)/verilator.log 2>&1 \
+	  || { tail -20 $(VLNG)/verilator.log; exit 1; }
+	sed -n 's/.*VL_IN[0-9]*(&\([a-z0-9_]*\),\([0-9]*\),\([0-9]*\)).*/VL_DATA(,\1,\2,\3)/p' $(VLNG)/Vlng.h > $(VLNG)/inputs.h
+	sed -n 's/.*VL_OUT[0-9]*(&\([a-z0-9_]*\),\([0-9]*\),\([0-9]*\)).*/VL_DATA(,\1,\2,\3)/p' $(VLNG)/Vlng.h > $(VLNG)/outputs.h
+	: > $(VLNG)/inouts.h
+	test -s $(VLNG)/inputs.h && test -s $(VLNG)/outputs.h
+	verilator $(VLNG_FLAGS) --CFLAGS -fpic --CFLAGS -I$(NGSPICE_SHIM) --cc --build --exe \
+	  $(NGSPICE_SHIM)/verilator_main.cpp $(NGSPICE_SHIM)/verilator_shim.cpp $(CTRL_RTL) \
+	  >> $(VLNG)/verilator.log 2>&1 || { tail -20 $(VLNG)/verilator.log; exit 1; }
+	g++ --shared $(VLNG)/verilator_shim.o $(VLNG)/verilated.o $(VLNG)/verilated_threads.o \
+	  $(VLNG)/Vlng__ALL.a -pthread -o $@
 
 build/rtl/ctrl_cosim.spice build/rtl/ctrl_order.svh &: scripts/ctrl_ports.py
 	python3 scripts/ctrl_ports.py --cosim build/rtl/ctrl_cosim.spice --order build/rtl/ctrl_order.svh

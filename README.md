@@ -123,7 +123,7 @@ Two commands, from a fresh clone:
 | `bash .ci/run` | installs the packages, builds netlists, RTL and gates from source, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make test` | runs the tests alone (measurement and model scripts with known answers, the model against the ideal H(z), the controller's self-checking and reset testbenches on RTL and routed gates, the logic bench with its planted slips) |
 
-The project needs these tools, which come with the machine image: the PDK in `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with its Icarus shim, xschem, Magic, Icarus Verilog, Verilator, Yosys, OpenROAD with the stock flow scripts in `$FLOW_HOME` (platform ihp-sg13g2) and `signoff`, and KLayout's Python module (`$PYTHON_EXE`) for the layout image. matplotlib, in `requirements.txt`, draws the datasheet's plots. `signoff` is the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason.
+The project needs these tools, which come with the machine image: the PDK in `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with the sources of its Verilator shim, xschem, Magic, Icarus Verilog, Verilator, Yosys, OpenROAD with the stock flow scripts in `$FLOW_HOME` (platform ihp-sg13g2) and `signoff`, and KLayout's Python module (`$PYTHON_EXE`) for the layout image. matplotlib, in `requirements.txt`, draws the datasheet's plots. `signoff` is the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason.
 
 `make all` builds the leaf netlists (`build/netlist`), the array's GDS (`build/gds`), the cosimulation controller (`build/rtl`), the controller through the stock OpenROAD flow (`build/flow`, about 5 minutes on 3 cores), its routed netlist as gates (`build/synth`) and the real-number model under Verilator (`build/model`). `make datasheet-plots RUNS=... LABEL=...` draws the datasheet's plots from the run folders of a sign-off run. While designing, one bench runs at one corner with `signoff sim signoff/ourif.toml BENCH --corner tt`.
 
