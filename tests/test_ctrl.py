@@ -44,6 +44,16 @@ def test_cosim_netlist_port_order():
     assert len(ports) == 4 + 188 + 2
 
 
+# The Verilator shim numbers the bits in the order of these headers, most
+# significant bit first, and the bridges follow the wrapper's order.
+def test_cosim_library_bit_order():
+    subprocess.run(["make", "-s", "rtl"], cwd=ROOT, check=True, capture_output=True)
+    inputs = (ROOT / "build/rtl/vlng/inputs.h").read_text().split()
+    outputs = (ROOT / "build/rtl/vlng/outputs.h").read_text().split()
+    assert inputs == ["VL_DATA(,in,3,0)"]
+    assert outputs == [f"VL_DATA(,out{i},31,0)" for i in range(5)] + ["VL_DATA(,out5,27,0)"]
+
+
 # In the gate netlist TEST may reach the two mode registers alone, which load
 # on alternate latching edges, so that an edge near the latching edge cannot
 # split the mode from the settle count.
