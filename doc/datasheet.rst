@@ -52,11 +52,8 @@ Results
 
 The figures come from one clean-clone run of ``.ci/run`` with an empty HOME
 (``signoff run`` on signoff/ourif.toml and signoff/cdac_array.toml) of commit
-95fbc68, which we call the CI run below, except where a row names a sweep or
-another run. In the CI run the gain deck stopped on a time step too small at
-tt and ss_cold; its three rows come from the gain deck with vntol = 10 uV,
-which ran at every corner (signoff sim of the gain bench at all three
-corners on a copy of commit 19666db).
+a83d042, which we call the CI run below, except where a row names a sweep or
+another run.
 Transistor figures simulate the leaf schematics with the PDK's junction
 areas and estimated local wire loads, and the extracted netlist of the drawn
 array. Model figures run the real-number model with the parameters of block
@@ -71,8 +68,8 @@ rejection_5mhz          at least 24 dB         30.1 dB      30.1 dB      30.1 dB
                                                                                       reject5m sweep on commit 45ca312,
                                                                                       worst of four phases, before the
                                                                                       controller's restructure; not in CI
-gain_match              within 3%              +1.83%       +1.61%       +1.96%       transistors, gain bench, signoff sim
-function_corners        at most 5 LSB          1.60 LSB     1.60 LSB     2.08 LSB     transistors, gain bench, signoff sim
+gain_match              within 3%              +1.83%       +1.61%       +1.96%       transistors, gain bench, CI run
+function_corners        at most 5 LSB          1.60 LSB     1.60 LSB     2.08 LSB     transistors, gain bench, CI run
 offset                  at most 1 LSB          0.62 LSB     0.50 LSB     0.76 LSB     transistors, offset sweep on commit
                                                             (8 samples)  (8 samples)  087e3c0, before the controller's
                                                                                       restructure; not in CI
@@ -119,7 +116,7 @@ comparator_decision     at most 2 ns           1.36 ns      1.75 ns      1.29 ns
 comparator_input_kick   at most 100 mV         49 mV        56 mV        1 mV         transistors, comparator bench
 frontend_offset         at most 1 LSB          0.53 LSB     0.43 LSB     0.64 LSB     transistors, front end, 20 samples,
                                                                                       \|mean\| + 3 sigma
-test_offset_nominal     within 0.5 LSB         +0.30 LSB    +0.08 LSB    +0.41 LSB    transistors, gain bench, signoff sim
+test_offset_nominal     within 0.5 LSB         +0.30 LSB    +0.08 LSB    +0.41 LSB    transistors, gain bench, CI run
 fullscale_leakage       at most 1.5 LSB                                  1.0 LSB      transistors, ff_hot at 1.14 V
 ph1d_margin_slow        at least 0 ns          +0.509 ns                              routed, slow Liberty, against
                                                                                       D - 0.5 ns with the bounds' D of

@@ -25,12 +25,12 @@ The design is described in [doc/architecture.rst](doc/architecture.rst), its rev
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the same tables with its plots. Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME (`signoff run` on `signoff/ourif.toml` and `signoff/cdac_array.toml`) of commit 95fbc68, the CI run below, except where a row names a sweep or another run. In that run the gain deck stopped on a time step too small at tt and ss_cold; its three rows come from the gain deck with vntol = 10 uV, which ran at every corner (`signoff sim signoff/ourif.toml gain`, all three corners, on a copy of commit 19666db). Transistor figures simulate the leaf schematics with the PDK's junction areas and estimated local wire loads, and the extracted netlist of the drawn array. Model figures run the real-number model with the parameters of block simulations of the same corner in the same run. Everything that is not met or not run is listed, with its reason, in `signoff/pending`, which CI prints.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the same tables with its plots. Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME (`signoff run` on `signoff/ourif.toml` and `signoff/cdac_array.toml`) of commit a83d042, the CI run below, except where a row names a sweep or another run. Transistor figures simulate the leaf schematics with the PDK's junction areas and estimated local wire loads, and the extracted netlist of the drawn array. Model figures run the real-number model with the parameters of block simulations of the same corner in the same run. Everything that is not met or not run is listed, with its reason, in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | rejection_5mhz | at least 24 dB | 30.1 dB | 30.1 dB | 30.1 dB | transistors, extracted array, worst of four phases; reject5m sweep on commit 45ca312, before the controller's restructure, not in CI |
-| gain_match | within 3% | +1.83% | +1.61% | +1.96% | transistors, gain bench at vntol = 10 uV, signoff sim of all three corners |
+| gain_match | within 3% | +1.83% | +1.61% | +1.96% | transistors, gain bench, CI run |
 | function_corners | at most 5 LSB | 1.60 LSB | 1.60 LSB | 2.08 LSB | the same |
 | offset | at most 1 LSB | 0.62 LSB | 0.50 LSB (8 samples) | 0.76 LSB (8 samples) | transistors, offset sweep on commit 087e3c0, before the controller's restructure, not in CI |
 | offset_stretch | at most 0.5 LSB (stretch) | 0.62 LSB, missed | 0.50 LSB (8 samples) | 0.76 LSB (8 samples), missed | the same sweep |
@@ -60,7 +60,7 @@ Rows of the project's own, from the CI run except where named:
 | comparator_decision | at most 2 ns | 1.36 ns | 1.75 ns | 1.29 ns | comparator |
 | comparator_input_kick | at most 100 mV above VDD | 49 mV | 56 mV | 1 mV | comparator |
 | frontend_offset | at most 1 LSB, \|mean\| + 3 sigma of 20 samples | 0.53 LSB | 0.43 LSB | 0.64 LSB | frontend |
-| test_offset_nominal | within 0.5 LSB | +0.30 LSB | +0.08 LSB | +0.41 LSB | gain, at vntol = 10 uV, signoff sim |
+| test_offset_nominal | within 0.5 LSB | +0.30 LSB | +0.08 LSB | +0.41 LSB | gain |
 | fullscale_leakage | at most 1.5 LSB | | | 1.0 LSB at 1.14 V | fullscale |
 | ph1d_margin_slow | at least 0 ns | +0.509 ns | | | flow, against D - 0.5 ns with the bounds' D of 2.62 ns (2.65 ns in the present cell) |
 | ph1d_margin_fast | at least 0 ns | +0.028 ns | | | flow, against D - 0.5 ns with the bounds' D of 1.20 ns (1.22 ns in the present cell) |
@@ -129,26 +129,26 @@ The project needs these tools, which come with the machine image: the PDK in `$P
 
 ## CI time
 
-The machine has 8 cores (`nproc` gives 8), and `signoff run` spreads the runs over them. Every whole-core run is a transient of the full core (about 900 PSP transistors, the extracted array, the controller through 192 bridges) with gear integration at reltol = 5e-3. The table gives each run's CPU time in the clean-clone run of commit 95fbc68, read from `ps` every 20 s while it ran. Every run is one ngspice thread. The power sweep (about 70 CPU-minutes) and a tone run shared the machine during the first half hour of that CI run.
+The machine has 8 cores (`nproc` gives 8), and `signoff run` spreads the runs over them. Every whole-core run is a transient of the full core (about 900 PSP transistors, the extracted array, the controller through 192 bridges) with gear integration at reltol = 5e-3. The table gives each run's CPU time in the clean-clone run of commit a83d042, read from `ps` every 20 s while it ran, with nothing else on the machine. Every run is one ngspice thread.
 
 | Stage or bench | Runs in CI | CPU a run |
 |---|---|---|
-| `make all` (netlists, layout, controller through the flow on 3 cores, model under Verilator) | 1 | about 7 min wall, 6.8 CPU-min in OpenROAD |
-| `make test` | 156 tests | 128 s wall |
-| agree | 3 | 39.2 to 42.0 min, the model's block runs under 2 min of it |
-| gain | 3 | 42.4 min at ff_hot; 3.0 and 10.1 min until the stop at tt and ss_cold |
-| tone | 1 | 26.7 min |
-| fullscale | 1 | 15.6 min |
-| frontend | 60 samples (one search each) | under 0.5 min, 14.8 min in all |
-| kick | 3 | 2.7 to 3.3 min |
-| model | 3 | 2.8 to 3.1 min, block runs and model runs |
-| phase_margin | 3 | 0.7 to 0.9 min |
-| flow (retiming at three Liberty corners) | 1 | about 5 CPU-min in OpenROAD |
+| `make all` (netlists, layout, controller through the flow on 3 cores and as a Verilator library, model under Verilator) | 1 | about 5 min wall |
+| `make test` | 157 tests | 135 s wall |
+| agree | 3 | 41.8 to 46.4 min, the model's block runs under 2 min of it |
+| gain | 3 | 41.8 to 44.7 min |
+| tone | 1 | 29.7 min |
+| fullscale | 1 | 18.6 min |
+| frontend | 60 samples (one search each) | under 0.5 min, 16.1 min in all |
+| kick | 3 | 3.2 to 3.9 min |
+| model | 3 | 2.5 to 3.4 min, block runs and model runs |
+| phase_margin | 3 | 0.6 to 0.8 min |
+| flow (retiming at three Liberty corners) | 1 | 4.2 CPU-min in OpenROAD |
 | ratio, share, comparator, logic_bench, logic_reset | 3, 3, 3, 1, 1 | under 0.3 min |
-| faults (share bench, model bench, ratio bench with the layout rebuilt, controller testbench) | 5 | 328 s wall in all |
+| faults (share bench, model bench, ratio bench with the layout rebuilt, controller testbench) | 5 | 381 s wall in all |
 | signoff/cdac_array.toml whole (DRC, LVS, extraction, benches, fault) | 1 | about 1 min |
 
-The runs add up to about 275 CPU-minutes with the two gain runs that stopped early, about 345 with three whole gain runs, and the longest single runs are the agree and gain runs at about 42 minutes. The CI run of 95fbc68 took 3,865 s (64 minutes) and exited 1, only because the gain deck stopped on a time step too small at tt (244.6 ns) and ss_cold (532.4 ns), so function_corners and test_offset_nominal had no value there; every other failing item was on the pending list. The commit after it changes only the pending list, the documents and their plots, and adds the configuration of the Liberty PVT outside CI. The 30-minute aim of the specification is not reachable with whole-core transients of this cost.
+The runs add up to about 358 CPU-minutes, and the longest single runs are the agree and gain runs at 42 to 46 minutes. The CI run of a83d042, in a folder whose name had capitals, took 3,818 s (64 minutes) and exited 0 with SIGNOFF OPEN: cdac_array passed, and every failing item of ourif was on the pending list. The commit after it changes only the documents. The 30-minute aim of the specification is not reachable with whole-core transients of this cost.
 
 Three sweeps of the specification's rows and the crossed corners run outside CI:
 
