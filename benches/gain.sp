@@ -21,9 +21,10 @@ VTEST test 0 pwl(0 {vdd} 1.3u {vdd} 1.3001u 0)
 * those of a 1e-4 reference run, with 28% fewer iterations than at 2e-3;
 * 1e-2 stopped on a time step too small.
 * Hazard: at the default vntol this deck stopped at tt and ss_cold on a time
-* step too small during a test-mode decision, with
-* node voltages NaN at the last Newton iterate. The stops move with rounding-level changes to any tolerance;
-* vntol = 10 uV, under reltol's 3 mV at the top plates, ran every corner.
+* step too small during a test-mode decision, with NaN node voltages at the
+* last Newton iterate. The stops move with rounding-level changes to any
+* tolerance; vntol = 10 uV, under reltol's 3 mV at the top plates, ran every
+* corner.
 .options method=gear reltol=5e-3 rshunt=1e12 vntol=1e-5
 .tran 2n 3.76u
 .include $ROOT/benches/record.spice

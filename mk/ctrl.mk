@@ -9,9 +9,10 @@ CTRL_LOGS := $(foreach view,rtl gates,$(foreach bench,ctrl_tb ctrl_reset_tb,buil
 # d_cosim loads the controller as a Verilator library, built as ngspice's
 # vlnggen script builds one: Verilator's port list feeds the shim's headers,
 # then the shim is compiled with the model. Hazard: ngspice lowercases the
-# .vvp path that the Icarus shim takes from sim_args, and where that path had
-# capitals the shim's second thread never started and ngspice hung. The
-# library's path is kept as written, and it runs in ngspice's own thread.
+# .vvp path that the Icarus shim takes from sim_args; where that path had
+# capitals the shim could not open it, and ngspice ran on without a controller
+# or hung in the shim's second thread. The library's path is kept as written,
+# and it runs in ngspice's own thread.
 NGSPICE_SHIM ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts/src
 VLNG := build/rtl/vlng
 VLNG_FLAGS := -Wno-COMBDLY --top-module ourif_ctrl_cosim --Mdir $(VLNG) --prefix Vlng

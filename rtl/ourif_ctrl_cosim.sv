@@ -1,7 +1,7 @@
 // Word-packed wrapper of ourif_ctrl for the ngspice d_cosim model.
 `timescale 1ns/1ps
 
-// The Icarus shim of d_cosim handles at most 32 bits per port, so the 188
+// The d_cosim shims (Icarus and Verilator) handle at most 32 bits a port, so the 188
 // outputs leave in six words. Their bits still follow the analog-side order,
 // most significant bit first, in one bracket list.
 module ourif_ctrl_cosim (

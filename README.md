@@ -148,7 +148,7 @@ The machine has 8 cores (`nproc` gives 8), and `signoff run` spreads the runs ov
 | faults (share bench, model bench, ratio bench with the layout rebuilt, controller testbench) | 5 | 381 s wall in all |
 | signoff/cdac_array.toml whole (DRC, LVS, extraction, benches, fault) | 1 | about 1 min |
 
-The runs add up to about 358 CPU-minutes, and the longest single runs are the agree and gain runs at 42 to 46 minutes. The CI run of a83d042, in a folder whose name had capitals, took 3,818 s (64 minutes) and exited 0 with SIGNOFF OPEN: cdac_array passed, and every failing item of ourif was on the pending list. The commit after it changes only the documents. The 30-minute aim of the specification is not reachable with whole-core transients of this cost.
+The runs add up to about 358 CPU-minutes, and the longest single runs are the agree and gain runs at 42 to 46 minutes. The CI run of a83d042, in a folder whose name had capitals, took 3,818 s (64 minutes) and exited 0 with SIGNOFF OPEN: cdac_array passed, and every failing item of ourif was on the pending list. The commits after it change only documents and comments. The 30-minute aim of the specification is not reachable with whole-core transients of this cost.
 
 Three sweeps of the specification's rows and the crossed corners run outside CI:
 
