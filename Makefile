@@ -24,12 +24,10 @@ test:
 
 # LONG SWEEPS
 # Whole-core sweeps that need more CPU than CI has; their figures are recorded in the README.
-.PHONY: sweep-offset sweep-reject sweep-power
+.PHONY: sweep-offset sweep-power
 sweep-offset: all
 	signoff sim sweeps/ourif.toml offset
 
 sweep-power: all
 	signoff sim sweeps/ourif.toml power --corner tt
 
-sweep-reject: all
-	signoff sim sweeps/ourif.toml reject5m

@@ -18,7 +18,10 @@ RREFERENCE vref_source reference 10
 * CLOCK AND RESET
 VCLOCK clk_source 0 pulse(0 {vdd} 10n 100p 100p 6.15n 12.5n)
 RCLOCK clk_source clk 50
-VRESET rst_n 0 pwl(0 0 6n 0 6.1n {vdd})
+* Reset falls at 1 ns, because the cosimulated registers take their reset
+* values only on a falling edge of RST_N, and one held low from time zero
+* left them at the simulator's zeros.
+VRESET rst_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 6n 0 6.1n {vdd})
 
 * INPUTS
 RINP inp_src inp 1k
@@ -43,7 +46,7 @@ XCTRL clk rst_n test dec
 + bp_dnl0 bp_dnl1 bp_dnl2 bp_dnl3 bp_dnl4 bp_dnl5 bn_dph0 bn_dph1 bn_dph2 bn_dph3 bn_dph4
 + bn_dph5 bn_dnh0 bn_dnh1 bn_dnh2 bn_dnh3 bn_dnh4 bn_dnh5 bn_dpl0 bn_dpl1 bn_dpl2 bn_dpl3
 + bn_dpl4 bn_dpl5 bn_dnl0 bn_dnl1 bn_dnl2 bn_dnl3 bn_dnl4 bn_dnl5
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dvalid
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dvalid rest
 + logic 0 ourif_ctrl
 
 * CORE
@@ -55,7 +58,7 @@ XCORE inp inn reference clk dec
 + bs_en14 bs_en15 bs_hold0 bs_hold1 bs_hold2 bs_hold3 bs_hold4 bs_hold5 bs_hold6 bs_hold7
 + bs_hold8 bs_hold9 bs_hold10 bs_hold11 bs_hold12 bs_hold13 bs_hold14 bs_hold15 ah_en0 ah_en1
 + ah_en2 ah_en3 ah_hold0 ah_hold1 ah_hold2 ah_hold3 bh_en0 bh_en1 bh_en2 bh_en3 bh_hold0
-+ bh_hold1 bh_hold2 bh_hold3 atop btop aiso biso
++ bh_hold1 bh_hold2 bh_hold3 atop btop aiso biso rest
 + ap_dph0 ap_dph1 ap_dph2 ap_dph3 ap_dph4 ap_dph5 ap_dnh0 ap_dnh1 ap_dnh2 ap_dnh3 ap_dnh4
 + ap_dnh5 ap_dpl0 ap_dpl1 ap_dpl2 ap_dpl3 ap_dpl4 ap_dpl5 ap_dnl0 ap_dnl1 ap_dnl2 ap_dnl3
 + ap_dnl4 ap_dnl5 an_dph0 an_dph1 an_dph2 an_dph3 an_dph4 an_dph5 an_dnh0 an_dnh1 an_dnh2

@@ -8,8 +8,8 @@ Ourif test-mode codes near full scale of both signs
 * centres (codes 124 and 3), so a code read one off means an error under
 * 1.5 LSB and two off means at least 1.5 LSB.
 .param level = {60.5 * vref / 128}
-VINP inp_src 0 pwl(0 {vcm + level} 0.82u {vcm + level} 0.84u {vcm - level})
-VINN inn_src 0 pwl(0 {vcm - level} 0.82u {vcm - level} 0.84u {vcm + level})
+VINP inp_src 0 pwl(0 {vcm + level} 0.8575u {vcm + level} 0.8775u {vcm - level})
+VINN inn_src 0 pwl(0 {vcm - level} 0.8575u {vcm - level} 0.8775u {vcm + level})
 VTEST test 0 {vdd}
 
 * Gear integration and a 1 Tohm shunt on every node keep the run off the
@@ -18,6 +18,6 @@ VTEST test 0 {vdd}
 * those of a 1e-4 reference run, with 28% fewer iterations than at 2e-3;
 * 1e-2 stopped on a time step too small.
 .options method=gear reltol=5e-3 rshunt=1e12
-.tran 2n 1.76u
+.tran 2n 1.7975u
 .include $ROOT/benches/record.spice
 .end

@@ -7,7 +7,7 @@ Ourif neighbour kick on a sampled slot, bottom nodes parked at the initial state
 * high-active), the A top is held at VREF, both iso switches are open, and
 * CDAC B is parked with its top held.
 .subckt kick_half in s0 s0b s1 s1b dph dnh dpl dnl vref vdd vss
-Xhalf in cmp ta tb chb vref vdd vss
+Xhalf in cmp ta tb chb vdd vref vdd vss
 + s0 s1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + s0b s1b vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vss vss vss vss vdd vdd vdd vdd

@@ -6,6 +6,7 @@ module ourif_model_tb;
   localparam real PERIOD = 12.5;
   localparam real FIRST_RISE = 10.05;   // mid-rail of the first 100 ps CLK edge
   localparam real RESET_RISE = 6.05;
+  localparam int  PRE_FRAME_EDGES = 3;  // rising edges after reset before frame 0
   localparam longint INPUT_STEP = 50;   // input update between stimulus points, ps
   localparam int  MAX_POINTS = 1 << 20;
 
@@ -21,7 +22,7 @@ module ourif_model_tb;
   wire [5:0]  ap_dph, ap_dnh, ap_dpl, ap_dnl, an_dph, an_dnh, an_dpl, an_dnl;
   wire [5:0]  bp_dph, bp_dnh, bp_dpl, bp_dnl, bn_dph, bn_dnh, bn_dpl, bn_dnl;
   wire [6:0]  dout;
-  wire        dvalid;
+  wire        dvalid, rest;
 
   ourif_ctrl ctrl (.*);
 
@@ -128,14 +129,16 @@ module ourif_model_tb;
 
   // CODES
   // The rising edge that starts clock 10 registers the code of the CDAC
-  // whose top plate is released.
+  // whose top plate is released. The first edge after reset only sets run,
+  // and the next two start clocks 14 and 15 of the frame before frame 0, so
+  // the first line is B's discarded code in clock 10 of frame 0.
 
-  int edges = 0;
+  int edges = -PRE_FRAME_EDGES;
 
   always @(posedge clk) begin
     real edge_time;
     edge_time = $realtime;
-    if (edges % 16 == 10) begin
+    if (edges >= 0 && edges % 16 == 10) begin
       #0.001;
       $fwrite(codes_handle, "%.6e %0d %0d %s\n", 1e-9 * edge_time, dout, dvalid,
               !top_a ? "A" : (!top_b ? "B" : "-"));

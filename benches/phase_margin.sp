@@ -22,13 +22,13 @@ VTOP atop 0 PWL(0 {vdd} {f2-50p} {vdd} {f2+50p} 0)
 XPG clk ph2 supply vss en0 en1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss hold0 vss hold0
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss en0 vss vss
-+ vss hold0 vss vss vss vss vss vss vss vss vss vss vss atop supply hold0 vss AS_G0 AS_G1 AS_G2 AS_G3
++ vss hold0 vss vss vss vss vss vss vss vss vss vss vss atop supply hold0 vss vss AS_G0 AS_G1 AS_G2 AS_G3
 + AS_G4 AS_G5 AS_G6 AS_G7 AS_G8 AS_G9 AS_G10 AS_G11 AS_G12 AS_G13 AS_G14 AS_G15 AS_GB0 AS_GB1 AS_GB2
 + AS_GB3 AS_GB4 AS_GB5 AS_GB6 AS_GB7 AS_GB8 AS_GB9 AS_GB10 AS_GB11 AS_GB12 AS_GB13 AS_GB14 AS_GB15
 + BS_G0 BS_G1 BS_G2 BS_G3 BS_G4 BS_G5 BS_G6 BS_G7 BS_G8 BS_G9 BS_G10 BS_G11 BS_G12 BS_G13 BS_G14
 + BS_G15 BS_GB0 BS_GB1 BS_GB2 BS_GB3 BS_GB4 BS_GB5 BS_GB6 BS_GB7 BS_GB8 BS_GB9 BS_GB10 BS_GB11
 + BS_GB12 BS_GB13 BS_GB14 BS_GB15 AH_G0 AH_G1 AH_G2 AH_G3 AH_GB0 AH_GB1 AH_GB2 AH_GB3 BH_G0 BH_G1
-+ BH_G2 BH_G3 BH_GB0 BH_GB1 BH_GB2 BH_GB3 ATOP_GB BTOP_GB AISO_G AISO_GB BISO_G BISO_GB phase_gen
++ BH_G2 BH_G3 BH_GB0 BH_GB1 BH_GB2 BH_GB3 ATOP_GB BTOP_GB AISO_G AISO_GB BISO_G BISO_GB REST_GB phase_gen
 
 * GATE LINE LOADS
 * Estimates: 6 sampling TGs of 2/0.2 um (about 18 fF) or 16 share TGs of 0.5/0.2 um (about 12 fF),

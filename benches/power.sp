@@ -15,10 +15,10 @@ VTEST test 0 0
 * the core's 1 ohm, with or without decoupling, the run stopped on a time step
 * too small at a clock edge, and gear integration stopped as well.
 .options reltol=1e-3 rshunt=1e12
-.tran 2n 0.41u
-.meas tran supply_current avg i(VSUPPLY) from=0.21u to=0.41u
-.meas tran logic_current avg i(VLOGIC) from=0.21u to=0.41u
-.meas tran reference_current avg i(VREFERENCE) from=0.21u to=0.41u
+.tran 2n 0.4475u
+.meas tran supply_current avg i(VSUPPLY) from=0.2475u to=0.4475u
+.meas tran logic_current avg i(VLOGIC) from=0.2475u to=0.4475u
+.meas tran reference_current avg i(VREFERENCE) from=0.2475u to=0.4475u
 .meas tran power_uw param = '-1e6 * (vdd * supply_current + vref * reference_current)'
 .meas tran logic_uw param = '1e6 * vdd * logic_current'
 .meas tran reference_uw param = '-1e6 * vref * reference_current'

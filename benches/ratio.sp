@@ -29,7 +29,7 @@ Vbh3 bh_g3 0 0
 Vbhb3 bh_gb3 0 {vdd}
 
 * HALF
-Xhalf in cmp ta tb chb reference supply 0 lo lo
+Xhalf in cmp ta tb chb supply reference supply 0 lo lo
 + lo lo lo lo lo lo lo lo lo lo
 + lo lo lo lo hi hi hi hi hi hi
 + hi hi hi hi hi hi hi hi hi hi

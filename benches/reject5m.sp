@@ -3,9 +3,11 @@ Ourif rejection of a full-scale 5 MHz tone
 .include $ROOT/benches/rtl_controller.spice
 
 * STIMULUS
-* DC reference first, then the tone from the start of frame 7 at the given
-* phase. Frames 5 and 6 give the reference codes, frames 9 and 10 the tone codes.
-.param start = 1.41u
+* Zero input from reset, then the tone from the start of frame 2 at the given
+* phase. CH starts at rest, so frames 0 and 1 give the reference codes of A
+* and B. Frames 5 and 6 give their tone codes, three frames after the start,
+* where the transient of the IIR is under 0.05 LSB at every phase.
+.param start = 447.5n
 .param amplitude = {0.5 * vref}
 BINP inp_src 0 V = {vcm} + (time > {start} ? {amplitude} * sin(2 * pi * 5e6 * (time - {start}) + {phase} * pi / 180) : 0)
 BINN inn_src 0 V = {vcm} - (time > {start} ? {amplitude} * sin(2 * pi * 5e6 * (time - {start}) + {phase} * pi / 180) : 0)
@@ -17,6 +19,6 @@ VTEST test 0 0
 * those of a 1e-4 reference run, with 28% fewer iterations than at 2e-3;
 * 1e-2 stopped on a time step too small.
 .options method=gear reltol=5e-3 rshunt=1e12
-.tran 2n 2.36u
+.tran 2n 1.5975u
 .include $ROOT/benches/record.spice
 .end

@@ -8,7 +8,7 @@ Ourif cdac_half share residual of bank A0 into CH
 .subckt share_half IN CHB REF SUPPLY SG SGB HG HGB
 Vhi hi 0 {vdd}
 Vlo lo 0 0
-Xh IN cmp ta tb CHB REF SUPPLY 0 SG SG
+Xh IN cmp ta tb CHB SUPPLY REF SUPPLY 0 SG SG
 + SG SG lo lo lo lo lo lo lo lo
 + lo lo lo lo SGB SGB SGB SGB hi hi
 + hi hi hi hi hi hi hi hi hi hi

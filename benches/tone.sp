@@ -14,18 +14,18 @@ VTEST test 0 0
 * those of a 1e-4 reference run, with 28% fewer iterations than at 2e-3;
 * 1e-2 stopped on a time step too small.
 .options method=gear reltol=5e-3 rshunt=1e12
-.tran 2n 2.36u
+.tran 2n 1.40u
 .include $ROOT/benches/record.spice
 
 * CORE POWER
-* Over the frame from 1.81 to 2.01 us, with the selects driven by the bridges,
+* Over frame 5, from 1.0475 to 1.2475 us, with the selects driven by the bridges,
 * which draw nothing from VDD. The routed controller's power comes from the
 * power sweep.
 .csparam supply_volts = {vdd}
 .csparam reference_volts = {vref}
 .control
-meas tran core_supply_current avg i(vsupply) from=1.81u to=2.01u
-meas tran core_reference_current avg i(vreference) from=1.81u to=2.01u
+meas tran core_supply_current avg i(vsupply) from=1.0475u to=1.2475u
+meas tran core_reference_current avg i(vreference) from=1.0475u to=1.2475u
 let core_power_uw = -1e6 * (supply_volts * core_supply_current + reference_volts * core_reference_current)
 echo "core_power_uw = $&core_power_uw"
 .endc

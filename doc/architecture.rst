@@ -22,8 +22,12 @@ Signal path
   sample together form a slot with one bottom node.
 - A bank is four slots (16 units). After its last slot has sampled, its bottom
   nodes are joined to the CH bus for 2.5 clocks through one small share gate
-  per node. CH (32 units) keeps its second plate at VREF and is never reset.
-  One CH in each half serves both CDACs.
+  per node. CH (32 units) keeps its second plate at VREF. One CH in each half
+  serves both CDACs.
+- CH starts at rest. A PMOS in each half (rest_switch) holds the CH bus at
+  VREF from reset until the first bank shares, and again whenever CH holds no
+  history that a code still needs, so the first codes are the response of
+  H(z) from zero initial state.
 - The top plate of a CDAC opens after its last bank has shared. Its charge is
   then the sum over all 64 units, so the banks are joined by the conversion
   itself (Lin et al., Section III-K, footnote 7).
@@ -53,16 +57,18 @@ slot_cell_2u             (PMOS to VREF and NMOS to VSS, each with its own gate).
 slot_cell_1u             The 2u and 1u cells are the 4u cell scaled with their
                          capacitance.
 top_switch     leaf      PMOS from a CDAC top plate to VREF.
+rest_switch    leaf      PMOS from a CH bus to VREF, closed while REST is high.
 iso_switch     leaf      TG from a CDAC top plate to the comparator input.
 strongarm      leaf      NMOS-input StrongARM latch, evaluating while PH2 is high.
 sr_latch       leaf      NAND SR latch that holds the decision.
 nonoverlap     leaf      PH1D (CLK delayed on both edges) and PH2 (CLK low,
                          PH1D low and AISO or BISO high).
-phase_gate     leaf      G = EN and (PH or HOLD), with its complement. The top and
-                         iso gates have PH and HOLD tied to VDD, so G = EN.
-cdac_half      SPICE     cdac_array, 40 slot cells, two top and two iso switches.
-phase_gen      SPICE     nonoverlap and 44 phase gates (32 sample, 8 share, 2 top,
-                         2 iso).
+phase_gate     leaf      G = EN and (PH or HOLD), with its complement. The top,
+                         iso and rest gates have PH and HOLD tied to VDD, so G = EN.
+cdac_half      SPICE     cdac_array, 40 slot cells, two top and two iso switches,
+                         one rest switch.
+phase_gen      SPICE     nonoverlap and 45 phase gates (32 sample, 8 share, 2 top,
+                         2 iso, 1 rest).
 ourif_core     SPICE     Two cdac_half, phase_gen, strongarm, sr_latch.
 ourif_ctrl     RTL       Frame counter, selects, SAR register, output, test mode.
 ============== ========= ==========================================================
@@ -141,8 +147,8 @@ VDD, VSS supply    1.2 V (1.14 V to 1.26 V).
 ======== ========= ============================================================
 
 Inside the core the controller drives 32 sample EN and 32 sample HOLD lines,
-8 share EN and 8 share HOLD lines, 2 top and 2 iso enables and 96 driver gate
-lines, and reads the SR latch.
+8 share EN and 8 share HOLD lines, 2 top and 2 iso enables, the REST line and
+96 driver gate lines, and reads the SR latch.
 
 Clock phases and select timing
 ------------------------------
@@ -186,8 +192,8 @@ Liberty corners (signoff sim sweeps/liberty.toml phase_margin), so the
 bounds hold with that much more margin.
 
 The fast corner binds. Every register that moves in only some clocks runs
-behind one of seven clock gates: the settle count and mode registers, the
-slot-0 EN registers, the drive registers, three pairs of SAR decisions and
+behind one of seven clock gates: the mode registers and the DVALID mask, the
+slot-0 EN registers, the drive and REST registers, three pairs of SAR decisions and
 the output register. Only the counter and its falling-edge copy stay on the
 free clock. Each gate is the kit's integrated clock gate (sg13g2_lgcp_1),
 whose latch is open while CLK is low, so a gated clock cannot glitch. The RTL
@@ -279,17 +285,60 @@ Clock  Sampling CDAC X         Converting CDAC Y                          CH sha
 - TEST is latched for each CDAC at the rising edge that starts clock 15 of the
   frame before its sampling frame, which is where its slot 0 starts tracking.
   Each CDAC has its own mode register, and at each latching edge only the
-  register of the CDAC that samples next takes TEST. Reset clears both to
-  filter mode, and the first rising edge after reset latches A's mode, so a
-  tester holding TEST high gets test-mode samples from frame 0. The latched
-  mode governs that CDAC until its code is out.
-- DVALID stays low for the first five filter-mode codes after reset and after
-  any change into filter mode, while CH settles. Each frame leaves
-  (2/3)^4 = 0.20 of a CH error, so the fifth code carries 0.06% of it
-  (0.08 LSB for a 2 V error). We suppress that code too, as margin, and the
-  first valid code carries 0.012% (0.015 LSB). The settle count takes the
-  change from the mode registers, a frame after it was latched. Test-mode
-  codes do not use CH and are valid from the first conversion.
+  register of the CDAC that samples next takes TEST. The latched mode governs
+  that CDAC until its code is out.
+
+Start at rest
+-------------
+
+The filter starts from zero initial state after reset and after every change
+into filter mode, so its first codes are valid.
+
+- CH is the only state of the filter that outlives a frame. REST closes a
+  1.5/0.13 um PMOS from each CH bus to VREF, so both buses sit at VREF with no
+  charge on CH and no differential. Its gate comes from a phase gate with PH
+  and HOLD tied high, like the top switches.
+- REST is a register, set by reset and cleared at the rising edge that starts
+  clock 3. At the rising edge that starts clock 14 it is set again when the
+  CDAC sampling in that frame is in test mode, so it holds CH in clocks 14 and
+  15 and in clocks 0 to 2 of the next frame. Then neither CDAC shares (a
+  test-mode CDAC shares nothing, and the next sampler's bank 0 shares from
+  clock 4), and the next filter-mode bank finds CH at rest.
+- Reset puts the controller in clock 13 of an odd frame, with B in test mode
+  and A parked at the initial state. The count holds until the first rising
+  edge after reset has set the run register, so a reset released near that
+  edge moves one register only, and the second edge repeats every load of the
+  first. The first edge releases A's drivers and starts B tracking in test
+  mode, the third latches A's mode and starts slot 0 tracking (clock 15), and
+  the fourth starts clock 0 of frame 0. Frame 0 is therefore an ordinary
+  sampling frame for A, whose nodes wait parked as after clock 13, and B,
+  which tracked the input for three clocks, converts a code that is not
+  used.
+- DVALID rises with A's code of frame 0, in clock 10 of frame 1, and with
+  every code after it. After a change into filter mode the converting CDAC
+  is in test mode and shares nothing, so CH is at rest before the new
+  filter-mode CDAC's bank 0 shares, and its code is valid. A change into test
+  mode needs nothing, because test-mode codes do not use CH.
+- The ideal response that every bench compares with starts from zero at slot 0
+  of frame 0 and of every filter-mode frame that follows a test-mode frame.
+  The valid codes therefore carry the filter's start-up transient: for a DC
+  input x the first five codes fall short of x by 0.401, 0.079, 0.016, 0.003
+  and 0.0006 of x.
+- CH at VREF is 0.4 V above the input's common mode. The differential start is
+  exact, and the common mode settles with the same pole: the first code's VF
+  sits about 0.16 V above VCM (0.401 of 0.4 V), which lowers the comparator
+  common mode of that code to about 0.76 V and moves its top plates away from
+  VDD. The second code sits 0.03 V high. The comparator bench at 0.75 V instead
+  of 0.9 V decides on 1 mV in 2.05 ns at ss_cold (1.44 ns at tt, 1.32 ns at
+  ff_hot), against 1.75 ns at 0.9 V, so the first code after rest converts with
+  less than the 2 ns design margin but inside the clock.
+- The PMOS settles CH, its bus and the slot cells on it (about 1.2 pF) in tau
+  of about 2.5 ns at ss_cold, so the six clocks between the first edge and
+  the release leave far under 1e-5 of any start. Off, its gate is at VDD and VREF is its source
+  while CH is below VREF, 0.14 V or more past off; above VREF (a CH bus up to
+  1.1 V at 1.14 V supply) its gate sits 0.04 V past off and it leaks about
+  1 nA at ff, 85 C, 0.2 mV a frame on 1 pF, under 0.02 LSB at the output.
+  Its channel charge at release (about 1 fC) lands on both CH buses alike.
 
 Conversion
 ----------
@@ -340,6 +389,9 @@ Comparator         decision under 2 ns for 1 mV at every corner  SNDR of 40 dB l
 Select margin      D - TQ of at least 0.5 ns at every corner     glitch-free phase gates
 Top-plate leakage  top switch 695 nA and idle iso PMOS 206 nA    about 0.5 LSB near full scale against the
                    at ff, 85 C, 1.14 V with the top at 1.36 V    1.5 LSB of fullscale_leakage
+CH rest switch     off: under 1 nA at ff, 85 C, 1.14 V with CH   0.12 mV a frame on CH, a steady IIR shift of
+                   at 1.1 V (0.14 nA at 0.1 V); release charge   0.004 LSB; the release charge lands alike on
+                   about 1 fC on each CH bus                     both buses (common mode about 1 mV)
 ================== ============================================= ==============================================
 
 Benches and rows

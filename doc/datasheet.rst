@@ -44,8 +44,13 @@ DVALID   output    High for one clock with each new valid code
 VDD, VSS supply    1.2 V (1.14 V to 1.26 V)
 ======== ========= ============================================================
 
-DVALID stays low for the first five filter-mode codes after reset and after
-any change into filter mode, while the history capacitors settle.
+The filter starts at rest after reset and after every change into filter
+mode: the history capacitors are held at VREF until the first bank shares.
+DVALID first rises in clock 10 of frame 1, with the code of frame 0, which
+begins at the fourth rising CLK edge after reset. Every code from then on is
+valid and follows H(z) from zero initial state, so the first codes carry the
+filter's start-up (a DC input reads 0.599, 0.921, 0.984 and 0.997 of its
+value in the first four codes).
 
 Results
 -------

@@ -786,3 +786,15 @@ shim runs in ngspice's own thread. The gain deck at tt with the library gave
 the same time points and codes as with Icarus, up to its stop at 244.6 ns
 with the old tolerances (ngspice on the CI run's deck). The two hung runs
 were stopped by hand so that the CI run could end.
+
+Non-zero reset values in the cosimulated controller
+---------------------------------------------------
+
+The controller that starts the filter at rest resets to clock 13 of an odd
+frame, with B in test mode, A parked and REST high. The first tone run at tt
+with it (signoff sim of the shortened tone deck) gave its first valid code
+37.5 ns early: the bench held RST_N low from time zero, the cosimulated
+registers saw no falling edge, and they started from Verilator's zeros,
+which had matched every reset value of the old controller. The fixture now
+starts RST_N high and pulls it low at 1 ns, as the model's harness already
+did, so the reset acts in every simulator whatever its values.

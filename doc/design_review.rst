@@ -11,8 +11,10 @@ The bottom-node parking and the gated comparator clock that fix two of them
 were reviewed as a change of architecture by a reader who had only the
 specification and the changed plan (findings 36 to 40). A reading of the
 controller's RTL and testbenches, with the synthesised netlist timed in
-OpenSTA (ideal clocks, 10 fF loads, 5% derate), gave findings 41 to 45. No
-limit of the specification was eased.
+OpenSTA (ideal clocks, 10 fF loads, 5% derate), gave findings 41 to 45. The
+start of the filter at rest (finding 47) was reviewed as a change of
+architecture by a reader who had only the specification and the changed plan
+(findings 48 to 53). No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -428,3 +430,73 @@ limit of the specification was eased.
        above the controller's bounds.
      - power sweep; core_power on the tone bench at tt; phase_margin at every
        corner and at the Liberty PVT
+   * - 47
+     - CH held whatever the supply ramp or the last filter-mode frame left,
+       so DVALID stayed low for five codes after reset and after a change
+       into filter mode. Each 5 MHz rejection run spent 6.6 of its 11.8
+       frames waiting, and the row could not fit in CI.
+     - major
+     - A PMOS from each CH bus to VREF (rest_switch) holds CH at rest from
+       reset and from clock 14 of every test-mode frame to the edge that
+       starts clock 3. Reset stands in clock 13 of a test-mode frame of B,
+       so frame 0 is an ordinary sampling frame for A, and DVALID rises
+       with A's frame-0 code.
+     - the controller testbench and logic_bench (first code against H(z)
+       from rest, REST windows, a change into filter mode); tone, gain,
+       reject5m and agree, each compared with H(z) from rest
+   * - 48
+     - The first code after rest converts with VF about 0.16 V above VCM,
+       so the comparator common mode is about 0.76 V instead of 0.9 V, and
+       no bench decided at that level.
+     - major
+     - Measured: the comparator bench at 0.75 V decides on 1 mV in 2.05 ns
+       at ss_cold, 1.44 ns at tt and 1.32 ns at ff_hot, every decision
+       right (signoff sim on a copy of the deck). That is over the 2 ns
+       design margin at ss_cold for this one code but inside the clock, so
+       DVALID still marks it. The comparator's range at compare 1 is
+       reworked with the comparator itself.
+     - the whole-core benches at ss_cold (gain, reject5m, agree), which
+       convert and judge the first codes after rest
+   * - 49
+     - The plan did not say from which state the ideal H(z) starts. A
+       reference that keeps the input's history expects the first
+       filter-mode code of the gain bench about 16 LSB away from the
+       converter's code from rest.
+     - major
+     - The ideal response starts from zero at slot 0 of frame 0 and of every
+       filter-mode frame after a test-mode frame, as REST leaves CH, and
+       the notes give the start-up transient of the valid codes.
+     - known-answer tests of the ideal response (a DC step from rest, CH at
+       rest again after a test-mode frame); gain_match and
+       function_corners
+   * - 50
+     - The model had no path from CH to VREF, so after a change into filter
+       mode it kept the old history while the circuit started from rest.
+     - minor
+     - The model holds both CH buses at VREF while REST is high.
+     - the model's test against the ideal codes; logic_bench with a change
+       from test into filter mode
+   * - 51
+     - The counter went from 13 to 14 on the first edge after reset, two
+       bits at once, so a reset released inside that edge's recovery window
+       could start at clock 15 with A's mode and slot 0 never loaded.
+     - minor
+     - The count holds until the first edge has set the run register, and
+       the second edge repeats every load of the first, so such a release
+       moves one register only and costs one clock.
+     - the controller testbench
+   * - 52
+     - TEST was said to reach both the mode register and the slot-0 EN
+       register at the clock-15 edge, which could disagree.
+     - none
+     - No change. The slot-0 EN register does not read TEST; only the mode
+       register samples it, and the EN decode takes both registers.
+     - the controller testbench, TEST edges 0.1 ns from the latching edge
+   * - 53
+     - The plan's block and line tables had no REST switch or line, and the
+       ratio bench would see the switch's 2 kohm to VREF if REST were left
+       floating.
+     - minor
+     - Tables updated. The ratio, share and kick benches hold REST off, so
+       they include the switch's junction on CHB and nothing more.
+     - history_ratio_low, history_ratio_high, share_residual

@@ -62,6 +62,13 @@ set_output_delay -min 0 -clock clk -clock_fall $hold_ports
 set_output_delay -max [expr {$clk_period / 2}] -clock clk $code_ports
 set_output_delay -min 0 -clock clk $code_ports
 
+# REST
+# REST reaches its switch through a phase gate without PH1D, and it moves only
+# at the edges that start clocks 3 and 14, a clock or more from any share, so
+# it gets the code ports' half period.
+set_output_delay -max [expr {$clk_period / 2}] -clock clk [get_ports rest]
+set_output_delay -min 0 -clock clk [get_ports rest]
+
 # MODE TO HOLD
 # A mode register moves on the rising edge that starts clock 15, where every
 # HOLD line it selects is low in both modes, so its paths to the HOLD ports

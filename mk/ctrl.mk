@@ -49,7 +49,7 @@ build/synth/ctrl_gates.spice: build/synth/ourif_ctrl.json scripts/gates2spice.py
 ctrl-logs: $(CTRL_LOGS)
 
 ctrl-test: ctrl-logs
-	@cat $(CTRL_LOGS) | grep -E '^(failures|unknown_outputs|checks|valid_codes) ='
+	@cat $(CTRL_LOGS) | grep -E '^(failures|unknown_outputs|checks|valid_codes|ideal_codes|fresh_starts) ='
 	@grep -h '^FAIL' $(CTRL_LOGS) | head -5 || true
 	@! grep -hE '^(failures|unknown_outputs) = [1-9]' $(CTRL_LOGS)
 

@@ -14,10 +14,12 @@ from .waves import WaveError, read_wrdata, value_at
 # STAIRCASE
 # Eight levels in LSB, changed in every bank of a frame and held from one to
 # almost three frames, so the codes catch the IIR pole in both directions and
-# reach from code 13 to 118.
+# reach from code 13 to 118. CH starts at rest and the first level holds for
+# 27 clocks, so the compared codes, from frame 2 on, are within 0.6 LSB of
+# those of a settled start.
 LEVELS = [-36.5, -8.5, 8.5, 44.5, -20.5, 30.5, -52.5, 56.5]
-EDGE_CLOCKS = [75, 98, 122, 143, 166, 180, 225]     # clock of each level change
-START = 10e-9                                       # first CLK rise
+EDGE_CLOCKS = [27, 50, 74, 95, 118, 132, 177]       # clock of each level change from frame 0
+FRAME_ZERO = 47.5e-9                                # fourth CLK rise after reset
 # Each change sits 1.5 ns after a CLK rise, half a clock from the slot edges
 # (PH1D falls) on either side, so the slot that samples next has 6 ns to settle.
 EDGE_DELAY = 1.5e-9
@@ -25,10 +27,11 @@ RAMP = 0.1e-9
 EDGE_MARGIN = 4e-9
 
 # RUN
-# Twelve codes, of frames 5 to 16: the last DVALID rises 0.4 ns after the
-# edge that starts clock 282 and is read 3 ns later.
+# Twelve codes, of frames 2 to 13: the last DVALID rises 0.4 ns after the
+# edge that starts clock 234 and is read 3 ns later.
+FIRST_FRAME = 2
 EXPECTED_CODES = 12
-STOP = 3.545e-6
+STOP = 2.9825e-6
 SETTLE = 3e-9
 OPTIONS = ".options method=gear reltol=5e-3 rshunt=1e12"
 PROBES = ["v(dvalid)", "v(aiso)", "v(xcore.xphase.ph1d)", "v(inp_src)", "v(inn_src)"] + \
@@ -54,7 +57,7 @@ class Code:
 
 # STIMULUS
 def edges():
-    return [START + clock * CLOCK + EDGE_DELAY for clock in EDGE_CLOCKS]
+    return [FRAME_ZERO + clock * CLOCK + EDGE_DELAY for clock in EDGE_CLOCKS]
 
 
 def staircase(lsb):
@@ -167,14 +170,14 @@ def ideal_values(wave, points, frames, vdd, lsb):
 
 # MODEL
 def code_time(frame):
-    return START + (frame + 1) * FRAME + 10 * CLOCK
+    return FRAME_ZERO + (frame + 1) * FRAME + 10 * CLOCK
 
 
 def frame_of(time):
     """Sampling frame of a code read at the start of clock 10 of the frame after it."""
     position = (time - code_time(0)) / FRAME
     frame = int(round(position))
-    if abs(position - frame) > 0.1:
+    if abs(position - frame) * FRAME > 0.3 * CLOCK:
         raise AgreementError(f"a code at {time * 1e9:.2f} ns is not at clock 10 of a frame")
     return frame
 
@@ -223,13 +226,13 @@ def check_side(codes, side):
     return {code.frame: code for code in codes}
 
 
-def match(transistor, model, expected=EXPECTED_CODES):
-    """Code pairs of the frames that both sides converted, in frame order."""
+def match(transistor, model, expected=EXPECTED_CODES, first=FIRST_FRAME):
+    """Code pairs of the frames from first on that both sides converted, in frame order."""
     if not transistor or not model:
         raise AgreementError("a side gave no valid code")
     ours = check_side(transistor, "transistor")
     theirs = check_side(model, "model")
-    frames = range(max(min(ours), min(theirs)), min(max(ours), max(theirs)) + 1)
+    frames = range(max(min(ours), min(theirs), first), min(max(ours), max(theirs)) + 1)
     pairs = [(frame, ours[frame].cdac, ours[frame].code, theirs[frame].code) for frame in frames]
     if len(pairs) < expected:
         raise AgreementError(f"{len(pairs)} codes to compare, {expected} expected")

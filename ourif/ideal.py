@@ -14,6 +14,9 @@ def filter_codes(samples, last_slots, filtering, lsb):
     last_slots: index of the slot-15 sample of each converted frame.
     filtering: per sample, True where its frame ran in filter mode (test-mode
     frames leave CH untouched).
+    CH starts at rest in the first whole frame of the record, which must be
+    the first frame after reset, and again in every frame after a test-mode
+    frame, as the converter's REST switch leaves it.
     The result is the centre of the ideal code bin, so a perfect converter
     is off by at most half a code.
     """
@@ -21,14 +24,13 @@ def filter_codes(samples, last_slots, filtering, lsb):
     filtering = np.asarray(filtering, dtype=bool)
     if len(filtering) != len(samples):
         raise ValueError("one mode flag per sample is needed")
-    phase = (last_slots[0] + 1) % SLOTS
-    first = phase if phase else 0
-    history = None
+    first = (last_slots[0] + 1) % SLOTS
+    history = 0.0
     after_bank = np.full(len(samples), np.nan)
     for start in range(first, len(samples) - BANK + 1, BANK):
+        if (start - first) % SLOTS == 0 and start > first and not filtering[start - 1]:
+            history = 0.0
         bank = samples[start:start + BANK]
-        if history is None:
-            history = bank.mean()
         if filtering[start + BANK - 1]:
             history = POLE * history + (1 - POLE) * bank.mean()
         after_bank[start + BANK - 1] = history

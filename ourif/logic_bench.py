@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -15,8 +16,8 @@ HARNESS = ROOT / "build/model/ourif_model_tb"
 PARAMETERS = ROOT / "tests/cases/logic_ideal_params.txt"
 
 FIRST_RISE = 10.05e-9                   # mid-rail of the first CLK edge
+PRE_FRAME_CLOCKS = 3                    # clocks 13 to 15 of the frame before frame 0
 SLOTS = 16
-SUPPRESSED = 5                          # filter-mode codes without DVALID after stale CH
 TOLERANCE = 0.6                         # LSB from the centre of the ideal bin
 SEED = 7
 MAX_REPORTS = 20
@@ -29,7 +30,8 @@ TEST_CODES = [1, 126, 64, 63, 85, 42, 21, 106]
 
 
 def clock_start(n):
-    return FIRST_RISE + n * CLOCK
+    """Rising edge that starts clock n, counted from clock 0 of frame 0."""
+    return FIRST_RISE + (PRE_FRAME_CLOCKS + n) * CLOCK
 
 
 def read_parameters(path):
@@ -83,22 +85,16 @@ def stimulus_lines(level, test):
 # EXPECTATIONS
 # Slot k of the sampling CDAC samples at the PH1D fall in clock k, D after the
 # falling CLK edge. Each CDAC's mode is TEST at the rising edge that starts
-# clock 15 of the frame before, and frame 0 takes it at the first edge. A
-# frame's code comes out at clock 10 of the next frame.
+# clock 15 of the frame before, which for frame 0 comes before the first
+# level change. A frame's code comes out at clock 10 of the next frame, and
+# every code from frame 0 on is valid, because CH starts at rest after reset
+# and after every test-mode frame.
 
 def frame_modes(test):
     modes = [bool(test[0])]
     for frame in range(1, FRAMES + 1):
         modes.append(bool(test[frame * SLOTS - 2]))
     return modes
-
-
-def expected_valid(modes):
-    valid, filtering_run = [], 0
-    for mode in modes:
-        filtering_run = 0 if mode else filtering_run + 1
-        valid.append(mode or filtering_run > SUPPRESSED)
-    return valid
 
 
 def expected_codes(level, modes, lsb):
@@ -124,7 +120,6 @@ def read_codes(path):
 
 def check(rows, level, test, lsb):
     modes = frame_modes(test)
-    valid = expected_valid(modes)
     ideal = expected_codes(level, modes, lsb)
     failures = []
     if len(rows) < FRAMES + 1:
@@ -135,18 +130,18 @@ def check(rows, level, test, lsb):
             failures.append(f"{where}: code line at {time * 1e9:.2f} ns, not at clock 10")
         if frame == 0:
             if dvalid:
-                failures.append(f"{where}: DVALID before any conversion")
+                failures.append(f"{where}: DVALID with B's discarded code")
             continue
         source = frame - 1
         want_cdac = "A" if source % 2 == 0 else "B"
         if cdac != want_cdac:
             failures.append(f"{where}: code from CDAC {cdac}, expected {want_cdac}")
-        if dvalid != valid[source]:
-            failures.append(f"{where}: DVALID {int(dvalid)}, expected {int(valid[source])}")
-        if valid[source] and abs(code - ideal[source]) > TOLERANCE:
+        if not dvalid:
+            failures.append(f"{where}: no DVALID")
+        if abs(code - ideal[source]) > TOLERANCE:
             mode = "test" if modes[source] else "filter"
-            failures.append(f"{where}: {mode}-mode code {code}, ideal {ideal[source]:.2f}")
-    checks = 1 + 3 * FRAMES + sum(valid[:FRAMES])
+            failures.append(f"{where}: {mode}-mode code {code}, ideal from rest {ideal[source]:.2f}")
+    checks = 3 + 4 * FRAMES
     return checks, failures
 
 
@@ -165,7 +160,11 @@ def run(harness, parameters, folder):
     (folder / "logic.harness.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not codes.exists():
         raise RuntimeError(f"harness failed ({result.returncode}): {result.stderr.strip()[-400:]}")
-    return check(read_codes(codes), level, test, lsb)
+    checks, failures = check(read_codes(codes), level, test, lsb)
+    contention = re.search(r"^model: (\d+) switch contentions", result.stdout, re.M)
+    if contention:
+        failures.insert(0, f"{contention.group(1)} switch contentions on bottom nodes or CH")
+    return checks + 1, failures
 
 
 def main():
@@ -176,7 +175,7 @@ def main():
     args = parser.parse_args()
 
     folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    folder = Path(folder) if folder else Path(tempfile.mkdtemp(prefix="logic_bench_"))
+    folder = Path(folder).resolve() if folder else Path(tempfile.mkdtemp(prefix="logic_bench_"))
     try:
         checks, failures = run(args.harness, args.parameters, folder)
     except (OSError, ValueError, RuntimeError) as error:

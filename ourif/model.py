@@ -19,8 +19,9 @@ NODE_NAMES = [f"s{k}" for k in range(13)] + ["s13a", "s13b", "s13c", "s14", "s15
 SLOT_OF = list(range(13)) + [13, 13, 13, 14, 15, 15, 15]
 BANK_OF = [slot // 4 for slot in SLOT_OF]
 UNIT_AREA_UM2 = 4.03 * 4.03             # cap_cmim unit of cdac_array
-FIRST_FALL = 16.30e-9                   # mid-rail of the first falling CLK edge of the harness
-CODE_EDGE = 10.05e-9 + 10 * CLOCK       # rising edge that starts clock 10 of frame 0
+FRAME_START = 10.05e-9 + 3 * CLOCK      # fourth CLK rise of the harness, clock 0 of frame 0
+FIRST_FALL = FRAME_START + CLOCK / 2    # falling CLK edge of slot 0 of frame 0
+CODE_EDGE = FRAME_START + 10 * CLOCK    # rising edge that starts clock 10 of frame 0
 SELECT_DELAY = 0.4e-9                   # bridge delay of the transistor benches
 AHEAD = 5e-12                           # stimulus point ahead of the sampling edge
 

@@ -96,7 +96,7 @@ def main():
     tester = Tester()
     tester.level_for("a", 0)
     try:
-        spice.command(f"stop when time > {3 * CLOCK + 30e-9:.4g}")
+        spice.command(f"stop when time > {3 * CLOCK + 67.5e-9:.4g}")
         spice.command("run")
         spice.command(f"wrdata {STATE_FILE} " + " ".join(PROBES))
         _, _, _, b_rise = read_state(folder, vdd)

@@ -2,9 +2,13 @@ import numpy as np
 
 from . import measure
 from .codes import FRAME
-from .record import SLOTS, load, report
+from .record import PRE_FRAME, SLOTS, load, report
 
-SETTLE_FRAMES = 2
+# A full-scale tone that starts at a frame boundary leaves at most 1.24, 0.24
+# and 0.05 LSB of its start in the ideal code one, two and three frames later
+# (worst of phases 0, 45, 90 and 135 degrees). Tone codes are taken from three
+# frames on, where the start moves no ideal code by more than 0.05 LSB.
+SETTLE_FRAMES = 3
 
 
 def tone_start(record, threshold=1e-3):
@@ -17,6 +21,9 @@ def tone_start(record, threshold=1e-3):
 def main():
     record = load()
     start = tone_start(record)
+    first_after = int(np.searchsorted(record.instants, start))
+    if (first_after - PRE_FRAME) % SLOTS != 0:
+        raise SystemExit("the tone does not start between the slot-15 edge of a frame and slot 0 of the next")
     after = record.time >= start
     amplitude = 0.5 * np.ptp(record.input[after]) / record.lsb
     first_slot = record.instants[record.last_slots - (SLOTS - 1)]

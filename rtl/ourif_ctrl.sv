@@ -38,7 +38,8 @@ module ourif_ctrl (
   output logic [5:0]  bn_dnl,
 
   output logic [6:0]  dout,
-  output logic        dvalid
+  output logic        dvalid,
+  output logic        rest
 );
 
   // RISING-EDGE COUNTER
@@ -48,12 +49,17 @@ module ourif_ctrl (
   logic        run;                     // set by the first edge after reset
   logic [15:0] slot;
 
-  // The count holds at zero until run is set, so the first rising edge after
-  // reset starts clock 0 of frame 0 and no select is driven before it.
+  // Reset stands in clock 13 of an odd frame, with A parked and B in test
+  // mode, so that frame 0 is an ordinary sampling frame for A. The count
+  // holds until run is set, so a reset released near the first edge moves
+  // only run, and the second edge repeats the loads of the first. A's
+  // drivers let go and B tracks from the first rising edge, the third
+  // starts clock 15 (slot 0 tracks) and the fourth frame 0. No select moves
+  // before the first edge.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      count <= 4'd0;
-      frame <= 1'b0;
+      count <= 4'd13;
+      frame <= 1'b1;
       run   <= 1'b0;
     end else begin
       run <= 1'b1;
@@ -95,7 +101,7 @@ module ourif_ctrl (
   logic sar_low_clk, sar_mid_clk, sar_high_clk;  // decisions 1-2, 3-4, 5-6
 
   ourif_clock_gate frame_gate (
-    .clk(clk), .enable(count == 4'd14 || !run), .gated_clk(frame_clk));
+    .clk(clk), .enable(count == 4'd14), .gated_clk(frame_clk));
   ourif_clock_gate first_gate (
     .clk(clk), .enable(count == 4'd14 || count == 4'd0), .gated_clk(first_clk));
   ourif_clock_gate drive_gate (
@@ -111,48 +117,29 @@ module ourif_ctrl (
 
   // MODE LATCHES
   // At each latching edge one flip-flop alone samples TEST, the mode register
-  // of the CDAC that samples next, and the settle count takes the modes once
-  // registered. Two flip-flops sampling TEST on one edge could
-  // resolve apart when TEST moves close to it. The first edge after reset
-  // latches A's mode, so a tester holding TEST high gets test-mode samples
-  // from frame 0.
+  // of the CDAC that samples next. Two flip-flops sampling TEST on one edge
+  // could resolve apart when TEST moves close to it. B leaves reset in test
+  // mode, so it shares nothing in frame 0 and REST holds CH meanwhile.
 
   logic mode_a, mode_b;
-  logic sampling_mode, converting_mode;
+  logic sampling_mode;
+  logic primed;                         // set once frame 0 has sampled
 
   always_ff @(posedge frame_clk or negedge rst_n) begin
     if (!rst_n) begin
       mode_a <= 1'b0;
-      mode_b <= 1'b0;
+      mode_b <= 1'b1;
+      primed <= 1'b0;
     end else begin
-      if (frame || !run)
+      if (frame)
         mode_a <= test;
       else
         mode_b <= test;
+      primed <= primed | ~frame;
     end
   end
 
   assign sampling_mode = frame ? mode_b : mode_a;
-  assign converting_mode = frame ? mode_a : mode_b;
-
-  // SETTLING
-  // Test-mode codes do not use CH and are valid at once. Filter-mode codes
-  // wait for five codes after reset or after a change into filter mode, while
-  // CH settles. The change is taken from the registered modes, one frame after
-  // it was latched, so the count restarts at 1.
-
-  logic [2:0] settled;                  // frames since CH went stale, up to 6
-
-  always_ff @(posedge frame_clk or negedge rst_n) begin
-    if (!rst_n)
-      settled <= 3'd0;
-    else if (run) begin
-      if (converting_mode && !sampling_mode)
-        settled <= 3'd1;
-      else if (settled != 3'd6)
-        settled <= settled + 3'd1;
-    end
-  end
 
   // SAR DECISIONS
   // raise[k] holds decision k+1 and lower[k] its complement, from the edge
@@ -196,7 +183,7 @@ module ourif_ctrl (
     end else begin
       if (count == 4'd9)
         dout <= {raise[0], raise[1], raise[2], raise[3], raise[4], raise[5], dec};
-      dvalid <= count == 4'd9 && (converting_mode || settled == 3'd6);
+      dvalid <= count == 4'd9 && primed;
     end
   end
 
@@ -229,8 +216,8 @@ module ourif_ctrl (
       first_a <= 1'b0;
       first_b <= 1'b0;
     end else begin
-      first_a <= !run || frame && count[3:1] == 3'b111;
-      first_b <= run && !frame && count[3:1] == 3'b111;
+      first_a <= frame && count[3:1] == 3'b111;
+      first_b <= !frame && count[3:1] == 3'b111;
     end
   end
 
@@ -254,15 +241,27 @@ module ourif_ctrl (
   // Clocks 12 and 13 park every bottom node at the initial state, and the
   // drivers let go a clock before slot 0 tracks, so each slot joins the input
   // from a level that does not depend on the last code. The drive registers
-  // load a clock ahead, so they hold for clocks 3 to 13.
+  // load a clock ahead, so they hold for clocks 3 to 13. Reset parks A as in
+  // clock 13.
   always_ff @(posedge drive_clk or negedge rst_n) begin
     if (!rst_n) begin
-      drive_a <= 1'b0;
+      drive_a <= 1'b1;
       drive_b <= 1'b0;
     end else begin
       drive_a <= frame & count >= 4'd2 & count <= 4'd12;
       drive_b <= ~frame & count >= 4'd2 & count <= 4'd12;
     end
+  end
+
+  // HISTORY AT REST
+  // REST holds both CH buses at VREF from reset, and from clock 14 whenever
+  // the sampling CDAC is in test mode, to the edge that starts clock 3. Then
+  // no bank shares, and the next filter-mode bank 0 finds CH at rest.
+  always_ff @(posedge drive_clk or negedge rst_n) begin
+    if (!rst_n)
+      rest <= 1'b1;
+    else
+      rest <= count == 4'd13 && sampling_mode;
   end
 
   // Group 5 only moves the L sides, so its H sides stay at VREF.

@@ -1,7 +1,7 @@
 // Word-packed wrapper of ourif_ctrl for the ngspice d_cosim model.
 `timescale 1ns/1ps
 
-// The d_cosim shims (Icarus and Verilator) handle at most 32 bits a port, so the 188
+// The d_cosim shims (Icarus and Verilator) handle at most 32 bits a port, so the 189
 // outputs leave in six words. Their bits still follow the analog-side order,
 // most significant bit first, in one bracket list.
 module ourif_ctrl_cosim (
@@ -11,10 +11,10 @@ module ourif_ctrl_cosim (
   output logic [31:0] out2,
   output logic [31:0] out3,
   output logic [31:0] out4,
-  output logic [27:0] out5              // out5[0] is DVALID
+  output logic [28:0] out5              // out5[0] is REST
 );
 
-  logic [187:0] flat;                   // flat[i] is analog-side output i
+  logic [188:0] flat;                   // flat[i] is analog-side output i
 
   ourif_ctrl ctrl (
     .clk     (in[3]),
@@ -50,7 +50,8 @@ module ourif_ctrl_cosim (
     .bn_dpl  (flat[173:168]),
     .bn_dnl  (flat[179:174]),
     .dout    (flat[186:180]),
-    .dvalid  (flat[187])
+    .dvalid  (flat[187]),
+    .rest    (flat[188])
   );
 
   // WORD PACKING
@@ -58,11 +59,11 @@ module ourif_ctrl_cosim (
 
   always_comb begin
     packed_out = '0;
-    for (int i = 0; i < 188; i++)
+    for (int i = 0; i < 189; i++)
       packed_out[191 - i] = flat[i];
   end
 
   assign {out0, out1, out2, out3, out4} = packed_out[191:32];
-  assign out5 = packed_out[31:4];
+  assign out5 = packed_out[31:3];
 
 endmodule

@@ -35,6 +35,7 @@ module ourif_model (
   input  logic [5:0]  bn_dnh,
   input  logic [5:0]  bn_dpl,
   input  logic [5:0]  bn_dnl,
+  input  logic        rest,
 
   output logic        dec
 );
@@ -126,6 +127,7 @@ module ourif_model (
   real comparator_v [2];
   real history_v [2];
   real history_q [2];
+  bit  history_rest [2];                // CH bus held at VREF by REST
   int  contentions = 0;
 
   // Held differential at compare 1 of each conversion, written with +held=FILE
@@ -222,6 +224,7 @@ module ourif_model (
       comparator_v[h] = vref;
       history_v[h] = vcm;
       history_q[h] = history_cap[h] * vcm;
+      history_rest[h] = 1'b0;
     end
     compare_index = '{0, 0};
     if ($value$plusargs("held=%s", held_file)) begin
@@ -272,7 +275,8 @@ module ourif_model (
   // Unknowns are the two top plates and CH of one half. A floating node
   // follows its top plate, v = (q + C vt) / (C + Cp), so it enters the top's
   // row alone. A held top, or a floating top whose nodes all float without
-  // parasitics (no equation), keeps its voltage.
+  // parasitics (no equation), keeps its voltage, and CH held by REST sits
+  // at VREF.
 
   task automatic resolve(int h, real input_v);
     real m [3][3];
@@ -325,6 +329,12 @@ module ourif_model (
     end
     m[2][2] += history_cap[h];
     r[2] = history_q[h];
+    if (history_rest[h]) begin
+      for (int col = 0; col < 3; col++)
+        m[2][col] = 0.0;
+      m[2][2] = 1.0;
+      r[2] = vref;
+    end
 
     // Gaussian elimination, diagonal pivots (the matrix is diagonally dominant)
     for (int col = 0; col < 3; col++) begin
@@ -377,7 +387,8 @@ module ourif_model (
 
   // SWITCHES
   // G = EN and (PH1D or HOLD) for the sampling and share gates. A driver line
-  // pulls its node to VREF while dp is low and to VSS while dn is high.
+  // pulls its node to VREF while dp is low and to VSS while dn is high. A
+  // share gate on while REST holds CH counts as a contention.
 
   function automatic int wanted_link(int h, int x, int i, output real drive);
     logic sample, share, up, down;
@@ -389,7 +400,7 @@ module ourif_model (
     up   = HIGH[i] != 0 ? !up_high[h][x][group] : !up_low[h][x][group];
     down = HIGH[i] != 0 ? down_high[h][x][group] : down_low[h][x][group];
     drive = up ? vref : 0.0;
-    if (int'(sample) + int'(share) + int'(up || down) > 1 || (up && down))
+    if (int'(sample) + int'(share) + int'(up || down) > 1 || (up && down) || (share && rest))
       contentions++;
     if (sample)
       return INPUT;
@@ -472,6 +483,8 @@ module ourif_model (
     if (shared)
       history_delta += share_sigma_history * gaussian(noise_state) * history_cap[h];
     history_q[h] = history_charge(h) + history_delta;
+    if (history_rest[h] && !rest)
+      history_rest[h] = 1'b0;
 
     for (int x = 0; x < 2; x++) begin
       if (top_held[h][x] && !top_on[x]) begin
@@ -486,7 +499,9 @@ module ourif_model (
     end
     resolve(h, input_v);
 
-    // Top plates held and comparator joined
+    // Top plates and CH held, comparator joined
+    if (!history_rest[h] && rest)
+      history_rest[h] = 1'b1;
     for (int x = 0; x < 2; x++) begin
       if (!top_iso[h][x] && iso_on[x]) begin
         top_iso[h][x] = 1'b1;

@@ -21,7 +21,7 @@ def output_names():
     for half in ["AP", "AN", "BP", "BN"]:
         for gate in ["DPH", "DNH", "DPL", "DNL"]:
             names += _bus(f"{half}_{gate}", 6)
-    names += _bus("DOUT", 7) + ["DVALID"]
+    names += _bus("DOUT", 7) + ["DVALID", "REST"]
     return names
 
 
@@ -29,7 +29,7 @@ OUTPUTS = output_names()
 PORTS = INPUTS + OUTPUTS + SUPPLIES
 
 SCALARS = {"ATOP": "top_a", "BTOP": "top_b", "AISO": "iso_a", "BISO": "iso_b",
-           "DVALID": "dvalid", "CLK": "clk", "RST_N": "rst_n", "TEST": "test",
+           "DVALID": "dvalid", "REST": "rest", "CLK": "clk", "RST_N": "rst_n", "TEST": "test",
            "DEC": "dec"}
 
 
@@ -100,7 +100,7 @@ def main():
     parser.add_argument("--order", type=Path, help="write the output order include")
     args = parser.parse_args()
 
-    assert len(OUTPUTS) == 188
+    assert len(OUTPUTS) == 189
 
     for path, text in [(args.cosim, cosim_subckt), (args.order, order_include)]:
         if path:

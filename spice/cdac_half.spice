@@ -1,5 +1,5 @@
 .subckt cdac_half
-+ IN CMP TA TB CHB VREF VDD VSS AS_G0 AS_G1 AS_G2 AS_G3
++ IN CMP TA TB CHB REST_GB VREF VDD VSS AS_G0 AS_G1 AS_G2 AS_G3
 + AS_G4 AS_G5 AS_G6 AS_G7 AS_G8 AS_G9 AS_G10 AS_G11 AS_G12 AS_G13 AS_G14 AS_G15
 + AS_GB0 AS_GB1 AS_GB2 AS_GB3 AS_GB4 AS_GB5 AS_GB6 AS_GB7 AS_GB8 AS_GB9 AS_GB10 AS_GB11
 + AS_GB12 AS_GB13 AS_GB14 AS_GB15 AH_G0 AH_G1 AH_G2 AH_G3 AH_GB0 AH_GB1 AH_GB2 AH_GB3
@@ -64,9 +64,10 @@ XB15A BS15A IN CHB BS_G15 BS_GB15 BH_G3 BH_GB3 BDPL3 BDNL3 VREF VDD VSS slot_cel
 XB15B BS15B IN CHB BS_G15 BS_GB15 BH_G3 BH_GB3 BDPL4 BDNL4 VREF VDD VSS slot_cell_1u
 XB15C BS15C IN CHB BS_G15 BS_GB15 BH_G3 BH_GB3 BDPL5 BDNL5 VREF VDD VSS slot_cell_1u
 
-* TOP AND ISO SWITCHES
+* TOP, ISO AND REST SWITCHES
 XtopA TA ATOP_GB VREF VDD top_switch
 XtopB TB BTOP_GB VREF VDD top_switch
 XisoA TA CMP AISO_G AISO_GB VDD VSS iso_switch
 XisoB TB CMP BISO_G BISO_GB VDD VSS iso_switch
+Xrest CHB REST_GB VREF VDD rest_switch
 .ends cdac_half

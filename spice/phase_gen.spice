@@ -5,13 +5,13 @@
 + BS_EN11 BS_EN12 BS_EN13 BS_EN14 BS_EN15 BS_HOLD0 BS_HOLD1 BS_HOLD2 BS_HOLD3 BS_HOLD4 BS_HOLD5
 + BS_HOLD6 BS_HOLD7 BS_HOLD8 BS_HOLD9 BS_HOLD10 BS_HOLD11 BS_HOLD12 BS_HOLD13 BS_HOLD14 BS_HOLD15
 + AH_EN0 AH_EN1 AH_EN2 AH_EN3 AH_HOLD0 AH_HOLD1 AH_HOLD2 AH_HOLD3 BH_EN0 BH_EN1 BH_EN2 BH_EN3
-+ BH_HOLD0 BH_HOLD1 BH_HOLD2 BH_HOLD3 ATOP BTOP AISO BISO AS_G0 AS_G1 AS_G2 AS_G3 AS_G4 AS_G5 AS_G6
++ BH_HOLD0 BH_HOLD1 BH_HOLD2 BH_HOLD3 ATOP BTOP AISO BISO REST AS_G0 AS_G1 AS_G2 AS_G3 AS_G4 AS_G5 AS_G6
 + AS_G7 AS_G8 AS_G9 AS_G10 AS_G11 AS_G12 AS_G13 AS_G14 AS_G15 AS_GB0 AS_GB1 AS_GB2 AS_GB3 AS_GB4
 + AS_GB5 AS_GB6 AS_GB7 AS_GB8 AS_GB9 AS_GB10 AS_GB11 AS_GB12 AS_GB13 AS_GB14 AS_GB15 BS_G0 BS_G1
 + BS_G2 BS_G3 BS_G4 BS_G5 BS_G6 BS_G7 BS_G8 BS_G9 BS_G10 BS_G11 BS_G12 BS_G13 BS_G14 BS_G15 BS_GB0
 + BS_GB1 BS_GB2 BS_GB3 BS_GB4 BS_GB5 BS_GB6 BS_GB7 BS_GB8 BS_GB9 BS_GB10 BS_GB11 BS_GB12 BS_GB13
 + BS_GB14 BS_GB15 AH_G0 AH_G1 AH_G2 AH_G3 AH_GB0 AH_GB1 AH_GB2 AH_GB3 BH_G0 BH_G1 BH_G2 BH_G3 BH_GB0
-+ BH_GB1 BH_GB2 BH_GB3 ATOP_GB BTOP_GB AISO_G AISO_GB BISO_G BISO_GB
++ BH_GB1 BH_GB2 BH_GB3 ATOP_GB BTOP_GB AISO_G AISO_GB BISO_G BISO_GB REST_GB
 
 * CLOCKS
 XNO CLK ph1d PH2 VDD VSS AISO BISO nonoverlap
@@ -64,10 +64,11 @@ XBH1 BH_EN1 BH_HOLD1 ph1d BH_G1 BH_GB1 VDD VSS phase_gate
 XBH2 BH_EN2 BH_HOLD2 ph1d BH_G2 BH_GB2 VDD VSS phase_gate
 XBH3 BH_EN3 BH_HOLD3 ph1d BH_G3 BH_GB3 VDD VSS phase_gate
 
-* TOP AND ISO SWITCHES
+* TOP, ISO AND REST SWITCHES
 * HOLD and PH are tied high here, so G follows EN with one gate delay.
 XATOP ATOP VDD VDD atop_g ATOP_GB VDD VSS phase_gate
 XBTOP BTOP VDD VDD btop_g BTOP_GB VDD VSS phase_gate
 XAISO AISO VDD VDD AISO_G AISO_GB VDD VSS phase_gate
 XBISO BISO VDD VDD BISO_G BISO_GB VDD VSS phase_gate
+XREST REST VDD VDD rest_g REST_GB VDD VSS phase_gate
 .ends

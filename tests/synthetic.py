@@ -14,18 +14,18 @@ VREF = 1.0
 LSB = 2 * VREF / 128
 DELAY = 1.5e-9
 LATENCY = 0.4e-9
-START = 10e-9
+START = 10e-9                           # first CLK rise, which only sets run
+FRAME_ZERO = START + 3 * CLOCK
+PRE_FRAME = 3
 
 
 def latch_time(frame):
     """Where the controller latches TEST for a sampling frame.
 
-    The rising edge that starts clock 15 of the frame before, and for frame 0
-    the first edge after reset, which starts clock 0.
+    The rising edge that starts clock 15 of the frame before, which for frame 0
+    is the third edge after reset.
     """
-    if frame == 0:
-        return START
-    return START + ((frame - 1) * 16 + 15) * CLOCK
+    return FRAME_ZERO + (frame * 16 - 1) * CLOCK
 
 
 def no_error(frame, test):
@@ -33,25 +33,27 @@ def no_error(frame, test):
 
 
 def write(path, stimulus, frames, test=lambda t: 0.0, gain=(1.0, 1.0), offset=0.0,
-          valid_from=4, columns=COLUMNS, error=no_error):
+          valid_from=1, columns=COLUMNS, error=no_error):
     """A record as the converter would leave it.
 
     gain holds the filter-mode and test-mode gains. error(frame, test) adds a
     code error to the conversion of a sampling frame (even frames are CDAC A's).
+    The first code is that of frame valid_from - 1, and CH starts at rest in
+    frame 0 and after every test-mode frame.
     """
-    time = np.arange(0.0, START + frames * FRAME, 0.1e-9)
+    time = np.arange(0.0, FRAME_ZERO + frames * FRAME, 0.1e-9)
     clock = ((time - START - DELAY) % CLOCK) < CLOCK / 2
     clock &= time >= START + DELAY
     ph1d = np.where(clock, VDD, 0.0)
-    instants = START + np.arange(frames * 16) * CLOCK + CLOCK / 2 + DELAY
+    instants = START + np.arange(PRE_FRAME + frames * 16) * CLOCK + CLOCK / 2 + DELAY
     samples = np.array([stimulus(t) for t in instants])
     test_level = np.array([test(t) for t in time])
     frame_test = np.array([test(latch_time(frame)) > VDD / 2 for frame in range(frames)])
-    modes = np.repeat(frame_test, 16)
+    modes = np.concatenate([np.ones(PRE_FRAME, bool), np.repeat(frame_test, 16)])
     dvalid = np.zeros_like(time)
     bits = np.zeros((7, len(time)))
     for frame in range(valid_from - 1, frames - 1):
-        last = frame * 16 + 15
+        last = PRE_FRAME + frame * 16 + 15
         if modes[last]:
             value = ideal.test_codes(samples, [last], LSB)[0]
             scale = gain[1]
@@ -60,7 +62,7 @@ def write(path, stimulus, frames, test=lambda t: 0.0, gain=(1.0, 1.0), offset=0.
             scale = gain[0]
         shift = offset + error(frame, bool(modes[last]))
         code = int(np.clip(np.floor((value - 63.5) * scale + shift + 64.0), 0, 127))
-        begin = START + (frame + 1) * FRAME + 10 * CLOCK + LATENCY
+        begin = FRAME_ZERO + (frame + 1) * FRAME + 10 * CLOCK + LATENCY
         window = (time >= begin) & (time < begin + CLOCK)
         dvalid[window] = VDD
         after = time >= begin

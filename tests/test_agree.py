@@ -16,20 +16,21 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LSB = synthetic.LSB
 VCM = 0.6
 DELAY = 1.5e-9
-FIRST = 5
-LAST = 16
+FIRST = 2
+LAST = 13
+FIRST_RISE = agree.FRAME_ZERO - 3 * CLOCK       # PH1D falls three times before frame 0
 
 
 def sampling_edges(count=300):
-    return agree.START + np.arange(count) * CLOCK + CLOCK / 2 + DELAY
+    return FIRST_RISE + np.arange(count) * CLOCK + CLOCK / 2 + DELAY
 
 
 def ideal_codes(points):
     """Codes of an exact converter on the staircase, by sampling frame."""
-    instants = sampling_edges((LAST + 1) * 16)
+    instants = sampling_edges((LAST + 1) * 16 + 3)
     samples = agree.level_at(points, instants)
     frames = range(FIRST, LAST + 1)
-    values = ideal.filter_codes(samples, [16 * frame + 15 for frame in frames],
+    values = ideal.filter_codes(samples, [16 * frame + 18 for frame in frames],
                                 np.ones(len(samples), bool), LSB)
     return {frame: int(round(value)) for frame, value in zip(frames, values)}
 
@@ -126,6 +127,12 @@ def test_early_codes_of_one_side_are_left_out():
     assert agree.rms_difference(pairs) == 0.0
 
 
+def test_codes_before_the_first_compared_frame_are_left_out():
+    pairs = agree.match(codes([64, 64] + STAIRS, first=FIRST - 2), codes([60, 70] + STAIRS, first=FIRST - 2))
+    assert [frame for frame, *_ in pairs] == list(range(FIRST, LAST + 1))
+    assert agree.rms_difference(pairs) == 0.0
+
+
 def test_too_few_codes_fail():
     with pytest.raises(AgreementError, match="11 codes"):
         agree.match(codes(STAIRS[:11]), codes(STAIRS))
@@ -136,14 +143,14 @@ def test_too_few_codes_fail():
 
 
 @pytest.mark.parametrize("row", [
-    (1.335e-6, "x", 1, "B"),
-    (1.335e-6, 64.5, 1, "B"),
-    (1.335e-6, 64, 2, "B"),
-    (1.335e-6, 64, 1, "C"),
-    (1.335e-6, 64, 1, "-"),
+    (1.3725e-6, "x", 1, "B"),
+    (1.3725e-6, 64.5, 1, "B"),
+    (1.3725e-6, 64, 2, "B"),
+    (1.3725e-6, 64, 1, "C"),
+    (1.3725e-6, 64, 1, "-"),
     (float("nan"), 64, 1, "B"),
-    (1.335e-6, 64, 1),
-    (1.435e-6, 64, 1, "B"),
+    (1.3725e-6, 64, 1),
+    (1.4725e-6, 64, 1, "B"),
 ])
 def test_garbled_model_record_fails(row):
     with pytest.raises(AgreementError):
@@ -155,7 +162,7 @@ def test_model_records_read_frames_and_validity():
     read = agree.model_codes([(code_time(-1), 0, 0, "-")] + records(by_frame))
     assert [code.frame for code in read] == list(range(FIRST, LAST + 1))
     assert [code.code for code in read] == STAIRS
-    assert read[0].cdac == "B"
+    assert read[0].cdac == "AB"[FIRST % 2]
 
 
 @pytest.mark.parametrize("bad", [Code(9, 128, "B"), Code(9, -1, "B"), Code(9, 60, "A")])
@@ -196,7 +203,7 @@ def test_samples_take_each_level_from_its_clock():
     points = agree.staircase(LSB)
     instants = sampling_edges()
     for index, clock in enumerate(agree.EDGE_CLOCKS):
-        before, after = agree.level_at(points, instants[[clock - 1, clock]]) / LSB
+        before, after = agree.level_at(points, instants[[clock + 2, clock + 3]]) / LSB
         assert before == pytest.approx(agree.LEVELS[index])
         assert after == pytest.approx(agree.LEVELS[index + 1])
     assert points[-1][0] == agree.STOP
@@ -229,8 +236,8 @@ def test_deck_carries_the_model_stimulus():
 # TRANSISTOR RECORD
 def transistor_wave(by_frame, points, stop=agree.STOP):
     time = np.arange(0.0, stop + 1e-12, 0.25e-9)
-    phase = (time - agree.START - DELAY) % CLOCK
-    ph1d = np.where((phase < CLOCK / 2) & (time >= agree.START + DELAY), synthetic.VDD, 0.0)
+    phase = (time - FIRST_RISE - DELAY) % CLOCK
+    ph1d = np.where((phase < CLOCK / 2) & (time >= FIRST_RISE + DELAY), synthetic.VDD, 0.0)
     dvalid = np.zeros_like(time)
     aiso = np.zeros_like(time)
     bits = np.zeros((7, len(time)))

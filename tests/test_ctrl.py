@@ -25,6 +25,8 @@ def test_frame_rules(view):
     text = run_bench(view, "ctrl_tb")
     assert figure(text, "checks") > 1000
     assert figure(text, "valid_codes") > 0
+    assert figure(text, "ideal_codes") > 50
+    assert figure(text, "fresh_starts") > 2
     assert figure(text, "failures") == 0, text
 
 
@@ -40,8 +42,8 @@ def test_cosim_netlist_port_order():
     header = next(line for line in text.splitlines() if line.startswith(".subckt"))
     ports = header.split()[2:]
     assert ports[:4] == ["CLK", "RST_N", "TEST", "DEC"]
-    assert ports[4] == "AS_EN0" and ports[-3:] == ["DVALID", "VDD", "VSS"]
-    assert len(ports) == 4 + 188 + 2
+    assert ports[4] == "AS_EN0" and ports[-4:] == ["DVALID", "REST", "VDD", "VSS"]
+    assert len(ports) == 4 + 189 + 2
 
 
 # The Verilator shim numbers the bits in the order of these headers, most
@@ -51,12 +53,12 @@ def test_cosim_library_bit_order():
     inputs = (ROOT / "build/rtl/vlng/inputs.h").read_text().split()
     outputs = (ROOT / "build/rtl/vlng/outputs.h").read_text().split()
     assert inputs == ["VL_DATA(,in,3,0)"]
-    assert outputs == [f"VL_DATA(,out{i},31,0)" for i in range(5)] + ["VL_DATA(,out5,27,0)"]
+    assert outputs == [f"VL_DATA(,out{i},31,0)" for i in range(5)] + ["VL_DATA(,out5,28,0)"]
 
 
 # In the gate netlist TEST may reach the two mode registers alone, which load
 # on alternate latching edges, so that an edge near the latching edge cannot
-# split the mode from the settle count.
+# leave two registers with different modes.
 SEQUENTIAL = ("sg13g2_df", "sg13g2_dl", "sg13g2_sdf", "sg13g2_lgcp")
 
 

@@ -21,18 +21,6 @@ CASES = ["select_one_clock_late", "iso_swapped", "bit_weight", "dvalid_one_frame
 
 # EXPECTATIONS
 
-def test_dvalid_waits_five_filter_codes_after_reset():
-    valid = bench.expected_valid([False] * 8)
-    assert valid == [False] * 5 + [True] * 3
-
-
-def test_dvalid_restarts_after_test_mode():
-    modes = [False] * 7 + [True, True] + [False] * 7
-    valid = bench.expected_valid(modes)
-    assert valid[5:9] == [True] * 4
-    assert valid[9:14] == [False] * 5 and valid[14:] == [True, True]
-
-
 def test_frame_modes_take_test_at_the_clock_15_edge():
     test = np.zeros((bench.FRAMES + 1) * bench.SLOTS, dtype=int)
     test[bench.SLOTS + 14:] = 1         # set in clock 14 of frame 1, before its latching edge
@@ -40,15 +28,39 @@ def test_frame_modes_take_test_at_the_clock_15_edge():
     assert modes[:3] == [False, False, True]
 
 
+def test_frame_zero_starts_after_three_clocks():
+    assert bench.clock_start(0) == pytest.approx(bench.FIRST_RISE + 3 * bench.CLOCK)
+    assert bench.clock_start(-3) == pytest.approx(bench.FIRST_RISE)
+
+
+def test_first_codes_start_from_rest():
+    level = np.zeros((bench.FRAMES + 1) * bench.SLOTS)
+    level[:bench.SLOTS] = 48 * LSB
+    modes = [False] * (bench.FRAMES + 1)
+    codes = bench.expected_codes(level, modes, LSB)
+    # CH at rest: the four banks leave 1/3, 5/9, 19/27 and 65/81 of the level
+    assert codes[0] - 63.5 == pytest.approx(48 * (1 / 3 + 5 / 9 + 19 / 27 + 65 / 81) / 4)
+
+
+def test_filter_code_after_test_mode_starts_from_rest(stimulus):
+    level, test = stimulus
+    modes = bench.frame_modes(test)
+    first = bench.TEST_FRAMES[-1] + 1
+    assert modes[first - 1] and not modes[first]
+    alone = np.zeros_like(level)
+    alone[first * bench.SLOTS:(first + 1) * bench.SLOTS] = level[first * bench.SLOTS:(first + 1) * bench.SLOTS]
+    with_history = bench.expected_codes(level, modes, LSB)[first]
+    assert with_history == pytest.approx(bench.expected_codes(alone, modes, LSB)[first])
+
+
 def ideal_rows(level, test):
     modes = bench.frame_modes(test)
-    valid = bench.expected_valid(modes)
     ideal = bench.expected_codes(level, modes, LSB)
-    rows = [(bench.clock_start(10), 0, False, "-")]
+    rows = [(bench.clock_start(10), 0, False, "B")]
     for frame in range(1, bench.FRAMES + 1):
         source = frame - 1
         rows.append((bench.clock_start(frame * bench.SLOTS + 10), int(np.floor(ideal[source] + 0.5)),
-                     valid[source], "A" if source % 2 == 0 else "B"))
+                     True, "A" if source % 2 == 0 else "B"))
     return rows
 
 
@@ -69,13 +81,16 @@ def test_code_two_lsb_off_fails(stimulus):
     assert len(bench.check(rows, *stimulus, LSB)[1]) == 1
 
 
-def test_dvalid_early_and_swapped_cdac_fail(stimulus):
+def test_dvalid_early_or_missing_and_swapped_cdac_fail(stimulus):
     rows = ideal_rows(*stimulus)
-    rows[5] = rows[5][:2] + (True, rows[5][3])
+    rows[0] = rows[0][:2] + (True, rows[0][3])
+    rows[5] = rows[5][:2] + (False, rows[5][3])
     rows[7] = rows[7][:3] + ("A" if rows[7][3] == "B" else "B",)
     failures = bench.check(rows, *stimulus, LSB)[1]
-    assert any("frame 5: DVALID" in line for line in failures)
+    assert any("frame 0: DVALID" in line for line in failures)
+    assert any("frame 5: no DVALID" in line for line in failures)
     assert any("frame 7: code from CDAC" in line for line in failures)
+    assert len(failures) == 3
 
 
 def test_missing_lines_fail(stimulus):

@@ -19,10 +19,11 @@ def tone(frequency, amplitude_lsb, phase=0.0):
 
 def ramp_record(tmp_path, gain):
     """Test mode for frames 0 to 11, then filter mode, a ramp in each."""
-    switch = 12 * FRAME + synthetic.START
+    switch = synthetic.latch_time(11) + 1e-9
+    filter_start = synthetic.FRAME_ZERO + 16 * FRAME
 
     def stimulus(t):
-        local = t - (switch + 4 * FRAME if t > switch else synthetic.START + 3 * FRAME)
+        local = t - (filter_start if t > switch else synthetic.FRAME_ZERO + 3 * FRAME)
         return (-43.75 + 17.5 * np.clip(local / FRAME, 0, 5)) * LSB
 
     path = tmp_path / "codes.txt"
@@ -52,6 +53,52 @@ def test_four_megahertz_attenuation_matches_table():
         samples = 60 * LSB * np.sin(2 * math.pi * 4e6 * instants + phase)
         outputs.append(ideal.filter_codes(samples, [639], np.ones(640, bool), LSB)[0] - 63.5)
     assert 20 * math.log10(60 / max(np.abs(outputs))) == pytest.approx(22.27, abs=0.3)
+
+
+# START AT REST
+# From rest, a DC input x leaves the four banks of the first frame at 1/3,
+# 5/9, 19/27 and 65/81 of x after their shares with the pole at 2/3, and the
+# code is their mean, 97/162 = 0.5988 of x. The next frame's banks hold
+# 1 - (2/3)^k of x for k = 5 to 8, a mean of 0.9207 of x.
+FIRST_SHARE = (1 / 3 + 5 / 9 + 19 / 27 + 65 / 81) / 4
+SECOND_SHARE = 1 - ((2 / 3) ** 5 + (2 / 3) ** 6 + (2 / 3) ** 7 + (2 / 3) ** 8) / 4
+
+
+def test_first_codes_start_from_rest():
+    assert FIRST_SHARE == pytest.approx(0.5988, abs=1e-4)
+    assert SECOND_SHARE == pytest.approx(0.9207, abs=1e-4)
+    samples = np.concatenate([np.full(3, -50 * LSB), np.full(64, 40 * LSB)])
+    values = ideal.filter_codes(samples, [18, 34], np.ones(67, bool), LSB) - 63.5
+    assert values == pytest.approx([40 * FIRST_SHARE, 40 * SECOND_SHARE], abs=1e-9)
+
+
+def test_record_codes_start_from_rest(tmp_path):
+    # -50 LSB before frame 0, where only the three pre-frame slot edges see it
+    path = tmp_path / "codes.txt"
+    synthetic.write(path, lambda t: (40 if t > synthetic.FRAME_ZERO else -50) * LSB, 6)
+    record = Record(path, synthetic.VDD, synthetic.VREF)
+    assert record.last_slots[0] == 18
+    expected = ideal.filter_codes(record.samples, record.last_slots, ~record.test_frames, LSB)
+    assert expected[:2] - 63.5 == pytest.approx([40 * FIRST_SHARE, 40 * SECOND_SHARE], abs=1e-9)
+    assert list(record.codes[:2]) == [87, 100]
+
+
+def test_history_returns_to_rest_after_a_test_mode_frame(tmp_path):
+    # Filter mode at -30 LSB in frames 0 to 3, test mode in frame 4, then
+    # filter mode at +40 LSB, whose first code must not remember -30 LSB.
+    path = tmp_path / "codes.txt"
+    test_window = (synthetic.latch_time(4) - 2e-9, synthetic.latch_time(5) - 2e-9)
+    step = synthetic.FRAME_ZERO + 5 * FRAME
+    synthetic.write(path, lambda t: (40 if t > step else -30) * LSB, 9,
+                    test=lambda t: 1.2 if test_window[0] < t < test_window[1] else 0.0)
+    record = Record(path, synthetic.VDD, synthetic.VREF)
+    assert list(record.code_modes()[:7]) == [False] * 4 + [True] + [False] * 2
+    expected = ideal.filter_codes(record.samples, record.last_slots[5:], ~record.test_frames, LSB)
+    assert expected[:2] - 63.5 == pytest.approx([40 * FIRST_SHARE, 40 * SECOND_SHARE], abs=1e-9)
+    assert list(record.codes[4:7]) == [34, 87, 100]
+    always_filtering = np.ones(len(record.samples), bool)
+    remembered = ideal.filter_codes(record.samples, record.last_slots[5:], always_filtering, LSB)
+    assert remembered[0] - 63.5 < 40 * FIRST_SHARE - 5
 
 
 def test_test_mode_takes_last_slot():
@@ -140,7 +187,7 @@ def test_codes_are_read_while_dvalid_is_high(tmp_path):
     path = tmp_path / "codes.txt"
     synthetic.write(path, lambda t: 10.3 * LSB, 8, valid_from=2)
     record = Record(path, synthetic.VDD, synthetic.VREF)
-    assert list(record.codes) == [74] * len(record.codes)
+    assert list(record.codes) == [73] + [74] * (len(record.codes) - 1)
     assert len(record.codes) == 6
 
 
@@ -158,6 +205,17 @@ def test_garbled_line_fails(tmp_path):
     lines = path.read_text().splitlines()
     lines[100] = lines[100].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveError):
+        Record(path, synthetic.VDD, synthetic.VREF)
+
+
+def test_record_that_misses_a_pre_frame_edge_fails(tmp_path):
+    # Rows before 20 ns left out, so the slot edges start one clock before frame 0
+    path = tmp_path / "codes.txt"
+    synthetic.write(path, lambda t: 0.0, 6)
+    lines = path.read_text().splitlines()
+    kept = [line for line in lines[1:] if float(line.split()[0]) >= 20e-9]
+    path.write_text("\n".join([lines[0]] + kept) + "\n")
     with pytest.raises(WaveError):
         Record(path, synthetic.VDD, synthetic.VREF)
 

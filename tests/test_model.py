@@ -169,7 +169,8 @@ def test_garbled_files_fail(tmp_path):
 
 # BUILT MODEL
 # The model with equal units, no parasitics, no noise and no offset must give
-# the codes of the ideal H(z), each within half a code of the ideal bin centre.
+# the codes of the ideal H(z) from rest, each within half a code of the ideal
+# bin centre, from the first valid code on.
 def test_ideal_model_is_the_filter(tmp_path):
     parameters = model.ideal_parameters()
 
@@ -178,7 +179,9 @@ def test_ideal_model_is_the_filter(tmp_path):
 
     points, instants = model.sampled_stimulus(signal, parameters["d_s"], 12)
     codes = model.simulate(parameters, points, tmp_path)
-    converted = [(at, code) for at, code, valid, cdac in codes if at > model.CODE_EDGE + 2.5 * model.FRAME]
+    assert [valid for at, code, valid, cdac in codes][:3] == [0, 1, 1]
+    converted = [(at, code) for at, code, valid, cdac in codes if valid]
+    assert converted[0][0] == pytest.approx(model.CODE_EDGE + model.FRAME, abs=1e-12)
     last_slots = [16 * round((at - model.CODE_EDGE) / model.FRAME) - 1 for at, code in converted]
     samples = np.array([signal(t) for t in instants])
     expected = ideal.filter_codes(samples, last_slots, np.ones(len(samples), bool), LSB)

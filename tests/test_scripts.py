@@ -5,12 +5,12 @@ import numpy as np
 import pytest
 
 import synthetic
-from ourif import fullscale, gain, reject, tone
-from ourif.codes import FRAME
+from ourif import fullscale, gain, ideal, reject, tone
+from ourif.codes import CLOCK, FRAME
 from ourif.record import Record
 
 LSB = synthetic.LSB
-START = synthetic.START
+FRAME_ZERO = synthetic.FRAME_ZERO
 
 
 @pytest.fixture
@@ -38,7 +38,7 @@ def per_mode(test_error, filter_error):
 # +60.5 LSB sampled in frames 0 to 3 and -60.5 LSB from frame 4, test mode
 # throughout, so the ideal codes are exactly 124 and 3.
 def full_scale(level=60.5):
-    switch = START + 4 * FRAME + 2 * 12.5e-9
+    switch = FRAME_ZERO + 4 * FRAME + 2 * CLOCK
     return lambda t: (level if t < switch else -level) * LSB
 
 
@@ -70,14 +70,15 @@ def test_fullscale_refuses_one_sign(bench):
 
 # GAIN
 # Test mode until TEST falls 1 ns after the edge that latches frame 13, so
-# frames 0 to 13 are test mode. Each mode climbs a staircase from -43.75 to
-# +43.75 LSB in steps of 17.5 LSB a frame.
+# frames 0 to 13 are test mode and frame 14 starts from rest. Each mode climbs
+# a staircase from -43.75 to +43.75 LSB in steps of 17.5 LSB a frame, taken at
+# the edges that start clock 13.
 GAIN_SWITCH = synthetic.latch_time(13) + 1e-9
 
 
 def staircase(t):
     first = 3 if t < GAIN_SWITCH else 17
-    step = np.clip(math.floor((t - START) / FRAME) - first, 0, 5)
+    step = np.clip(math.floor((t - synthetic.START) / FRAME) - first, 0, 5)
     return (-43.75 + 17.5 * step) * LSB
 
 
@@ -101,35 +102,71 @@ def test_gain_offsets_of_both_signs(bench, test_error, filter_error, offset, wor
 
 
 # REJECTION
-# A DC input of 0.3 LSB, then a 60 LSB tone at 5 MHz from 1 ns into frame 7.
-# The ideal codes settle back to the DC code within two frames.
-TONE_START = START + 7 * FRAME + 1e-9
+# As in the reject5m deck: 0.3 LSB of DC from reset, so frames 0 and 1 give
+# the reference codes from rest, then a full-scale 64 LSB tone at 5 MHz from
+# the start of frame 2. Frames 5 and 6 give the tone codes.
+TONE_START = FRAME_ZERO + 2 * FRAME
+PHASES = [0, 45, 90, 135]
 
 
-def five_megahertz(t):
-    tone_part = 60 * LSB * math.sin(2 * math.pi * 5e6 * (t - TONE_START)) if t > TONE_START else 0.0
-    return 0.3 * LSB + tone_part
+def five_megahertz(phase=0):
+    def wave(t):
+        angle = 2 * math.pi * 5e6 * (t - TONE_START) + math.radians(phase)
+        return (0.3 + (64 * math.sin(angle) if t > TONE_START else 0.0)) * LSB
+    return wave
 
 
 def per_cdac(a_error, b_error):
-    return lambda frame, test: (a_error if frame % 2 == 0 else b_error) if frame >= 7 else 0.0
+    return lambda frame, test: (a_error if frame % 2 == 0 else b_error) if frame >= 2 else 0.0
 
 
-def test_rejection_of_an_ideal_filter(bench):
-    figures = bench(reject, five_megahertz, 14)
-    assert figures["tone_lsb"] == pytest.approx(60, abs=1e-3)
-    assert figures["rejection_db"] == pytest.approx(20 * math.log10(60), abs=0.01)
+def in_frame(frame, shift):
+    return lambda index, test: shift if index == frame else 0.0
+
+
+def test_tone_settles_three_frames_after_its_start():
+    # Ideal code shift from the DC code, frame by frame after the tone starts
+    instants = synthetic.START + np.arange(3 + 16 * 8) * CLOCK + CLOCK / 2 + synthetic.DELAY
+    worst = np.zeros(7)
+    for phase in PHASES:
+        samples = np.array([five_megahertz(phase)(t) for t in instants]) - 0.3 * LSB
+        values = ideal.filter_codes(samples, [18 + 16 * frame for frame in range(7)],
+                                    np.ones(len(samples), bool), LSB) - 63.5
+        worst = np.maximum(worst, np.abs(values))
+    assert np.all(worst[:2] < 1e-9)
+    assert worst[2 + reject.SETTLE_FRAMES - 1] > 0.1
+    assert np.all(worst[2 + reject.SETTLE_FRAMES:] < 0.1)
+
+
+@pytest.mark.parametrize("phase", PHASES)
+def test_rejection_of_an_ideal_filter(bench, phase):
+    figures = bench(reject, five_megahertz(phase), 8)
+    assert figures["tone_lsb"] == pytest.approx(64, abs=1e-3)
+    assert figures["rejection_db"] == pytest.approx(20 * math.log10(64), abs=0.01)
 
 
 @pytest.mark.parametrize("a_error, b_error", [(1, -3), (-3, 1), (3, -3), (-3, 3)])
 def test_rejection_judges_each_cdac(bench, a_error, b_error):
-    figures = bench(reject, five_megahertz, 14, error=per_cdac(a_error, b_error))
-    assert figures["rejection_db"] == pytest.approx(20 * math.log10(60 / 4), abs=0.01)
+    figures = bench(reject, five_megahertz(), 8, error=per_cdac(a_error, b_error))
+    assert figures["rejection_db"] == pytest.approx(20 * math.log10(64 / 4), abs=0.01)
+
+
+@pytest.mark.parametrize("frame, seen", [(0, True), (1, True), (4, False), (5, True), (6, True)])
+def test_rejection_takes_the_reference_and_settled_frames(bench, frame, seen):
+    figures = bench(reject, five_megahertz(), 8, error=in_frame(frame, 3))
+    expected = 64 / 4 if seen else 64
+    assert figures["rejection_db"] == pytest.approx(20 * math.log10(expected), abs=0.01)
+
+
+def test_rejection_refuses_a_tone_that_starts_inside_a_frame(bench):
+    late = lambda t: five_megahertz()(t - 3 * CLOCK)
+    with pytest.raises(SystemExit, match="does not start"):
+        bench(reject, late, 10)
 
 
 def test_rejection_needs_codes_of_both_cdacs(bench):
     with pytest.raises(SystemExit):
-        bench(reject, five_megahertz, 11)
+        bench(reject, five_megahertz(), 7)
 
 
 # TONE
@@ -151,13 +188,15 @@ def test_mode_follows_the_controller_latch(tmp_path, frame):
     path = tmp_path / "codes.txt"
     synthetic.write(path, lambda t: 0.0, 12, test=lambda t: 1.2 if t < fall else 0.0, valid_from=1)
     record = Record(path, synthetic.VDD, synthetic.VREF)
-    sampled = np.rint((record.last_slots - 15) / 16).astype(int)
+    sampled = np.rint((record.last_slots - 18) / 16).astype(int)
     assert list(record.code_modes()) == [index <= frame for index in sampled]
 
 
-def test_mode_of_the_first_frame_is_latched_at_its_first_edge(tmp_path):
+@pytest.mark.parametrize("rise, first", [(synthetic.START + 1e-9, True),
+                                         (synthetic.latch_time(0) + 1e-9, False)])
+def test_mode_of_frame_zero_is_latched_at_the_third_edge(tmp_path, rise, first):
+    # TEST rises after the first edge after reset, or just after the third
     path = tmp_path / "codes.txt"
-    rise = START + 1e-9
     synthetic.write(path, lambda t: 0.0, 6, test=lambda t: 1.2 if t > rise else 0.0, valid_from=1)
     record = Record(path, synthetic.VDD, synthetic.VREF)
-    assert list(record.code_modes()) == [False] + [True] * (len(record.codes) - 1)
+    assert list(record.code_modes()) == [first] + [True] * (len(record.codes) - 1)

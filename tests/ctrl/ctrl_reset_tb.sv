@@ -13,17 +13,17 @@ module ctrl_reset_tb;
   wire [5:0]  ap_dph, ap_dnh, ap_dpl, ap_dnl, an_dph, an_dnh, an_dpl, an_dnl;
   wire [5:0]  bp_dph, bp_dnh, bp_dpl, bp_dnl, bn_dph, bn_dnh, bn_dpl, bn_dnl;
   wire [6:0]  dout;
-  wire        dvalid;
+  wire        dvalid, rest;
 
   ourif_ctrl ctrl (.*);
 
-  wire [187:0] outputs = {as_en, as_hold, bs_en, bs_hold, ah_en, ah_hold, bh_en, bh_hold,
+  wire [188:0] outputs = {as_en, as_hold, bs_en, bs_hold, ah_en, ah_hold, bh_en, bh_hold,
                           top_a, top_b, iso_a, iso_b,
                           ap_dph, ap_dnh, ap_dpl, ap_dnl, an_dph, an_dnh, an_dpl, an_dnl,
                           bp_dph, bp_dnh, bp_dpl, bp_dnl, bn_dph, bn_dnh, bn_dpl, bn_dnl,
-                          dout, dvalid};
+                          dout, dvalid, rest};
 
-  logic [187:0] unknown = '0;
+  logic [188:0] unknown = '0;
   bit           sampling = 1'b0;
 
   always #(PERIOD / 2) clk = ~clk;
@@ -31,7 +31,7 @@ module ctrl_reset_tb;
   // Sample both phases once reset has acted.
   always @(posedge clk or negedge clk)
     if (sampling)
-      #3 for (int i = 0; i < 188; i++)
+      #3 for (int i = 0; i < 189; i++)
         if ($isunknown(outputs[i]))
           unknown[i] = 1'b1;
 

@@ -4,7 +4,7 @@ Ourif is a 7-bit, 5 MS/s filtering SAR ADC for one I or Q baseband channel of a 
 
     H(z) = (1/48) (z^-1 + ... + z^-16) / (1 - (2/3) z^-4)
 
-with a DC gain of 1 and a zero at every multiple of 5 MHz. Two interleaved CDACs sample and convert in turn. A test pin makes all 64 units sample at once with no history share, so the plain SAR can be read from a DC staircase.
+with a DC gain of 1 and a zero at every multiple of 5 MHz. Two interleaved CDACs sample and convert in turn. CH is held at VREF from reset until the first bank shares, and again after every test-mode frame, so the filter starts at rest and its first code is valid. A test pin makes all 64 units sample at once with no history share, so the plain SAR can be read from a DC staircase.
 
 ```
             +------------------- cdac_half P -------------------+
@@ -17,7 +17,7 @@ with a DC gain of 1 and a zero at every multiple of 5 MHz. Two interleaved CDACs
                   ^ sample, share, top, iso gates      ^ 96 driver lines       ^ PH2                         |
             +-----------------------------+            |                      |                             v
  CLK ------>| phase_gen: nonoverlap (PH1D,|------------+----------------------+               +--------------------+
-            | PH2) and 44 phase gates     |<--- 84 EN and HOLD selects ----------------------| ourif_ctrl (RTL)   |--> DOUT[6:0], DVALID
+            | PH2) and 45 phase gates     |<--- 84 EN and HOLD selects, REST ----------------| ourif_ctrl (RTL)   |--> DOUT[6:0], DVALID
             +-----------------------------+                                                  +--------------------+
 ```
 
