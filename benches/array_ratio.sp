@@ -4,6 +4,7 @@ Ourif extracted cdac_array in its half: capacitance ratio of CH to each bank
 .include $ROOT/build/netlist/slot_cell_2u.spice
 .include $ROOT/build/netlist/slot_cell_1u.spice
 .include $ROOT/build/netlist/top_switch.spice
+.include $ROOT/build/netlist/rest_switch.spice
 .include $ROOT/build/netlist/iso_switch.spice
 
 * SUPPLIES AND LEVELS
