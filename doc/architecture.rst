@@ -409,23 +409,26 @@ CLK through 50 ohm with 100 ps edges, VREF through 10 ohm and VDD through
 =============================== ============ ========================================================
 Row                             Bench        Stimulus
 =============================== ============ ========================================================
-rejection_5mhz                  reject5m     DC reference (codes of frames 5 and 6), then a
-                                             full-scale 5 MHz tone from frame 7 at phase 0, 45, 90
-                                             or 135 degrees (codes of frames 9 and 10); long sweep
-gain_match, function_corners    gain         test mode from reset, then filter mode, each a ramp
-                                             from -43.75 to +43.75 LSB at 17.5 LSB a frame (a
-                                             half-integer step, so quantisation errors alternate)
+rejection_5mhz                  reject5m     zero input from reset (reference codes of frames 0
+                                             and 1, from rest), then a full-scale 5 MHz tone from
+                                             the start of frame 2 at phase 0, 45, 90 or 135 degrees
+                                             (codes of frames 5 and 6, where the tone's start moves
+                                             no ideal code by more than 0.05 LSB); 8 frames
+gain_match, function_corners    gain         test mode from reset, then filter mode from frame 7,
+                                             valid from its first code, each a ramp from -43.75 to
+                                             +43.75 LSB at 17.5 LSB a frame (a half-integer step,
+                                             so quantisation errors alternate); 14 frames
 offset, offset_stretch          offset       test mode, a tester sets A's level in even frames and
                                              B's in odd frames; the code at zero input names the
                                              1 LSB bin of the step, three halvings reach 0.125 LSB,
                                              and an end of the bracket no code has confirmed is
                                              simulated; long sweep
-function_typical                tone         1.25 MHz at 0.9 of full scale in filter mode, six codes;
-                                             prints the range of CMPP and CMPN
+function_typical                tone         1.25 MHz at 0.9 of full scale in filter mode, the six
+                                             codes of frames 0 to 5 from rest; prints the range of
+                                             CMPP and CMPN; 7 frames
 power                           power        the same tone, the routed controller as kit cells on its
-                                             own ammeter, two frames, averaged over the second;
-                                             long sweep
-core_power                      tone         VDD and VREF power of the core over one frame at tt,
+                                             own ammeter, averaged over frame 1; long sweep
+core_power                      tone         VDD and VREF power of the core over frame 5 at tt,
                                              with the selects from the bridges
 fullscale_leakage               fullscale    test mode at +60.5 and -60.5 LSB, ff_hot at 1.14 V
 neighbour_kick                  kick         one half, slot 1 joining 6.25 ns before slot 0's edge
@@ -446,10 +449,11 @@ sndr_test_mode                               each band, five mismatch seeds; 512
                                              a 0.95 V tone, 53 cycles in the record
 model_agreement                 agree        filter mode from reset, eight DC levels (-36.5, -8.5,
                                              +8.5, +44.5, -20.5, +30.5, -52.5, +56.5 LSB) changed
-                                             1.5 ns after the CLK rise of clocks 75, 98, 122, 143,
-                                             166, 180 and 225; codes of frames 5 to 16 against the
-                                             model's on the same input, with the corner's block
-                                             parameters and no noise or mismatch
+                                             1.5 ns after the CLK rise of clocks 27, 50, 74, 95,
+                                             118, 132 and 177, counted from frame 0; codes of frames
+                                             2 to 13 against the model's on the same input, with
+                                             the corner's block parameters and no noise or
+                                             mismatch; 14.9 frames
 logic_bench                     logic_bench  the controller around the model with ideal parameters,
                                              inputs stepped every third clock, codes against the
                                              ideal H(z) and DVALID against the documented frame
@@ -458,8 +462,8 @@ flow_hold_*, ph1d_margin_*                   and typical Liberty corners with a 
 =============================== ============ ========================================================
 
 The long sweeps are configured in sweeps/ourif.toml and run with make
-sweep-offset, make sweep-reject and make sweep-power, because their 73
-whole-core runs need far more CPU than CI has, and the power deck, with the
+sweep-offset and make sweep-power, because their 61 whole-core runs need far
+more CPU than CI has, and the power deck, with the
 routed controller at transistor level, runs longer than CI's other runs
 together on its own core. The codes are compared with the ideal H(z) applied to the input at the actual
 sampling edges (the falling edges of PH1D in the same run), so every

@@ -798,3 +798,40 @@ registers saw no falling edge, and they started from Verilator's zeros,
 which had matched every reset value of the old controller. The fixture now
 starts RST_N high and pulls it low at 1 ns, as the model's harness already
 did, so the reset acts in every simulator whatever its values.
+
+Whole-core decks from rest
+--------------------------
+
+With CH at rest from reset, every filter-mode code from frame 0 on is valid,
+so the decks were cut to what their figures need (frames of 200 ns, counted
+from the first clock edge at 10 ns):
+
+========= ====== ===== ===========================================================
+Deck      Before After Change
+========= ====== ===== ===========================================================
+tone      11.8   7.0   six codes of frames 0 to 5 against H(z) from rest
+gain      18.8   14.0  filter-mode ramp from frame 7, valid from its first code
+agree     17.7   14.9  staircase 48 clocks earlier, codes of frames 2 to 13
+reject5m  11.8   8.0   reference codes of frames 0 and 1, tone from frame 2
+fullscale 8.8    9.0   timing moved with frame 0, which now starts at 47.5 ns
+========= ====== ===== ===========================================================
+
+The agree staircase was not moved to frame 0 with its clocks unchanged,
+because its twelve codes from frame 0 then reach only codes 27 to 98 and
+repeat one code, which would narrow the comparison. Moved 48 clocks earlier,
+it gives twelve codes within 0.6 LSB of the old ones, from 13 to 118. The
+5 MHz tone leaves at most 1.24, 0.24 and 0.05 LSB of its start in the ideal
+code one, two and three frames after it (worst of the four phases), so the
+tone codes are taken three frames after the start.
+
+Single runs at tt on the working tree that became 29032e2 (signoff sim, one
+bench at a time, with at most one other simulation beside it): tone 0.775 LSB
+rms (538 CPU-s), reject5m 30.1 dB at every phase (about 532 CPU-s a run),
+gain +1.62%, 1.29 LSB and +0.30 LSB (984 CPU-s), agree 0.707 LSB (1,130
+CPU-s, the model included).
+
+A reference run of the shortened tone deck at tt with gear and reltol = 1e-4
+was run by hand with ngspice on the deck that signoff wrote, starting with uic
+from the node voltages of an operating point at 2e-3 (1,700 CPU-s, 280,322
+iterations). Its six codes (96, 80, 29, 46, 98, 81) are those of the deck at
+5e-3, so the codes differ by 0 LSB rms.
