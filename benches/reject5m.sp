@@ -18,10 +18,12 @@ VTEST test 0 0
 * leaks under 0.001 LSB a frame. At reltol = 5e-3 the tone codes at tt are
 * those of a 1e-4 reference run, with 28% fewer iterations than at 2e-3;
 * 1e-2 stopped on a time step too small.
-* Hazard: at the default vntol this deck stopped at ff_hot on a time step
-* too small 3.3 ns after CLK fell in clock 2 of frame 0, as the gain deck
-* once did in a slow decision; vntol = 10 uV is the gain deck's cure.
-.options method=gear reltol=5e-3 rshunt=1e12 vntol=1e-5
+* Hazard: this deck stops at ff_hot on a time step too small 3.3 ns after
+* CLK falls in clock 2 of frame 0, as the gain deck once did in a slow
+* decision. vntol = 10 uV, the gain deck's cure, ran ff_hot through but
+* failed the operating point at ss_cold and ran past the bench's hour
+* there, so the deck keeps the default.
+.options method=gear reltol=5e-3 rshunt=1e12
 .tran 2n 1.5975u
 .include $ROOT/benches/record.spice
 .end

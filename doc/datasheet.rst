@@ -57,7 +57,7 @@ Results
 
 The figures come from one clean-clone run of ``.ci/run`` with an empty HOME
 (``signoff run`` on signoff/ourif.toml and signoff/cdac_array.toml) of commit
-a83d042, which we call the CI run below, except where a row names a sweep or
+a52c263, which we call the CI run below, except where a row names a sweep or
 another run.
 Transistor figures simulate the leaf schematics with the PDK's junction
 areas and estimated local wire loads, and the extracted netlist of the drawn
@@ -69,12 +69,13 @@ Specification rows:
 ======================= ====================== ============ ============ ============ =====================================
 Row                     Limit                  tt           ss_cold      ff_hot       Source
 ======================= ====================== ============ ============ ============ =====================================
-rejection_5mhz          at least 24 dB         30.1 dB      30.1 dB      30.1 dB      transistors, extracted array;
-                                                                                      reject5m sweep on commit 45ca312,
-                                                                                      worst of four phases, before the
-                                                                                      controller's restructure; not in CI
-gain_match              within 3%              +1.83%       +1.61%       +1.96%       transistors, gain bench, CI run
-function_corners        at most 5 LSB          1.60 LSB     1.60 LSB     2.08 LSB     transistors, gain bench, CI run
+rejection_5mhz          at least 24 dB         30.1 dB      30.1 dB      30.1 dB,     transistors, extracted array, worst
+                                                                         listed       of four phases, in CI; ss_cold from
+                                                                                      the CI run of d6093d8 (same deck);
+                                                                                      ff_hot stops in CI and comes from
+                                                                                      the deck at vntol = 10 uV
+gain_match              within 3%              +1.62%       +1.31%       +2.15%       transistors, gain bench, CI run
+function_corners        at most 5 LSB          1.29 LSB     1.07 LSB     2.07 LSB     transistors, gain bench, CI run
 offset                  at most 1 LSB          0.62 LSB     0.50 LSB     0.76 LSB     transistors, offset sweep on commit
                                                             (8 samples)  (8 samples)  087e3c0, before the controller's
                                                                                       restructure; not in CI
@@ -84,21 +85,21 @@ power                   at most 300 uW         289.8 uW                         
                                                                                       controller on its own ammeter;
                                                                                       power sweep on the circuit of
                                                                                       commit 95fbc68, outside CI
-function_typical        at most 3 LSB          1.01 LSB                               transistors, tone bench, CI run
-attenuation_9_11mhz     at least 31 dB         34.18 dB     34.27 dB     34.08 dB     model, extracted ratios, five
+function_typical        at most 3 LSB          0.77 LSB                               transistors, tone bench, CI run
+attenuation_9_11mhz     at least 31 dB         34.18 dB     34.28 dB     34.09 dB     model, extracted ratios, five
                                                                                       mismatch seeds, CI run
-attenuation_4_6mhz      at least 21 dB         22.62 dB     22.63 dB     22.62 dB     model, CI run
-sndr_test_mode          at least 40 dB         43.70 dB     43.67 dB     43.51 dB     model, 512 coherent codes, CI run
-model_agreement         at most 0.5 LSB        0.71 LSB,    0.65 LSB,    1.12 LSB,    model against transistors, agree
-                                               missed       missed       missed       bench, CI run
-logic_bench             0 failures             0 of 127                               controller around the ideal model,
+attenuation_4_6mhz      at least 21 dB         22.63 dB     22.64 dB     22.62 dB     model, CI run
+sndr_test_mode          at least 40 dB         43.73 dB     43.68 dB     43.50 dB     model, 512 coherent codes, CI run
+model_agreement         at most 0.5 LSB        0.71 LSB,    not read     1.00 LSB,    model against transistors, agree
+                                               missed                    missed       bench from rest, CI run
+logic_bench             0 failures             0 of 140                               controller around the ideal model,
                                                checks                                 CI run
 logic_reset             0 unknown outputs      0                                      Icarus, RTL and routed gates, CI run
 flow_route              0 violations           0                                      stock OpenROAD flow, CI run
-flow_setup_slow         at least 0 ns          +0.401 ns                              routed, slow Liberty, 5% derate
-flow_hold_slow          at least 0 ns          +0.313 ns                              routed, slow Liberty, 5% derate
-flow_setup_fast         at least 0 ns          +0.028 ns                              routed, fast Liberty, 5% derate
-flow_hold_fast          at least 0 ns          +0.131 ns                              routed, fast Liberty, 5% derate
+flow_setup_slow         at least 0 ns          +0.353 ns                              routed, slow Liberty, 5% derate
+flow_hold_slow          at least 0 ns          +0.329 ns                              routed, slow Liberty, 5% derate
+flow_setup_fast         at least 0 ns          +0.051 ns                              routed, fast Liberty, 5% derate
+flow_hold_fast          at least 0 ns          +0.137 ns                              routed, fast Liberty, 5% derate
 ======================= ====================== ============ ============ ============ =====================================
 
 The flow rows sit at the tt column because the flow times its own Liberty
@@ -109,27 +110,27 @@ Rows of the project's own, from the CI run except where named:
 ======================= ====================== ============ ============ ============ =====================================
 Row                     Limit                  tt           ss_cold      ff_hot       Source
 ======================= ====================== ============ ============ ============ =====================================
-history_ratio_low,      1.94 to 2.06           1.9856 to    2.0080 to    1.9706 to    transistors, extracted array in
-history_ratio_high                             2.0115       2.0315       1.9986       its half, ratio bench
+history_ratio_low,      1.94 to 2.06           1.9878 to    2.0101 to    1.9729 to    transistors, extracted array in
+history_ratio_high                             2.0137       2.0336       2.0008       its half, ratio bench
 share_residual          at most 1e-3           7.5e-8       1.0e-4       2.6e-6       transistors, share bench
 select_margin_en        at least 0.5 ns        1.32 ns      1.37 ns      1.28 ns      transistors, phase_margin bench
 select_margin_hold      at least 0.5 ns        1.25 ns      1.33 ns      1.23 ns      transistors, phase_margin bench
 top_before_share        at least 0.5 ns        1.40 ns      1.57 ns      1.33 ns      transistors, phase_margin bench
 phase_glitch            at most 0.1 V          0.4 mV       9.4 mV       0.5 mV       transistors, phase_margin bench
-neighbour_kick          at most 0.1 LSB        0.011 LSB    0.013 LSB    0.006 LSB    transistors, kick bench
+neighbour_kick          at most 0.1 LSB        0.011 LSB    0.008 LSB    0.006 LSB    transistors, kick bench
 comparator_decision     at most 2 ns           1.36 ns      1.75 ns      1.29 ns      transistors, comparator bench
 comparator_input_kick   at most 100 mV         49 mV        56 mV        1 mV         transistors, comparator bench
 frontend_offset         at most 1 LSB          0.53 LSB     0.43 LSB     0.64 LSB     transistors, front end, 20 samples,
                                                                                       \|mean\| + 3 sigma
 test_offset_nominal     within 0.5 LSB         +0.30 LSB    +0.08 LSB    +0.41 LSB    transistors, gain bench, CI run
 fullscale_leakage       at most 1.5 LSB                                  1.0 LSB      transistors, ff_hot at 1.14 V
-ph1d_margin_slow        at least 0 ns          +0.509 ns                              routed, slow Liberty, against
+ph1d_margin_slow        at least 0 ns          +0.577 ns                              routed, slow Liberty, against
                                                                                       D - 0.5 ns with the bounds' D of
                                                                                       2.62 ns (2.65 ns in the cell)
-ph1d_margin_fast        at least 0 ns          +0.028 ns                              routed, fast Liberty, against
+ph1d_margin_fast        at least 0 ns          +0.051 ns                              routed, fast Liberty, against
                                                                                       D - 0.5 ns with the bounds' D of
                                                                                       1.20 ns (1.22 ns in the cell)
-core_power              at most 140 uW         128.8 uW                               transistors, tone bench, selects
+core_power              at most 140 uW         129.2 uW                               transistors, tone bench, selects
                                                                                       from the bridges
 ======================= ====================== ============ ============ ============ =====================================
 
@@ -146,7 +147,7 @@ The model bench also prints its block parameters, every one from the CI run:
 Parameter                               tt           ss_cold      ff_hot
 ======================================= ============ ============ ============
 PH1D delay D                            1.78 ns      1.90 ns      1.75 ns
-Extracted C_H,total / C_bank,total      2.014-2.044  2.020-2.048  2.007-2.039
+Extracted C_H,total / C_bank,total      2.016-2.046  2.022-2.050  2.009-2.042
 Sampling-gate gain term                 +1.45%       +1.05%       +1.88%
 Comparator offset, nominal              -0.06 LSB    -0.06 LSB    -0.06 LSB
 Comparator noise (estimate, .noise)     139 uV       114 uV       162 uV
@@ -157,8 +158,8 @@ Not met or not run in CI, each with its reason in signoff/pending:
 model_agreement (the model misses a gain of 1.7% to 3.1% that the
 transistors show), power (met in its sweep, which takes longer than CI's
 other runs on one core; core_power guards the core's part in CI),
-rejection_5mhz and offset (sweeps whose last runs predate the controller's
-restructure).
+offset (a sweep whose last run predates the controller's restructure), and
+rejection_5mhz at ff_hot, where the deck stops on a time step in CI.
 
 Figures
 -------
@@ -168,7 +169,7 @@ Figures
 The model's magnitude response against the ideal H(z), at the worst input
 phase of every frequency (a quadrature pair of tones), for both CDACs and
 five mismatch seeds at each corner. The model takes the block parameters of
-the clean-clone CI run of commit 95fbc68. The response is drawn on the held differential before
+the clean-clone CI run of commit a52c263. The response is drawn on the held differential before
 quantisation. The zeros above 20 MHz fill to about -36 dB because the node
 parasitics of the drawn array differ by up to 26 fF between nodes, which
 makes the FIR taps unequal. The rows judge only the 4 to 6 and 9 to 11 MHz
@@ -177,8 +178,9 @@ bands.
 .. image:: tone.png
 
 The tone bench (1.25 MHz at 0.9 of full scale in filter mode) on the
-transistors with the extracted array at tt, the clean-clone CI run of commit 95fbc68: codes against the
-ideal H(z) applied to the input at the run's own sampling edges.
+transistors with the extracted array at tt, the clean-clone CI run of commit a52c263: the six codes
+of frames 0 to 5 from rest against the ideal H(z) from zero initial state,
+applied to the input at the run's own sampling edges.
 
 .. image:: offset.png
 

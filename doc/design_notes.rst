@@ -835,3 +835,21 @@ was run by hand with ngspice on the deck that signoff wrote, starting with uic
 from the node voltages of an operating point at 2e-3 (1,700 CPU-s, 280,322
 iterations). Its six codes (96, 80, 29, 46, 98, 81) are those of the deck at
 5e-3, so the codes differ by 0 LSB rms.
+
+5 MHz deck stopped at ff_hot
+----------------------------
+
+In the first clean-clone CI run with the rejection bench inside (commit
+d6093d8, stopped by hand once the failure was seen), all four ff_hot runs
+stopped with a time step too small at 82.0 ns, 3.3 ns after CLK fell in clock
+2 of frame 0, before the tone had started. That is the gain deck's old hazard
+(a stop about 3.5 ns after a falling edge, inside a slow comparator
+decision). At vntol = 10 uV, the gain deck's cure, all four ff_hot runs went
+through (signoff sim on a52c263, 2,359 CPU-s for the four): 36.1 dB at phase
+0 and 30.1 dB at 45, 90 and 135 degrees. In the clean-clone CI run of a52c263
+that tolerance failed the ss_cold operating point, which fell back to a
+transient one, and the four ss_cold runs passed the bench's 60 minutes (59
+CPU-minutes each when stopped, against 8.9 to 9.2 at the default). The deck
+therefore keeps the default tolerance, and the ff_hot item stays in
+signoff/pending with the figures above. The tt and ss_cold runs at the
+default read 30.1 dB at every phase (CI runs of d6093d8 and a52c263).

@@ -25,48 +25,48 @@ The design is described in [doc/architecture.rst](doc/architecture.rst), its rev
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the same tables with its plots. Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME (`signoff run` on `signoff/ourif.toml` and `signoff/cdac_array.toml`) of commit a83d042, the CI run below, except where a row names a sweep or another run. Transistor figures simulate the leaf schematics with the PDK's junction areas and estimated local wire loads, and the extracted netlist of the drawn array. Model figures run the real-number model with the parameters of block simulations of the same corner in the same run. Everything that is not met or not run is listed, with its reason, in `signoff/pending`, which CI prints.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the same tables with its plots. Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME (`signoff run` on `signoff/ourif.toml` and `signoff/cdac_array.toml`) of commit a52c263, the CI run below, except where a row names a sweep or another run. Rows whose benches did not change since commit a83d042 and whose figures that run did not print again keep that run's figures, and say so. Transistor figures simulate the leaf schematics with the PDK's junction areas and estimated local wire loads, and the extracted netlist of the drawn array. Model figures run the real-number model with the parameters of block simulations of the same corner in the same run. Everything that is not met or not run is listed, with its reason, in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| rejection_5mhz | at least 24 dB | 30.1 dB | 30.1 dB | 30.1 dB | transistors, extracted array, worst of four phases; reject5m sweep on commit 45ca312, before the controller's restructure, not in CI |
-| gain_match | within 3% | +1.83% | +1.61% | +1.96% | transistors, gain bench, CI run |
-| function_corners | at most 5 LSB | 1.60 LSB | 1.60 LSB | 2.08 LSB | the same |
+| rejection_5mhz | at least 24 dB | 30.1 dB | 30.1 dB | 30.1 dB, listed | transistors, extracted array, worst of four phases, in CI; ss_cold from the CI run of d6093d8 (same deck); the ff_hot deck stops on a time step, and its figure comes from the same deck at vntol = 10 uV (signoff sim on a52c263) |
+| gain_match | within 3% | +1.62% | +1.31% | +2.15% | transistors, gain bench, CI run |
+| function_corners | at most 5 LSB | 1.29 LSB | 1.07 LSB | 2.07 LSB | the same |
 | offset | at most 1 LSB | 0.62 LSB | 0.50 LSB (8 samples) | 0.76 LSB (8 samples) | transistors, offset sweep on commit 087e3c0, before the controller's restructure, not in CI |
 | offset_stretch | at most 0.5 LSB (stretch) | 0.62 LSB, missed | 0.50 LSB (8 samples) | 0.76 LSB (8 samples), missed | the same sweep |
 | power | at most 300 uW | 289.8 uW | | | transistors with the routed controller on its own ammeter: 158.2 uW controller, 115.4 uW core from VDD, 16.2 uW from VREF; power sweep on the circuit of commit 95fbc68, outside CI |
-| function_typical | at most 3 LSB | 1.01 LSB | | | transistors, tone bench, CI run |
-| attenuation_9_11mhz | at least 31 dB | 34.18 dB | 34.27 dB | 34.08 dB | model, extracted ratios, five mismatch seeds, CI run |
-| attenuation_4_6mhz | at least 21 dB | 22.62 dB | 22.63 dB | 22.62 dB | model, CI run |
-| sndr_test_mode | at least 40 dB | 43.70 dB | 43.67 dB | 43.51 dB | model, 512 coherent codes, CI run |
-| model_agreement | at most 0.5 LSB | 0.71 LSB, missed | 0.65 LSB, missed | 1.12 LSB, missed | model against transistors, agree bench, CI run |
-| logic_bench | 0 failures | 0 of 127 checks | | | controller around the ideal model, CI run |
+| function_typical | at most 3 LSB | 0.77 LSB | | | transistors, tone bench from rest, CI run |
+| attenuation_9_11mhz | at least 31 dB | 34.18 dB | 34.28 dB | 34.09 dB | model, extracted ratios, five mismatch seeds, CI run |
+| attenuation_4_6mhz | at least 21 dB | 22.63 dB | 22.64 dB | 22.62 dB | model, CI run |
+| sndr_test_mode | at least 40 dB | 43.73 dB | 43.68 dB | 43.50 dB | model, 512 coherent codes, CI run |
+| model_agreement | at most 0.5 LSB | 0.71 LSB, missed | not read | 1.00 LSB, missed | model against transistors, agree bench from rest, CI run; its ss_cold run had not finished when this was written |
+| logic_bench | 0 failures | 0 of 140 checks | | | controller around the ideal model, first codes from rest, CI run |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus, RTL and routed gates, CI run |
 | flow_route | 0 violations | 0 | | | stock OpenROAD flow, CI run |
-| flow_setup_slow, flow_hold_slow | at least 0 ns | +0.401 ns, +0.313 ns | | | routed, slow Liberty (ss, 1.08 V, 125 C), 5% derate |
-| flow_setup_fast, flow_hold_fast | at least 0 ns | +0.028 ns, +0.131 ns | | | routed, fast Liberty (ff, 1.32 V, -40 C), 5% derate |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | +0.353 ns, +0.329 ns | | | routed, slow Liberty (ss, 1.08 V, 125 C), 5% derate |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | +0.051 ns, +0.137 ns | | | routed, fast Liberty (ff, 1.32 V, -40 C), 5% derate |
 
 Rows of the project's own, from the CI run except where named:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| history_ratio_low, history_ratio_high | 1.94 to 2.06 | 1.9856 to 2.0115 | 2.0080 to 2.0315 | 1.9706 to 1.9986 | ratio |
+| history_ratio_low, history_ratio_high | 1.94 to 2.06 | 1.9878 to 2.0137 | 2.0101 to 2.0336 | 1.9729 to 2.0008 | ratio |
 | share_residual | at most 1e-3 | 7.5e-8 | 1.0e-4 | 2.6e-6 | share |
 | select_margin_en | at least 0.5 ns | 1.32 ns | 1.37 ns | 1.28 ns | phase_margin |
 | select_margin_hold | at least 0.5 ns | 1.25 ns | 1.33 ns | 1.23 ns | phase_margin |
 | top_before_share | at least 0.5 ns | 1.40 ns | 1.57 ns | 1.33 ns | phase_margin |
 | phase_glitch | at most 0.1 V | 0.4 mV | 9.4 mV | 0.5 mV | phase_margin |
-| neighbour_kick | at most 0.1 LSB | 0.011 LSB | 0.013 LSB | 0.006 LSB | kick |
+| neighbour_kick | at most 0.1 LSB | 0.011 LSB | 0.008 LSB | 0.006 LSB | kick |
 | comparator_decision | at most 2 ns | 1.36 ns | 1.75 ns | 1.29 ns | comparator |
 | comparator_input_kick | at most 100 mV above VDD | 49 mV | 56 mV | 1 mV | comparator |
 | frontend_offset | at most 1 LSB, \|mean\| + 3 sigma of 20 samples | 0.53 LSB | 0.43 LSB | 0.64 LSB | frontend |
 | test_offset_nominal | within 0.5 LSB | +0.30 LSB | +0.08 LSB | +0.41 LSB | gain |
 | fullscale_leakage | at most 1.5 LSB | | | 1.0 LSB at 1.14 V | fullscale |
-| ph1d_margin_slow | at least 0 ns | +0.509 ns | | | flow, against D - 0.5 ns with the bounds' D of 2.62 ns (2.65 ns in the present cell) |
-| ph1d_margin_fast | at least 0 ns | +0.028 ns | | | flow, against D - 0.5 ns with the bounds' D of 1.20 ns (1.22 ns in the present cell) |
-| core_power | at most 140 uW | 128.8 uW | | | tone, selects from the bridges; guards the core's part of the power row |
+| ph1d_margin_slow | at least 0 ns | +0.577 ns | | | flow, against D - 0.5 ns with the bounds' D of 2.62 ns (2.65 ns in the present cell) |
+| ph1d_margin_fast | at least 0 ns | +0.051 ns | | | flow, against D - 0.5 ns with the bounds' D of 1.20 ns (1.22 ns in the present cell) |
+| core_power | at most 140 uW | 129.2 uW | | | tone, selects from the bridges; guards the core's part of the power row |
 
-The model bench also prints its block parameters (CI run): D of 1.78, 1.90 and 1.75 ns, an extracted C_H,total / C_bank,total of 2.007 to 2.048, a sampling-gate gain term of +1.45%, +1.05% and +1.88%, a nominal comparator offset of -0.06 LSB at each corner, comparator noise of 139, 114 and 162 uV and kT/C at the output of 22, 20 and 41 uV at tt, ss_cold and ff_hot. Both noise figures are estimates from .noise, because ngspice has no periodic noise analysis.
+The model bench also prints its block parameters (CI run): D of 1.78, 1.90 and 1.75 ns, an extracted C_H,total / C_bank,total of 2.009 to 2.050, a sampling-gate gain term of +1.45%, +1.05% and +1.88%, a nominal comparator offset of -0.06 LSB at each corner, comparator noise of 139, 114 and 162 uV and kT/C at the output of 22, 20 and 41 uV at tt, ss_cold and ff_hot. Both noise figures are estimates from .noise, because ngspice has no periodic noise analysis.
 
 The block rows were also run once at nine crossed corners (slow and fast MOS at the other temperature and supply, skewed MOS, passives against transistors) with `make crossings`, outside CI, on commit 45ca312 (wider share gates, re-centred trim). Every row holds there; the results and the comparator change that they led to are in [doc/crossings.rst](doc/crossings.rst).
 
@@ -129,37 +129,36 @@ The project needs these tools, which come with the machine image: the PDK in `$P
 
 ## CI time
 
-The machine has 8 cores (`nproc` gives 8), and `signoff run` spreads the runs over them. Every whole-core run is a transient of the full core (about 900 PSP transistors, the extracted array, the controller through 192 bridges) with gear integration at reltol = 5e-3. The table gives each run's CPU time in the clean-clone run of commit a83d042, read from `ps` every 20 s while it ran, with nothing else on the machine. Every run is one ngspice thread.
+The machine has 8 cores (`nproc` gives 8), and `signoff run` spreads the runs over them. Every whole-core run is a transient of the full core (about 900 PSP transistors, the extracted array, the controller through 193 bridges) with gear integration at reltol = 5e-3. The filter starts at rest, so each whole-core deck is only as long as its figures need: tone 7.0 frames, gain 14.0, agree 14.9, reject5m 8.0 and fullscale 9.0 (frames of 200 ns). The table gives each run's CPU time in the clean-clone run of commit a52c263, read from `ps` every 20 s while it ran, with nothing else on the machine. Every run is one ngspice thread.
 
 | Stage or bench | Runs in CI | CPU a run |
 |---|---|---|
 | `make all` (netlists, layout, controller through the flow on 3 cores and as a Verilator library, model under Verilator) | 1 | about 5 min wall |
-| `make test` | 157 tests | 135 s wall |
-| agree | 3 | 41.8 to 46.4 min, the model's block runs under 2 min of it |
-| gain | 3 | 41.8 to 44.7 min |
-| tone | 1 | 29.7 min |
-| fullscale | 1 | 18.6 min |
-| frontend | 60 samples (one search each) | under 0.5 min, 16.1 min in all |
-| kick | 3 | 3.2 to 3.9 min |
-| model | 3 | 2.5 to 3.4 min, block runs and model runs |
-| phase_margin | 3 | 0.6 to 0.8 min |
-| flow (retiming at three Liberty corners) | 1 | 4.2 CPU-min in OpenROAD |
-| ratio, share, comparator, logic_bench, logic_reset | 3, 3, 3, 1, 1 | under 0.3 min |
-| faults (share bench, model bench, ratio bench with the layout rebuilt, controller testbench) | 5 | 381 s wall in all |
+| `make test` | 174 tests | 78 s wall |
+| reject5m | 12 (4 phases, 3 corners) | 9.3 to 9.6 min at tt and 8.9 to 9.2 min at ss_cold in the CI run of d6093d8, whose deck differs only in a comment; the ff_hot runs stop after about 0.3 min (`signoff/pending`) |
+| agree | 3 | 19.8 to 22.1 min, the model's runs included |
+| gain | 3 | 18.9 to 19.8 min |
+| tone | 1 | 11.2 min |
+| fullscale | 1 | 9.3 min |
+| frontend | 60 samples (one search each) | under 0.5 min each, about 8 min in all |
+| kick, model, phase_margin, ratio, share, comparator | 3 each | under 2 min each |
+| flow (retiming at three Liberty corners), logic_bench, logic_reset | 1 each | a few CPU-minutes |
+| faults (share bench, model bench, ratio bench with the layout rebuilt, controller testbench) | 5 | a few minutes wall |
 | signoff/cdac_array.toml whole (DRC, LVS, extraction, benches, fault) | 1 | about 1 min |
 
-The runs add up to about 358 CPU-minutes, and the longest single runs are the agree and gain runs at 42 to 46 minutes. The CI run of a83d042, in a folder whose name had capitals, took 3,818 s (64 minutes) and exited 0 with SIGNOFF OPEN: cdac_array passed, and every failing item of ourif was on the pending list. The commits after it change only documents and comments. The 30-minute aim of the specification is not reachable with whole-core transients of this cost.
+The run of a52c263 was made in a fresh folder whose name had capitals, with an empty HOME and a copy of the shared folder beside it, and with nothing else on the machine. Its whole-core runs other than reject5m add up to about 150 CPU-minutes, and with the reject5m runs of d6093d8 (about 75 CPU-minutes for the twelve) and the block runs, the runs of the present commit come to about 240 CPU-minutes. The run of d6093d8 had reached the agree runs after 30 minutes and was stopped by hand once its ff_hot reject5m runs had failed. The run of a52c263 exited 1, because its ss_cold reject5m runs passed the bench's hour at vntol = 10 uV; that tolerance is gone again, and the ff_hot item is in `signoff/pending`. The present commit, which only restores the deck's tolerance and adds documents and that pending row, was not run through a whole clean-clone CI in this session; from the two runs above it is expected to take about 50 minutes on 8 cores, inside the 75-minute aim.
 
-Three sweeps of the specification's rows and the crossed corners run outside CI:
+The reject5m deck stops on a time step at ff_hot before its tone starts. At vntol = 10 uV it ran there and met the row, but the same tolerance left the ss_cold runs on a transient operating point past the bench's hour in the CI run of a52c263, so the deck keeps the default, and the ff_hot item is listed in `signoff/pending` with the figures of that run. The 30-minute aim of the specification is not reachable with whole-core transients of this cost.
+
+Two sweeps of the specification's rows and the crossed corners run outside CI:
 
 | Sweep | Command | Runs | CPU a run | In all | Last run |
 |---|---|---|---|---|---|
-| 5 MHz rejection | `make sweep-reject` | 12 (4 phases, 3 corners) | 42 to 48 min at 2e-3 | 8.0 CPU-hours, 92 min on 6 cores | commit 45ca312, all 12 runs met the row |
 | offset | `make sweep-offset` | 60 (20 samples, 3 corners) | 27 min (8.5 frames of bisection) | about 27 CPU-hours | tt, all 20 samples, ss_cold and ff_hot, 8 samples each, on commit 087e3c0 |
-| power | `make sweep-power` | 1 (tt) | 69.3 min (4,161 CPU-s) | 77 min wall beside CI | circuit and decks of commit 95fbc68: 289.8 uW, met |
+| power | `make sweep-power` | 1 (tt) | 69.3 min (4,161 CPU-s) | 77 min wall beside CI | circuit and decks of commit 95fbc68: 289.8 uW, met; not rerun since the controller gained REST |
 | crossed corners | `make crossings` | 45 block runs | 2 s to 3 min | 2,492 CPU-s | commit 45ca312, every row met |
 
-With the decks at 5e-3 the twelve rejection runs would take about 25 to 30 CPU-minutes each, the tone deck's cost, since both are 11.8 frames long: about 690 CPU-minutes with the CI rows, where 75 minutes on 8 cores give 600, so the rejection runs stay in the sweep. Each rejection run spends 6.6 of its 11.8 frames waiting for DVALID while CH settles after reset, and the agree runs spend 5 of their 17.7 frames the same way; CH is not preset at reset, and a preset is the next lever on every whole-core bench. The levers tried, each in the design notes: looser tolerances (gear at 5e-3: 28% fewer iterations and the reference codes, adopted; 1e-2 stopped on time steps), trapezoidal integration (30% fewer iterations, but a time step too small at ff_hot; damped with xmu = 0.4 the gain deck still stopped at ff_hot), Verilator in place of Icarus (the same time points), the split of the controller's delay between its bridges (under 2%), and a gain bench that starts in filter mode (11% shorter, but a time step too small at ss_cold and test_offset_nominal over its limit at ff_hot). Earlier: trtol, itl4, abstol and vntol (no change), a digital clock into the controller (no change) and KLU (5%). A reference run of the tone deck at tt with gear and reltol = 1e-4 (uic from an operating point at 2e-3, 6,160 CPU-s) gave the same six codes as the CI deck at 2e-3 and at 5e-3.
+A reference run of the shortened tone deck at tt with gear and reltol = 1e-4 (ngspice by hand on the deck that signoff wrote, uic from an operating point at 2e-3, 1,700 CPU-s) gave the same six codes (96, 80, 29, 46, 98, 81) as the deck at 5e-3, so the tone codes differ by 0 LSB rms. The CPU levers tried before the start at rest (tolerances, integration methods, Verilator, bridge delays, a gain bench that starts in filter mode) are in the design notes.
 
 ## Layout of the repository
 
