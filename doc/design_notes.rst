@@ -853,3 +853,12 @@ CPU-minutes each when stopped, against 8.9 to 9.2 at the default). The deck
 therefore keeps the default tolerance, and the ff_hot item stays in
 signoff/pending with the figures above. The tt and ss_cold runs at the
 default read 30.1 dB at every phase (CI runs of d6093d8 and a52c263).
+
+Ratio bench without the rest switch
+-----------------------------------
+
+The first clean-clone CI run with the rest switch (commit 29032e2) failed
+signoff/cdac_array.toml: its ratio bench includes the leaf netlists by hand
+and had no rest_switch, so ngspice stopped on an unknown subcircuit. The deck
+now includes it, and the block's configuration passed again (signoff run on
+d6093d8 and in its CI run).

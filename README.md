@@ -59,7 +59,7 @@ Rows of the project's own, from the CI run except where named:
 | neighbour_kick | at most 0.1 LSB | 0.011 LSB | 0.008 LSB | 0.006 LSB | kick |
 | comparator_decision | at most 2 ns | 1.36 ns | 1.75 ns | 1.29 ns | comparator |
 | comparator_input_kick | at most 100 mV above VDD | 49 mV | 56 mV | 1 mV | comparator |
-| frontend_offset | at most 1 LSB, \|mean\| + 3 sigma of 20 samples | 0.53 LSB | 0.43 LSB | 0.64 LSB | frontend |
+| frontend_offset | at most 1 LSB, \|mean\| + 3 sigma of 20 samples | 0.53 LSB | 0.43 LSB | 0.64 LSB | frontend, CI run of a83d042 (the front end did not change; the run of a52c263 was stopped before this statistic) |
 | test_offset_nominal | within 0.5 LSB | +0.30 LSB | +0.08 LSB | +0.41 LSB | gain |
 | fullscale_leakage | at most 1.5 LSB | | | 1.0 LSB at 1.14 V | fullscale |
 | ph1d_margin_slow | at least 0 ns | +0.577 ns | | | flow, against D - 0.5 ns with the bounds' D of 2.62 ns (2.65 ns in the present cell) |
