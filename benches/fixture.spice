@@ -6,22 +6,27 @@
 * SUPPLIES
 * Supply nets are not named vdd or vref, because ngspice turned such a node
 * at the end of a long subcircuit call into the parameter of that name.
-VSUPPLY vdd_source 0 {vdd}
+* The supplies ramp up from zero in 2 ns and the decks start with uic, as the
+* chip powers up. An operating point of the powered core failed at ss_cold
+* in every deck: CH, the top plates and the stack nodes float until reset and
+* sampling define them, and ngspice then fell back to a transient operating
+* point whose length varied from run to run.
+VSUPPLY vdd_source 0 pwl(0 0 2n {vdd})
 RSUPPLY vdd_source supply 1
 * The controller takes VDD through its own ammeter, so that the power bench
 * reads it apart, and straight from the source, because the routed controller
 * behind the 1 ohm stopped the power transient on time steps at clock edges.
 VLOGIC vdd_source logic 0
-VREFERENCE vref_source 0 {vref}
+VREFERENCE vref_source 0 pwl(0 0 2n {vref})
 RREFERENCE vref_source reference 10
 
 * CLOCK AND RESET
 VCLOCK clk_source 0 pulse(0 {vdd} 10n 100p 100p 6.15n 12.5n)
 RCLOCK clk_source clk 50
-* Reset falls at 1 ns, because the cosimulated registers take their reset
-* values only on a falling edge of RST_N, and one held low from time zero
-* left them at the simulator's zeros.
-VRESET rst_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 6n 0 6.1n {vdd})
+* Reset rises with the supply and falls at 3 ns, because the cosimulated
+* registers take their reset values only on a falling edge of RST_N, and one
+* held low from time zero left them at the simulator's zeros.
+VRESET rst_n 0 pwl(0 0 2n {vdd} 3n {vdd} 3.1n 0 6n 0 6.1n {vdd})
 
 * INPUTS
 RINP inp_src inp 1k

@@ -18,6 +18,6 @@ VTEST test 0 {vdd}
 * those of a 1e-4 reference run, with 28% fewer iterations than at 2e-3;
 * 1e-2 stopped on a time step too small.
 .options method=gear reltol=5e-3 rshunt=1e12
-.tran 2n 1.7975u
+.tran 2n 1.7975u uic
 .include $ROOT/benches/record.spice
 .end

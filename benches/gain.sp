@@ -27,6 +27,6 @@ VTEST test 0 pwl(0 {vdd} 1.3375u {vdd} 1.3376u 0)
 * tolerance; vntol = 10 uV, under reltol's 3 mV at the top plates, ran every
 * corner.
 .options method=gear reltol=5e-3 rshunt=1e12 vntol=1e-5
-.tran 2n 2.7975u
+.tran 2n 2.7975u uic
 .include $ROOT/benches/record.spice
 .end

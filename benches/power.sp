@@ -15,7 +15,7 @@ VTEST test 0 0
 * the core's 1 ohm, with or without decoupling, the run stopped on a time step
 * too small at a clock edge, and gear integration stopped as well.
 .options reltol=1e-3 rshunt=1e12
-.tran 2n 0.4475u
+.tran 2n 0.4475u uic
 .meas tran supply_current avg i(VSUPPLY) from=0.2475u to=0.4475u
 .meas tran logic_current avg i(VLOGIC) from=0.2475u to=0.4475u
 .meas tran reference_current avg i(VREFERENCE) from=0.2475u to=0.4475u

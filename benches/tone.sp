@@ -14,7 +14,7 @@ VTEST test 0 0
 * those of a 1e-4 reference run, with 28% fewer iterations than at 2e-3;
 * 1e-2 stopped on a time step too small.
 .options method=gear reltol=5e-3 rshunt=1e12
-.tran 2n 1.40u
+.tran 2n 1.40u uic
 .include $ROOT/benches/record.spice
 
 * CORE POWER

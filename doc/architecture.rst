@@ -404,14 +404,16 @@ array, with the RTL controller run by d_cosim (a Verilator library) through brid
 kit standard cells at transistor level. The block benches run one block or
 the front end with bench selects. Inputs come through 1 kohm per side,
 CLK through 50 ohm with 100 ps edges, VREF through 10 ohm and VDD through
-1 ohm.
+1 ohm. The supplies ramp up from zero in 2 ns and the whole-core decks start
+with uic, without an operating point; RST_N falls at 3 ns and the first CLK
+edge comes at 10 ns.
 
 =============================== ============ ========================================================
 Row                             Bench        Stimulus
 =============================== ============ ========================================================
-rejection_5mhz                  reject5m     zero input from reset (reference codes of frames 0
-                                             and 1, from rest), then a full-scale 5 MHz tone from
-                                             the start of frame 2 at phase 0, 45, 90 or 135 degrees
+rejection_5mhz                  reject5m     +0.5 LSB, a bin centre, from reset (reference codes
+                                             of frames 0 and 1, from rest), then a full-scale 5 MHz
+                                             tone on it from frame 2 at phase 0, 45, 90 or 135 degrees
                                              (codes of frames 5 and 6, where the tone's start moves
                                              no ideal code by more than 0.05 LSB); 8 frames
 gain_match, function_corners    gain         test mode from reset, then filter mode from frame 7,

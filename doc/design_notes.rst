@@ -862,3 +862,42 @@ signoff/cdac_array.toml: its ratio bench includes the leaf netlists by hand
 and had no rest_switch, so ngspice stopped on an unknown subcircuit. The deck
 now includes it, and the block's configuration passed again (signoff run on
 d6093d8 and in its CI run).
+
+Landing CI past its two hours
+-----------------------------
+
+The landing CI of 00a92aa was cut at 7,200 s while `signoff run` on
+signoff/ourif.toml was still in its spec group; what it printed ends at the
+lock check, so the run that held it is not known. Two hazards of that commit
+can each hold a run for the bench's whole time-out, and the time-outs then
+added up past CI's two hours (tone 60, gain 115, agree 110, reject5m 60
+minutes a run, twelve reject5m runs):
+
+- The operating point of the powered core failed at ss_cold in every deck
+  (gmin and source stepping both failed, hand runs of the reject5m deck at
+  default and 10 uV vntol), because CH, the top plates, the comparator tail
+  and the inner nodes of the gate stacks float until reset and sampling define
+  them. ngspice then fell back to a transient operating point, which took
+  about 40 CPU-s in one run, failed on a time step in another with a changed
+  source-stepping count, and ran past the hour at 10 uV in the CI run of
+  a52c263.
+- With zero input the first decision of each reference frame of the 5 MHz
+  deck starts from a few uV (30 uV between CMPP and CMPN at ff_hot), and the
+  slow regeneration stopped on a time step too small at 82.0 ns. Of nine runs
+  of the first 100 ns whose reltol differed by up to 4%, only the one at
+  5e-3 stopped, so such a stop moves with rounding and cannot be ruled out on
+  another machine.
+
+Fixes: the supplies and RST_N ramp up from zero in 2 ns and every
+whole-core deck starts with uic, as the chip powers up, so there is no
+operating point to fail (reset now falls at 3 ns; PH1D rises and falls once in
+the ramp, and the code readers ignore edges before the first clock at 10 ns).
+The 5 MHz deck holds its input half an LSB off zero, a bin centre, so that no
+reference decision starts near zero, and the tone rides on that level. The
+whole-core time-outs are about twice a run's time under CI's load (tone,
+fullscale and reject5m 30 minutes, gain 45, agree 60), so that a run that
+crawls fails inside CI.
+
+Checks: the tone deck at tt started with uic gave the codes of the start
+from an operating point (96, 80, 29, 46, 98, 81; 0.775 LSB rms). The first
+100 ns of the 5 MHz deck with uic ran through at tt, ss_cold and ff_hot.

@@ -107,7 +107,7 @@ def compose(root, header, netlist, vcm, points):
               f"VINN inn_src 0 {pwl(points, vcm, -1)}",
               "VTEST test 0 0",
               OPTIONS,
-              f".tran 2n {STOP:.6g}",
+              f".tran 2n {STOP:.6g} uic",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",

@@ -5,6 +5,7 @@ from .waves import WaveError, crossings, value_at
 CLOCK = 12.5e-9
 FRAME = 16 * CLOCK
 BITS = 7
+FIRST_CLOCK = 10e-9         # first CLK edge of the harness, after the supply ramp
 
 
 def lsb_volts(vref):
@@ -24,8 +25,12 @@ def read_codes(wave, vdd, settle=3e-9):
 
 
 def sampling_instants(wave, vdd):
-    """Every slot edge is a falling edge of PH1D."""
+    """Every slot edge is a falling edge of PH1D after the first clock edge.
+
+    PH1D rises and falls once while the supplies ramp up, before any clock.
+    """
     instants = crossings(wave["time"], wave["v(xcore.xphase.ph1d)"], vdd / 2, rising=False)
+    instants = instants[instants > FIRST_CLOCK]
     if len(instants) < 32:
         raise WaveError("fewer than two frames of PH1D edges")
     period = np.median(np.diff(instants))

@@ -3,7 +3,7 @@ import os
 import numpy as np
 
 from .bisect import Bisection, signed_worst
-from .codes import BITS, CLOCK, FRAME, lsb_volts
+from .codes import BITS, CLOCK, FIRST_CLOCK, FRAME, lsb_volts
 from .pipe import Ngspice, SpiceError
 from .record import report
 from .waves import crossings, read_wrdata, value_at
@@ -28,7 +28,7 @@ def compose(root, header, netlist, vdd, vcm):
             lines.append(handle.read().replace("$ROOT", root))
     lines += [f"VINP inp_src 0 {vcm}", f"VINN inn_src 0 {vcm}", f"VTEST test 0 {vdd}",
               OPTIONS,
-              f".tran 2n {FRAME_LIMIT * FRAME:.4g}",
+              f".tran 2n {FRAME_LIMIT * FRAME:.4g} uic",
               ".save " + " ".join(PROBES), ".end"]
     return "\n".join(lines) + "\n"
 
@@ -79,6 +79,7 @@ def read_state(folder, vdd):
         codes += (value_at(time, wave[f"v(dout{bit})"], valid + 3e-9) > vdd / 2).astype(int) << bit
     from_a = value_at(time, wave["v(aiso)"], valid) > vdd / 2
     b_rise = crossings(time, wave["v(biso)"], vdd / 2, rising=True)
+    b_rise = b_rise[b_rise > FIRST_CLOCK]       # none from the supply ramp
     return valid, codes, from_a, b_rise
 
 
