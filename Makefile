@@ -19,7 +19,8 @@ build/netlist/%.spice: xschem/%.sch
 	  build/netlist/$*.raw.spice > $@
 	rm -f build/netlist/$*.raw.spice
 
-test:
+# The tests read the netlists, the controller's builds and the model harness.
+test: all
 	python3 -m pytest -q tests
 
 # LONG SWEEPS

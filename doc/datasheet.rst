@@ -57,7 +57,7 @@ Results
 
 The figures come from one clean-clone run of ``.ci/run`` with an empty HOME
 (``signoff run`` on signoff/ourif.toml and signoff/cdac_array.toml) of commit
-a52c263, which we call the CI run below, except where a row names a sweep or
+3ceddcd, which we call the CI run below, except where a row names a sweep or
 another run.
 Transistor figures simulate the leaf schematics with the PDK's junction
 areas and estimated local wire loads, and the extracted netlist of the drawn
@@ -69,11 +69,9 @@ Specification rows:
 ======================= ====================== ============ ============ ============ =====================================
 Row                     Limit                  tt           ss_cold      ff_hot       Source
 ======================= ====================== ============ ============ ============ =====================================
-rejection_5mhz          at least 24 dB         30.1 dB      30.1 dB      30.1 dB,     transistors, extracted array, worst
-                                                                         listed       of four phases, in CI; ss_cold from
-                                                                                      the CI run of d6093d8 (same deck);
-                                                                                      ff_hot stops in CI and comes from
-                                                                                      the deck at vntol = 10 uV
+rejection_5mhz          at least 24 dB         36.1 dB      36.1 dB      30.1 dB      transistors, extracted array, worst
+                                                                                      of four phases on a DC level of
+                                                                                      +0.5 LSB, CI run
 gain_match              within 3%              +1.62%       +1.31%       +2.15%       transistors, gain bench, CI run
 function_corners        at most 5 LSB          1.29 LSB     1.07 LSB     2.07 LSB     transistors, gain bench, CI run
 offset                  at most 1 LSB          0.62 LSB     0.50 LSB     0.76 LSB     transistors, offset sweep on commit
@@ -90,8 +88,8 @@ attenuation_9_11mhz     at least 31 dB         34.18 dB     34.28 dB     34.09 d
                                                                                       mismatch seeds, CI run
 attenuation_4_6mhz      at least 21 dB         22.63 dB     22.64 dB     22.62 dB     model, CI run
 sndr_test_mode          at least 40 dB         43.73 dB     43.68 dB     43.50 dB     model, 512 coherent codes, CI run
-model_agreement         at most 0.5 LSB        0.71 LSB,    not read     1.00 LSB,    model against transistors, agree
-                                               missed                    missed       bench from rest, CI run
+model_agreement         at most 0.5 LSB        0.71 LSB,    0.76 LSB,    1.00 LSB,    model against transistors, agree
+                                               missed       missed       missed       bench from rest, CI run
 logic_bench             0 failures             0 of 140                               controller around the ideal model,
                                                checks                                 CI run
 logic_reset             0 unknown outputs      0                                      Icarus, RTL and routed gates, CI run
@@ -158,8 +156,7 @@ Not met or not run in CI, each with its reason in signoff/pending:
 model_agreement (the model misses a gain of 1.7% to 3.1% that the
 transistors show), power (met in its sweep, which takes longer than CI's
 other runs on one core; core_power guards the core's part in CI),
-offset (a sweep whose last run predates the controller's restructure), and
-rejection_5mhz at ff_hot, where the deck stops on a time step in CI.
+and offset (a sweep whose last run predates the controller's restructure).
 
 Figures
 -------
@@ -169,7 +166,7 @@ Figures
 The model's magnitude response against the ideal H(z), at the worst input
 phase of every frequency (a quadrature pair of tones), for both CDACs and
 five mismatch seeds at each corner. The model takes the block parameters of
-the clean-clone CI run of commit a52c263. The response is drawn on the held differential before
+the clean-clone CI run of commit 3ceddcd. The response is drawn on the held differential before
 quantisation. The zeros above 20 MHz fill to about -36 dB because the node
 parasitics of the drawn array differ by up to 26 fF between nodes, which
 makes the FIR taps unequal. The rows judge only the 4 to 6 and 9 to 11 MHz
@@ -178,7 +175,7 @@ bands.
 .. image:: tone.png
 
 The tone bench (1.25 MHz at 0.9 of full scale in filter mode) on the
-transistors with the extracted array at tt, the clean-clone CI run of commit a52c263: the six codes
+transistors with the extracted array at tt, the clean-clone CI run of commit 3ceddcd: the six codes
 of frames 0 to 5 from rest against the ideal H(z) from zero initial state,
 applied to the input at the run's own sampling edges.
 

@@ -901,3 +901,42 @@ crawls fails inside CI.
 Checks: the tone deck at tt started with uic gave the codes of the start
 from an operating point (96, 80, 29, 46, 98, 81; 0.775 LSB rms). The first
 100 ns of the 5 MHz deck with uic ran through at tt, ss_cold and ff_hot.
+
+Clean-clone CI of 3ceddcd: 2,980 s, exit 0, nothing else on the machine.
+reject5m read 36.1 dB at every phase at tt and ss_cold and 36.1/30.1 dB at
+ff_hot (30.1 dB at phases 0 and 135, where one code moved), all twelve runs
+through, 10.3 to 11.3 CPU-minutes each. The agree ss_cold run took 17.8
+CPU-minutes, against 32.5 and 38.6 in the CI runs of a52c263 and d6093d8,
+which had started from the transient fallback. Tone, gain, model and block
+figures equal those of the CI run of a52c263; agree read 0.707, 0.764 and
+1.00 LSB.
+
+Power deck in the supply ramp
+-----------------------------
+
+The power deck, with the routed controller at transistor level, stopped on a
+time step too small at node supply 0.84 ns into the 2 ns ramp under
+trapezoidal integration, with uic (signoff sim sweeps/ourif.toml power on
+3ceddcd) and from the operating point at zero supply (0.77 ns, by hand). The
+first 30 ns ran through with gear at the same reltol = 1e-3, and with the
+trapezoidal rule on a 10 ns ramp (by hand). The deck now uses gear, so the
+shared fixture keeps its 2 ns ramp.
+
+Offset bench from the supply ramp
+---------------------------------
+
+The offset bench writes its deck with uic and ignores BISO edges before the
+first clock. Samples 1 and 2 at tt ran through (signoff sim sweeps/ourif.toml
+offset --corner tt --samples 2 on 3ceddcd, 8.5 frames each): A -0.0625 and
+-0.1875 LSB, B -0.0625 and +0.0625 LSB. The sweep of 087e3c0 read +0.3125 and
++0.0625 LSB for A and +0.3125 and -0.1875 LSB for B on the same seeds, before
+the controller's restructure and the start at rest, so the two are not the
+same circuit; the whole sweep was not rerun.
+
+Tests on a fresh clone
+----------------------
+
+On a fresh clone, ``make test`` alone failed 4 of 174 tests (test_agree and
+test_model need the model harness, which only ``make all`` built; checked on
+a clone of 3ceddcd). ``test`` now depends on ``all``, and the same fresh
+clone passed all 174 with ``make test`` alone.

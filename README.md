@@ -25,11 +25,11 @@ The design is described in [doc/architecture.rst](doc/architecture.rst), its rev
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the same tables with its plots. Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME (`signoff run` on `signoff/ourif.toml` and `signoff/cdac_array.toml`) of commit a52c263, the CI run below, except where a row names a sweep or another run. Rows whose benches did not change since commit a83d042 and whose figures that run did not print again keep that run's figures, and say so. Transistor figures simulate the leaf schematics with the PDK's junction areas and estimated local wire loads, and the extracted netlist of the drawn array. Model figures run the real-number model with the parameters of block simulations of the same corner in the same run. Everything that is not met or not run is listed, with its reason, in `signoff/pending`, which CI prints.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the same tables with its plots. Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME (`signoff run` on `signoff/ourif.toml` and `signoff/cdac_array.toml`) of commit 3ceddcd, the CI run below, except where a row names a sweep or another run. Transistor figures simulate the leaf schematics with the PDK's junction areas and estimated local wire loads, and the extracted netlist of the drawn array. Model figures run the real-number model with the parameters of block simulations of the same corner in the same run. Everything that is not met or not run is listed, with its reason, in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| rejection_5mhz | at least 24 dB | 30.1 dB | 30.1 dB | 30.1 dB, listed | transistors, extracted array, worst of four phases, in CI; ss_cold from the CI run of d6093d8 (same deck); the ff_hot deck stops on a time step, and its figure comes from the same deck at vntol = 10 uV (signoff sim on a52c263) |
+| rejection_5mhz | at least 24 dB | 36.1 dB | 36.1 dB | 30.1 dB | transistors, extracted array, worst of four phases on a DC level of +0.5 LSB, CI run; 36.1 dB is no code moved, 30.1 dB one code |
 | gain_match | within 3% | +1.62% | +1.31% | +2.15% | transistors, gain bench, CI run |
 | function_corners | at most 5 LSB | 1.29 LSB | 1.07 LSB | 2.07 LSB | the same |
 | offset | at most 1 LSB | 0.62 LSB | 0.50 LSB (8 samples) | 0.76 LSB (8 samples) | transistors, offset sweep on commit 087e3c0, before the controller's restructure, not in CI |
@@ -39,7 +39,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the same tables wit
 | attenuation_9_11mhz | at least 31 dB | 34.18 dB | 34.28 dB | 34.09 dB | model, extracted ratios, five mismatch seeds, CI run |
 | attenuation_4_6mhz | at least 21 dB | 22.63 dB | 22.64 dB | 22.62 dB | model, CI run |
 | sndr_test_mode | at least 40 dB | 43.73 dB | 43.68 dB | 43.50 dB | model, 512 coherent codes, CI run |
-| model_agreement | at most 0.5 LSB | 0.71 LSB, missed | not read | 1.00 LSB, missed | model against transistors, agree bench from rest, CI run; its ss_cold run had not finished when this was written |
+| model_agreement | at most 0.5 LSB | 0.71 LSB, missed | 0.76 LSB, missed | 1.00 LSB, missed | model against transistors, agree bench from rest, CI run |
 | logic_bench | 0 failures | 0 of 140 checks | | | controller around the ideal model, first codes from rest, CI run |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus, RTL and routed gates, CI run |
 | flow_route | 0 violations | 0 | | | stock OpenROAD flow, CI run |
@@ -59,7 +59,7 @@ Rows of the project's own, from the CI run except where named:
 | neighbour_kick | at most 0.1 LSB | 0.011 LSB | 0.008 LSB | 0.006 LSB | kick |
 | comparator_decision | at most 2 ns | 1.36 ns | 1.75 ns | 1.29 ns | comparator |
 | comparator_input_kick | at most 100 mV above VDD | 49 mV | 56 mV | 1 mV | comparator |
-| frontend_offset | at most 1 LSB, \|mean\| + 3 sigma of 20 samples | 0.53 LSB | 0.43 LSB | 0.64 LSB | frontend, CI run of a83d042 (the front end did not change; the run of a52c263 was stopped before this statistic) |
+| frontend_offset | at most 1 LSB, \|mean\| + 3 sigma of 20 samples | 0.53 LSB | 0.43 LSB | 0.64 LSB | frontend |
 | test_offset_nominal | within 0.5 LSB | +0.30 LSB | +0.08 LSB | +0.41 LSB | gain |
 | fullscale_leakage | at most 1.5 LSB | | | 1.0 LSB at 1.14 V | fullscale |
 | ph1d_margin_slow | at least 0 ns | +0.577 ns | | | flow, against D - 0.5 ns with the bounds' D of 2.62 ns (2.65 ns in the present cell) |
@@ -121,7 +121,7 @@ Two commands, from a fresh clone:
 | Command | What it does |
 |---|---|
 | `bash .ci/run` | installs the packages, builds netlists, RTL and gates from source, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
-| `make test` | runs the tests alone (measurement and model scripts with known answers, the model against the ideal H(z), the controller's self-checking and reset testbenches on RTL and routed gates, the logic bench with its planted slips) |
+| `make test` | builds what the tests read (as `make all`, if not built yet) and runs the tests (measurement and model scripts with known answers, the model against the ideal H(z), the controller's self-checking and reset testbenches on RTL and routed gates, the logic bench with its planted slips) |
 
 The project needs these tools, which come with the machine image: the PDK in `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with the sources of its Verilator shim, xschem, Magic, Icarus Verilog, Verilator, Yosys, OpenROAD with the stock flow scripts in `$FLOW_HOME` (platform ihp-sg13g2) and `signoff`, and KLayout's Python module (`$PYTHON_EXE`) for the layout image. matplotlib, in `requirements.txt`, draws the datasheet's plots. `signoff` is the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason.
 
@@ -129,32 +129,32 @@ The project needs these tools, which come with the machine image: the PDK in `$P
 
 ## CI time
 
-The machine has 8 cores (`nproc` gives 8), and `signoff run` spreads the runs over them. Every whole-core run is a transient of the full core (about 900 PSP transistors, the extracted array, the controller through 193 bridges) with gear integration at reltol = 5e-3. The filter starts at rest, so each whole-core deck is only as long as its figures need: tone 7.0 frames, gain 14.0, agree 14.9, reject5m 8.0 and fullscale 9.0 (frames of 200 ns). The table gives each run's CPU time in the clean-clone run of commit a52c263, read from `ps` every 20 s while it ran, with nothing else on the machine. Every run is one ngspice thread.
+The machine has 8 cores (`nproc` gives 8), and `signoff run` spreads the runs over them. Every whole-core run is a transient of the full core (about 900 PSP transistors, the extracted array, the controller through 193 bridges) with gear integration at reltol = 5e-3, started with uic as the supplies ramp up from zero. The filter starts at rest, so each whole-core deck is only as long as its figures need: tone 7.0 frames, gain 14.0, agree 14.9, reject5m 8.0 and fullscale 9.0 (frames of 200 ns). The table gives each run's CPU time in the clean-clone run of commit 3ceddcd, read from `ps` every 20 s while it ran, with nothing else on the machine. Every run is one ngspice thread.
 
 | Stage or bench | Runs in CI | CPU a run |
 |---|---|---|
 | `make all` (netlists, layout, controller through the flow on 3 cores and as a Verilator library, model under Verilator) | 1 | about 5 min wall |
-| `make test` | 174 tests | 78 s wall |
-| reject5m | 12 (4 phases, 3 corners) | 9.3 to 9.6 min at tt and 8.9 to 9.2 min at ss_cold in the CI run of d6093d8, whose deck differs only in a comment; the ff_hot runs stop after about 0.3 min (`signoff/pending`) |
-| agree | 3 | 19.8 to 22.1 min, the model's runs included |
-| gain | 3 | 18.9 to 19.8 min |
-| tone | 1 | 11.2 min |
-| fullscale | 1 | 9.3 min |
-| frontend | 60 samples (one search each) | under 0.5 min each, about 8 min in all |
+| `make test` | 174 tests | 84 s wall |
+| reject5m | 12 (4 phases, 3 corners) | 10.3 to 11.3 min |
+| agree | 3 | 17.8 to 19.9 min, the model's runs included |
+| gain | 3 | 15.5 to 17.8 min |
+| tone | 1 | 9.1 min |
+| fullscale | 1 | 10.2 min |
+| frontend | 60 samples (one search each) | under 0.5 min each, about 6 min in all |
 | kick, model, phase_margin, ratio, share, comparator | 3 each | under 2 min each |
 | flow (retiming at three Liberty corners), logic_bench, logic_reset | 1 each | a few CPU-minutes |
-| faults (share bench, model bench, ratio bench with the layout rebuilt, controller testbench) | 5 | a few minutes wall |
+| faults (share bench, model bench, ratio bench with the layout rebuilt, controller testbench) | 5 | 128 s wall |
 | signoff/cdac_array.toml whole (DRC, LVS, extraction, benches, fault) | 1 | about 1 min |
 
-The run of a52c263 was made in a fresh folder whose name had capitals, with an empty HOME and a copy of the shared folder beside it, and with nothing else on the machine. Its whole-core runs other than reject5m add up to about 150 CPU-minutes, and with the reject5m runs of d6093d8 (about 75 CPU-minutes for the twelve) and the block runs, the runs of the present commit come to about 240 CPU-minutes. The run of d6093d8 had reached the agree runs after 30 minutes and was stopped by hand once its ff_hot reject5m runs had failed. The run of a52c263 exited 1, because its ss_cold reject5m runs passed the bench's hour at vntol = 10 uV; that tolerance is gone again, and the ff_hot item is in `signoff/pending`. The present commit, which only restores the deck's tolerance and adds documents and that pending row, was not run through a whole clean-clone CI in this session; from the two runs above it is expected to take about 50 minutes on 8 cores, inside the 75-minute aim.
+The run of 3ceddcd was made in a fresh folder whose name had capitals, with an empty HOME and a copy of the shared folder beside it, and with nothing else on the machine. It took 2,980 s (50 minutes) and exited 0: cdac_array SIGNOFF PASS, and ourif SIGNOFF OPEN with only the items of `signoff/pending` failing. Its ngspice runs add up to about 267 CPU-minutes, and its spec group took 2,552 s; the agree runs, which start after the reject5m and gain runs, end it.
 
-The reject5m deck stops on a time step at ff_hot before its tone starts. At vntol = 10 uV it ran there and met the row, but the same tolerance left the ss_cold runs on a transient operating point past the bench's hour in the CI run of a52c263, so the deck keeps the default, and the ff_hot item is listed in `signoff/pending` with the figures of that run. The 30-minute aim of the specification is not reachable with whole-core transients of this cost.
+The landing CI of the commit before was cut at two hours inside the spec group; its output does not show which run held it. The likely cause, found by hand runs, is the operating point of the powered core, which failed at ss_cold in every deck: ngspice's transient fallback then took a time that varied from run to run, and it had held four ss_cold runs to their hour in an earlier clean-clone run (design notes). The whole-core decks now start without an operating point, the 5 MHz deck's reference frames no longer start a decision from a few uV, and each whole-core bench's time-out is about twice its run's time under CI's load (tone, fullscale and reject5m 30 minutes, gain 45, agree 60). If every whole-core run ran to its time-out, they would take 735 run-minutes, about 92 minutes on 8 cores, which with about 7 minutes of build, tests and faults stays inside two hours. The 30-minute aim of the specification is not reachable with whole-core transients of this cost.
 
 Two sweeps of the specification's rows and the crossed corners run outside CI:
 
 | Sweep | Command | Runs | CPU a run | In all | Last run |
 |---|---|---|---|---|---|
-| offset | `make sweep-offset` | 60 (20 samples, 3 corners) | 27 min (8.5 frames of bisection) | about 27 CPU-hours | tt, all 20 samples, ss_cold and ff_hot, 8 samples each, on commit 087e3c0 |
+| offset | `make sweep-offset` | 60 (20 samples, 3 corners) | 27 min (8.5 frames of bisection) | about 27 CPU-hours | tt, all 20 samples, ss_cold and ff_hot, 8 samples each, on commit 087e3c0; samples 1 and 2 at tt on 3ceddcd (design notes) |
 | power | `make sweep-power` | 1 (tt) | 69.3 min (4,161 CPU-s) | 77 min wall beside CI | circuit and decks of commit 95fbc68: 289.8 uW, met; not rerun since the controller gained REST |
 | crossed corners | `make crossings` | 45 block runs | 2 s to 3 min | 2,492 CPU-s | commit 45ca312, every row met |
 
