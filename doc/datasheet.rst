@@ -79,10 +79,12 @@ offset                  at most 1 LSB          0.62 LSB     0.50 LSB     0.76 LS
                                                                                       restructure; not in CI
 offset_stretch          at most 0.5 LSB        0.62 LSB,    0.50 LSB     0.76 LSB,    the same sweep; printed, gates
                         (stretch)              missed       (8 samples)  missed       nothing
-power                   at most 300 uW         289.8 uW                               transistors with the routed
-                                                                                      controller on its own ammeter;
-                                                                                      power sweep on the circuit of
-                                                                                      commit 95fbc68, outside CI
+power                   at most 300 uW         291.9 uW                               transistors with the routed
+                                                                                      controller on its own ammeter,
+                                                                                      without its routed wires (about
+                                                                                      25 uW); power sweep on commit
+                                                                                      96ac2d5 with the deck's 100 ps
+                                                                                      step, outside CI
 function_typical        at most 3 LSB          0.77 LSB                               transistors, tone bench, CI run
 attenuation_9_11mhz     at least 31 dB         34.18 dB     34.28 dB     34.09 dB     model, extracted ratios, five
                                                                                       mismatch seeds, CI run
@@ -128,7 +130,7 @@ ph1d_margin_slow        at least 0 ns          +0.577 ns                        
 ph1d_margin_fast        at least 0 ns          +0.051 ns                              routed, fast Liberty, against
                                                                                       D - 0.5 ns with the bounds' D of
                                                                                       1.20 ns (1.22 ns in the cell)
-core_power              at most 140 uW         129.2 uW                               transistors, tone bench, selects
+core_power              at most 136 uW         129.2 uW                               transistors, tone bench, selects
                                                                                       from the bridges
 ======================= ====================== ============ ============ ============ =====================================
 
@@ -154,8 +156,8 @@ kT/C at the output (estimate, .noise)   22 uV        20 uV        41 uV
 
 Not met or not run in CI, each with its reason in signoff/pending:
 model_agreement (the model misses a gain of 1.7% to 3.1% that the
-transistors show), power (met in its sweep, which takes longer than CI's
-other runs on one core; core_power guards the core's part in CI),
+transistors show), power (a sweep outside CI, met without the controller's routed wires;
+core_power guards the core's part in CI),
 and offset (a sweep whose last run predates the controller's restructure).
 
 Figures

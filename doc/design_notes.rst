@@ -917,10 +917,13 @@ Power deck in the supply ramp
 The power deck, with the routed controller at transistor level, stopped on a
 time step too small at node supply 0.84 ns into the 2 ns ramp under
 trapezoidal integration, with uic (signoff sim sweeps/ourif.toml power on
-3ceddcd) and from the operating point at zero supply (0.77 ns, by hand). The
-first 30 ns ran through with gear at the same reltol = 1e-3, and with the
-trapezoidal rule on a 10 ns ramp (by hand). The deck now uses gear, so the
-shared fixture keeps its 2 ns ramp.
+3ceddcd) and from the operating point at zero supply (0.77 ns, by hand).
+Gear at the same reltol = 1e-3 ran the first 30 ns through by hand, but the
+whole deck stopped at 1.02 ns under signoff sim, and a 40 ns cut at 1.16 ns.
+With the largest step held to 100 ps the 40 ns cut ran through under both
+methods (150 CPU-s trapezoidal, 198 CPU-s gear, beside a CI run). The deck
+keeps the trapezoidal rule with a 100 ps largest step, so the shared fixture
+keeps its 2 ns ramp.
 
 Offset bench from the supply ramp
 ---------------------------------
@@ -940,3 +943,17 @@ On a fresh clone, ``make test`` alone failed 4 of 174 tests (test_agree and
 test_model need the model harness, which only ``make all`` built; checked on
 a clone of 3ceddcd). ``test`` now depends on ``all``, and the same fresh
 clone passed all 174 with ``make test`` alone.
+
+The whole power deck with the 100 ps step ran through (signoff sim
+sweeps/ourif.toml power --corner tt on 96ac2d5 with this deck, 1,561 CPU-s,
+beside a CI run): 291.9 uW at tt, of which 163.6 uW in the routed controller,
+110.3 uW for the core from VDD and 18.1 uW from VREF. It is the first run
+with the rest switch and the REST register. The controller's routed wires
+are not in the deck, so the row is still listed. core_power, the CI guard of
+the core's part, is now at most 136 uW (300 uW less the 163.6 uW of this
+run), against 129.2 uW on the tone bench.
+
+A second clean-clone CI, of 96ac2d5 (make test building what it reads, the
+power deck on gear, which is no CI bench; the power sweep ran beside it for
+26 of its minutes): 2,823 s, exit 0, every figure as in the run of
+3ceddcd.

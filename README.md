@@ -34,7 +34,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the same tables wit
 | function_corners | at most 5 LSB | 1.29 LSB | 1.07 LSB | 2.07 LSB | the same |
 | offset | at most 1 LSB | 0.62 LSB | 0.50 LSB (8 samples) | 0.76 LSB (8 samples) | transistors, offset sweep on commit 087e3c0, before the controller's restructure, not in CI |
 | offset_stretch | at most 0.5 LSB (stretch) | 0.62 LSB, missed | 0.50 LSB (8 samples) | 0.76 LSB (8 samples), missed | the same sweep |
-| power | at most 300 uW | 289.8 uW | | | transistors with the routed controller on its own ammeter: 158.2 uW controller, 115.4 uW core from VDD, 16.2 uW from VREF; power sweep on the circuit of commit 95fbc68, outside CI |
+| power | at most 300 uW | 291.9 uW, without the controller's wires | | | transistors with the routed controller on its own ammeter: 163.6 uW controller, 110.3 uW core from VDD, 18.1 uW from VREF; power sweep on commit 96ac2d5 with the deck's 100 ps largest step, outside CI; the routed wires (about 25 uW) are not in the deck |
 | function_typical | at most 3 LSB | 0.77 LSB | | | transistors, tone bench from rest, CI run |
 | attenuation_9_11mhz | at least 31 dB | 34.18 dB | 34.28 dB | 34.09 dB | model, extracted ratios, five mismatch seeds, CI run |
 | attenuation_4_6mhz | at least 21 dB | 22.63 dB | 22.64 dB | 22.62 dB | model, CI run |
@@ -64,7 +64,7 @@ Rows of the project's own, from the CI run except where named:
 | fullscale_leakage | at most 1.5 LSB | | | 1.0 LSB at 1.14 V | fullscale |
 | ph1d_margin_slow | at least 0 ns | +0.577 ns | | | flow, against D - 0.5 ns with the bounds' D of 2.62 ns (2.65 ns in the present cell) |
 | ph1d_margin_fast | at least 0 ns | +0.051 ns | | | flow, against D - 0.5 ns with the bounds' D of 1.20 ns (1.22 ns in the present cell) |
-| core_power | at most 140 uW | 129.2 uW | | | tone, selects from the bridges; guards the core's part of the power row |
+| core_power | at most 136 uW | 129.2 uW | | | tone, selects from the bridges; guards the core's part of the power row |
 
 The model bench also prints its block parameters (CI run): D of 1.78, 1.90 and 1.75 ns, an extracted C_H,total / C_bank,total of 2.009 to 2.050, a sampling-gate gain term of +1.45%, +1.05% and +1.88%, a nominal comparator offset of -0.06 LSB at each corner, comparator noise of 139, 114 and 162 uV and kT/C at the output of 22, 20 and 41 uV at tt, ss_cold and ff_hot. Both noise figures are estimates from .noise, because ngspice has no periodic noise analysis.
 
@@ -155,7 +155,7 @@ Two sweeps of the specification's rows and the crossed corners run outside CI:
 | Sweep | Command | Runs | CPU a run | In all | Last run |
 |---|---|---|---|---|---|
 | offset | `make sweep-offset` | 60 (20 samples, 3 corners) | 27 min (8.5 frames of bisection) | about 27 CPU-hours | tt, all 20 samples, ss_cold and ff_hot, 8 samples each, on commit 087e3c0; samples 1 and 2 at tt on 3ceddcd (design notes) |
-| power | `make sweep-power` | 1 (tt) | 69.3 min (4,161 CPU-s) | 77 min wall beside CI | circuit and decks of commit 95fbc68: 289.8 uW, met; not rerun since the controller gained REST |
+| power | `make sweep-power` | 1 (tt) | 26.0 min (1,561 CPU-s, frame 1) | 26 min wall beside CI | commit 96ac2d5 with the deck's 100 ps largest step: 291.9 uW, without the controller's wires |
 | crossed corners | `make crossings` | 45 block runs | 2 s to 3 min | 2,492 CPU-s | commit 45ca312, every row met |
 
 A reference run of the shortened tone deck at tt with gear and reltol = 1e-4 (ngspice by hand on the deck that signoff wrote, uic from an operating point at 2e-3, 1,700 CPU-s) gave the same six codes (96, 80, 29, 46, 98, 81) as the deck at 5e-3, so the tone codes differ by 0 LSB rms. The CPU levers tried before the start at rest (tolerances, integration methods, Verilator, bridge delays, a gain bench that starts in filter mode) are in the design notes.
