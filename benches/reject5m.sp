@@ -8,7 +8,7 @@ Ourif rejection of a full-scale 5 MHz tone
 * of A and B. Frames 5 and 6 give their tone codes, three frames after the
 * start, where the transient of the IIR is under 0.05 LSB at every phase.
 * The DC level is half an LSB, a bin centre. At zero input the first decision
-* of each reference frame started from a few uV, the regeneration ran slow, and
+* of each reference frame started from about 30 uV, regenerated slowly, and
 * ff_hot stopped there on a time step too small; a reference on a code edge
 * may also read either code.
 .param start = 447.5n

@@ -148,7 +148,7 @@ The machine has 8 cores (`nproc` gives 8), and `signoff run` spreads the runs ov
 
 The run of 3ceddcd was made in a fresh folder whose name had capitals, with an empty HOME and a copy of the shared folder beside it, and with nothing else on the machine. It took 2,980 s (50 minutes) and exited 0: cdac_array SIGNOFF PASS, and ourif SIGNOFF OPEN with only the items of `signoff/pending` failing. Its ngspice runs add up to about 267 CPU-minutes, and its spec group took 2,552 s; the agree runs, which start after the reject5m and gain runs, end it.
 
-The landing CI of the commit before was cut at two hours inside the spec group; its output does not show which run held it. The likely cause, found by hand runs, is the operating point of the powered core, which failed at ss_cold in every deck: ngspice's transient fallback then took a time that varied from run to run, and it had held four ss_cold runs to their hour in an earlier clean-clone run (design notes). The whole-core decks now start without an operating point, the 5 MHz deck's reference frames no longer start a decision from a few uV, and each whole-core bench's time-out is about twice its run's time under CI's load (tone, fullscale and reject5m 30 minutes, gain 45, agree 60). If every whole-core run ran to its time-out, they would take 735 run-minutes, about 92 minutes on 8 cores, which with about 7 minutes of build, tests and faults stays inside two hours. The 30-minute aim of the specification is not reachable with whole-core transients of this cost.
+The landing CI of the commit before was cut at two hours inside the spec group; its output does not show which run held it. The likely cause, found by hand runs, is the operating point of the powered core, which failed at ss_cold in every deck: ngspice's transient fallback then took a time that varied from run to run, and it had held four ss_cold runs to their hour in an earlier clean-clone run (design notes). The whole-core decks now start without an operating point, the 5 MHz deck's reference frames no longer start a decision from about 30 uV, and each whole-core bench's time-out is about twice its run's time under CI's load (tone, fullscale and reject5m 30 minutes, gain 45, agree 60). If every whole-core run ran to its time-out, they would take 735 run-minutes, about 92 minutes on 8 cores, which with about 7 minutes of build, tests and faults stays inside two hours. The 30-minute aim of the specification is not reachable with whole-core transients of this cost.
 
 Two sweeps of the specification's rows and the crossed corners run outside CI:
 
