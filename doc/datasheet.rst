@@ -79,12 +79,15 @@ offset                  at most 1 LSB          0.62 LSB     0.50 LSB     0.76 LS
                                                                                       restructure; not in CI
 offset_stretch          at most 0.5 LSB        0.62 LSB,    0.50 LSB     0.76 LSB,    the same sweep; printed, gates
                         (stretch)              missed       (8 samples)  missed       nothing
-power                   at most 300 uW         291.9 uW                               transistors with the routed
-                                                                                      controller on its own ammeter,
-                                                                                      without its routed wires (about
-                                                                                      25 uW); power sweep on commit
-                                                                                      96ac2d5 with the deck's 100 ps
-                                                                                      step, outside CI
+power                   at most 300 uW         missed:                                transistors with the routed
+                                               291.9 uW                               controller on its own ammeter;
+                                               without the                            power sweep on commit 96ac2d5
+                                               controller's                           with the deck's 100 ps step,
+                                               routed                                 outside CI; the routed wires
+                                               wires, about                           are not in the deck
+                                               317 uW with
+                                               them (about
+                                               25 uW)
 function_typical        at most 3 LSB          0.77 LSB                               transistors, tone bench, CI run
 attenuation_9_11mhz     at least 31 dB         34.18 dB     34.28 dB     34.09 dB     model, extracted ratios, five
                                                                                       mismatch seeds, CI run
@@ -155,9 +158,9 @@ kT/C at the output (estimate, .noise)   22 uV        20 uV        41 uV
 ======================================= ============ ============ ============
 
 Not met or not run in CI, each with its reason in signoff/pending:
-model_agreement (the model misses a gain of 1.7% to 3.1% that the
-transistors show), power (a sweep outside CI, met without the controller's routed wires;
-core_power guards the core's part in CI),
+model_agreement (the model misses a gain of 1.7% to 3.1% that the transistors
+show), power (missed once the controller's routed wires, about 25 uW, are
+added to the 291.9 uW of its sweep; core_power guards the core's part in CI),
 and offset (a sweep whose last run predates the controller's restructure).
 
 Figures

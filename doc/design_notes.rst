@@ -957,3 +957,16 @@ A second clean-clone CI, of 96ac2d5 (make test building what it reads, the
 power deck on gear, which is no CI bench; the power sweep ran beside it for
 26 of its minutes): 2,823 s, exit 0, every figure as in the run of
 3ceddcd.
+
+Power row with the routed wires
+-------------------------------
+
+The README, the datasheet and the pending list showed the power row as
+291.9 uW against at most 300 uW, read as met, with a remark that the
+controller's routed wires were not in the deck. The power deck runs the
+routed gates without the flow's wire capacitance, and the estimate of those
+wires (about 2.54 pF on 594 nets, about 25 uW at 80 MHz) had never been added
+to the row. With it the row reads about 317 uW, missed by about 17 uW. The
+documents and the pending row now say missed and give both figures; the row
+stays pending. No simulation was run for this change, and the design is not
+changed yet.

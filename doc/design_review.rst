@@ -500,3 +500,9 @@ architecture by a reader who had only the specification and the changed plan
      - Tables updated. The ratio, share and kick benches hold REST off, so
        they include the switch's junction on CHB and nothing more.
      - history_ratio_low, history_ratio_high, share_residual
+   * - 54
+     - Power read 291.9 uW against at most 300 uW without the controller's
+       routed wires, about 317 uW with them.
+     - major
+     - Shown missed with both figures; still pending.
+     - power sweep; core_power
