@@ -84,9 +84,9 @@ power                   at most 300 uW         missed:                          
                                                without the                            power sweep on commit 96ac2d5
                                                controller's                           with the deck's 100 ps step,
                                                routed                                 outside CI; the routed wires
-                                               wires, about                           are not in the deck
-                                               317 uW with
-                                               them (about
+                                               wires, about                           are not in the deck, and their
+                                               317 uW with                            25 uW is an estimate from about
+                                               them (about                            2.54 pF of wire, not simulated
                                                25 uW)
 function_typical        at most 3 LSB          0.77 LSB                               transistors, tone bench, CI run
 attenuation_9_11mhz     at least 31 dB         34.18 dB     34.28 dB     34.09 dB     model, extracted ratios, five

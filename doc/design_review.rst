@@ -505,4 +505,4 @@ architecture by a reader who had only the specification and the changed plan
        routed wires, about 317 uW with them.
      - major
      - Shown missed with both figures; still pending.
-     - power sweep; core_power
+     - none yet: the power sweep holds no routed wires; the row is pending

@@ -34,7 +34,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the same tables wit
 | function_corners | at most 5 LSB | 1.29 LSB | 1.07 LSB | 2.07 LSB | the same |
 | offset | at most 1 LSB | 0.62 LSB | 0.50 LSB (8 samples) | 0.76 LSB (8 samples) | transistors, offset sweep on commit 087e3c0, before the controller's restructure, not in CI |
 | offset_stretch | at most 0.5 LSB (stretch) | 0.62 LSB, missed | 0.50 LSB (8 samples) | 0.76 LSB (8 samples), missed | the same sweep |
-| power | at most 300 uW | missed: 291.9 uW without the controller's routed wires, about 317 uW with them (about 25 uW) | | | transistors with the routed controller on its own ammeter: 163.6 uW controller, 110.3 uW core from VDD, 18.1 uW from VREF; power sweep on commit 96ac2d5 with the deck's 100 ps largest step, outside CI; the routed wires are not in the deck |
+| power | at most 300 uW | missed: 291.9 uW without the controller's routed wires, about 317 uW with them (about 25 uW) | | | transistors with the routed controller on its own ammeter: 163.6 uW controller, 110.3 uW core from VDD, 18.1 uW from VREF; power sweep on commit 96ac2d5 with the deck's 100 ps largest step, outside CI; the routed wires are not in the deck, and their 25 uW is an estimate from about 2.54 pF of wire, not simulated |
 | function_typical | at most 3 LSB | 0.77 LSB | | | transistors, tone bench from rest, CI run |
 | attenuation_9_11mhz | at least 31 dB | 34.18 dB | 34.28 dB | 34.09 dB | model, extracted ratios, five mismatch seeds, CI run |
 | attenuation_4_6mhz | at least 21 dB | 22.63 dB | 22.64 dB | 22.62 dB | model, CI run |
